@@ -1,0 +1,43 @@
+PYTHON ?= python3
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+CORES ?= $(shell nproc)
+
+.PHONY: all test unit signoff taps plots review clean
+
+# MAIN JOB
+all:
+	signoff sim signoff/nap_ring.toml trim --corner typical
+	signoff sim signoff/nap_ring.toml current --corner typical
+
+# TESTS AND SIGN-OFF
+test: unit signoff
+
+unit:
+	$(PYTHON) -m pytest -q tests
+
+signoff:
+	@for config in $(CONFIGS); do \
+		echo "== signoff run $$config"; \
+		signoff run $$config -j $(CORES) || exit 1; \
+	done
+	@echo "== pending"; cat signoff/pending
+
+# GENERATED FILES
+taps:
+	$(PYTHON) trim/make_taps.py
+
+# PLOTS
+plots:
+	signoff sim signoff/nap_ring.toml tuning --corner typical,slow_cold,fast_hot -j 3 --out build/plots
+	$(PYTHON) doc/plots/tuning.py build/plots
+
+# DESIGN REVIEW RUNS
+review:
+	signoff sim signoff/nap_ring.toml loop --corner slow_cold --at tap=0,7 --out build/review/loop
+	signoff sim signoff/nap_ring.toml current --corner typical --out build/review/current
+	signoff sim signoff/nap_ring.toml range --corner slow_cold,fast_hot --out build/review/range
+	signoff sim signoff/nap_ring.toml op --corner typical --out build/review/op
+	signoff sim signoff/nap_ring.toml cpu --corner typical --out build/review/cpu
+
+clean:
+	rm -rf build

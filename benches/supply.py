@@ -1,0 +1,30 @@
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+
+from napring import bench  # noqa: E402
+
+CODE = 8
+SUPPLIES = (1.62, 1.98)
+
+
+def main():
+    """Supply bench: table tap and code 8, frequency at 1.62 and 1.98 V.
+
+    Prints shift_pct, |f(1.98 V)/f(1.62 V) - 1|, at the row's temperature.
+    """
+    corner, tap, trimmer = bench.open_bench("supply", code=CODE)
+    found = {}
+    for supply in SUPPLIES:
+        # the pass gate moves with the supply, so each run settles for 400 ns first
+        trimmer.supply = supply
+        trimmer.set(supply=supply, pg0=f"{supply - 0.75:.3f}")
+        found[supply] = trimmer.run(CODE, stop_ns=500)
+        print(f"# {supply} V: {found[supply] / 1e6:.4f} MHz")
+
+    bench.figure("shift_pct", 100 * abs(found[SUPPLIES[1]] / found[SUPPLIES[0]] - 1))
+
+
+if __name__ == "__main__":
+    main()

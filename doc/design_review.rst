@@ -1,0 +1,64 @@
+Design review
+=============
+
+The plan was reviewed before any design work, by reading and hand calculation, and again in a second reading of the plan and the specification. The table keeps each failing case that held for the plan, its severity, the fix or the reason for none, and the test or run that covers it. Figures are from schematic runs of the first circuit (``make review`` and the sign-off run named in the README).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 28 9 30 27
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - R1
+     - The selected tap sits at 0.9 V, so an nfet tap switch there is below threshold at slow_cold and adds a pole near the loop's crossover.
+     - Serious
+     - The OTA input is wired to one fixed divider node, and the tap shorts lower segments to vss through nfet_01v8 switches whose sources sit at vss (4 um, under 200 Ohm at slow_cold). tapdec is a thermometer decoder. Phase margin at slow_cold is 59.9 degrees at tap 0 and 78.1 degrees at tap 7.
+     - loop bench at slow_cold, taps 0 and 7 (phase_margin); supply bench at slow_cold (supply_shift)
+   * - R2
+     - An always-clocked ready counter and a ring budgeted at code 0 put the supply current near 420 uA.
+     - Serious
+     - The ring is budgeted at the mid code. The counter belongs to nap_ctrl, which is not built yet, and must stop its own clock once ready is high. The first circuit draws 225.8 uA at typical at the trimmed code.
+     - current bench at typical (supply_current)
+   * - R3
+     - About 160 whole-circuit transients from enable make one CI pass take about an hour.
+     - Serious
+     - Frequency benches start from the settled state and run 0.2 to 0.5 us. Code searches run in one ngspice session through its shared library. One settled transient costs 82 CPU seconds per simulated microsecond at typical, against the plan's 40, and the whole sign-off run takes about 15 minutes on 8 cores.
+     - cpu bench at typical; CI wall time in the README
+   * - R4
+     - A cap-high MIM unit makes the first trim step over 4% at slow_cold, so half a step can exceed the 2% row.
+     - Serious
+     - Every step is the same pair of minimum MIM units with the switch across the lower one, so C0 follows the MIM corner. This does not close the case. The range needed for the process and MIM spread forces a first step of 4.8% at slow_cold against the 3.6% budget, while f(0)/f(15) at fast_hot is 1.61 against the 1.44 needed (see doc/failures.md). All three corners trim within 2% today, at codes 5, 1 and 15. The case stays open.
+     - range bench at slow_cold and fast_hot (step0_pct, range_ratio); trim bench at every corner (clock_trimmed); mismatch bench (mismatch_code0, mismatch_code15)
+   * - R5
+     - Two MIM units in series leave a middle node with no DC path, so every operating point is singular.
+     - Moderate
+     - The pair structure of R4 gives the middle node the switch's drain. The operating point of the whole circuit converges with the rail at 1.1499 V and an open pair's middle node at 0 V.
+     - op bench at typical; loop bench, which needs an operating point
+   * - R6
+     - A bisection of four probes cannot return "no code fits" and can report code 0 without simulating it.
+     - Moderate
+     - After the bisection both bracketing codes are simulated and the nearer by measured frequency is kept. With no bracket the nearest measured end code is reported, which fails the row.
+     - tests/test_search.py (answer at code 0, at code 15, and none that fits); trim and drift benches
+   * - R7
+     - A NAND on en cuts a runt pulse when en falls in a high phase, and the level shifter's latch can keep a high state across a power-down.
+     - Moderate
+     - An nfet clears the level shifter's latch while the regulator is off, so clk_ls starts low. The runt remains in this first circuit, because the glitch-free gate belongs to nap_ctrl, which is not built yet.
+     - startup bench (settle_us); the shortest-phase row waits for nap_ctrl
+   * - R8
+     - A pass device sized for one ring leaves saturation with two rings at slow_cold and tap 7.
+     - Moderate
+     - The pass device is a pfet_01v8 of 200/0.15 um. It stays saturated at 600 uA, 1.62 V and a 1.35 V rail at slow_cold (Vdsat 0.12 V against 0.27 V across it). The two-ring rows come later.
+     - regulator design decks in benches/blocks; two-ring mode on the pending list
+   * - S1
+     - nap_ctrl has no reset. With en tied high through the supply ramp, its flops wake in any state, so clk can stay dead or be ungated while the rail rises.
+     - Serious
+     - nap_ctrl must take a power-on reset input that clears every flop asynchronously, and a start-up case with en high through the ramp and the reset release must be added. nap_ctrl is not built yet, so the rule and the case stand on the pending list.
+     - pending (nap_ctrl, nap_ctrl_startup_en_high)
+   * - N1
+     - The regulator's phase margin falls under 50 degrees below about 50 uA of load (36 degrees at 20 uA and 16 degrees at 5 uA, design deck at typical and tap 0). The running ring never draws less than 54 uA, but the regulator is on before the ring starts.
+     - Moderate
+     - None yet. Start-up settles within 0.9 us at every corner and both end taps. A mode with the regulator on and the ring stopped needs its own review.
+     - startup bench at every corner and both taps

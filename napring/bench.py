@@ -1,0 +1,214 @@
+import csv
+import os
+import re
+from dataclasses import dataclass
+from pathlib import Path
+
+from napring import measure
+from napring.session import Session
+
+ROOT = Path(__file__).resolve().parent.parent
+TOP = ROOT / "spice" / "nap_ring.spice"
+TAPS = ROOT / "trim" / "taps.csv"
+
+TARGET_HZ = 200e6
+RAIL_BASE = 1.00
+RAIL_STEP = 0.05
+
+
+class BenchError(RuntimeError):
+    pass
+
+
+@dataclass
+class Corner:
+    name: str
+    process: str
+    vdd: float
+    temp: float
+    vref: float
+    ibias: float
+    header: Path
+    netlist: Path
+    workdir: Path
+    seed: str
+
+    @classmethod
+    def from_env(cls):
+        env = os.environ
+        missing = [k for k in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR",
+                               "SIGNOFF_PROCESS", "SIGNOFF_VDD", "SIGNOFF_TEMP",
+                               "SIGNOFF_VREF", "SIGNOFF_IBIAS") if not env.get(k)]
+        if missing:
+            raise BenchError("not run by the sign-off tool: " + ", ".join(missing) + " unset")
+        return cls(name=env.get("SIGNOFF_CORNER", env["SIGNOFF_PROCESS"]),
+                   process=env["SIGNOFF_PROCESS"],
+                   vdd=float(env["SIGNOFF_VDD"]),
+                   temp=float(env["SIGNOFF_TEMP"]),
+                   vref=float(env["SIGNOFF_VREF"]),
+                   ibias=float(env["SIGNOFF_IBIAS"]),
+                   header=Path(env["SIGNOFF_HEADER"]),
+                   netlist=Path(env["SIGNOFF_NETLIST"]),
+                   workdir=Path(env["SIGNOFF_DIR"]),
+                   seed=env.get("SIGNOFF_SEED", ""))
+
+
+def read_tap(process, path=TAPS):
+    """Rail tap of a process corner from the trim table."""
+    with open(path, newline="") as handle:
+        rows = [row for row in csv.DictReader(row for row in handle if not row.startswith("#"))]
+    for row in rows:
+        if row["process"] == process:
+            tap = int(row["tap"])
+            if not 0 <= tap <= 7:
+                raise BenchError(f"tap {tap} of {process} is outside 0 to 7")
+            return tap
+    raise BenchError(f"no tap for process {process} in {path}")
+
+
+def rail_of(tap):
+    return RAIL_BASE + RAIL_STEP * tap
+
+
+def top_subckt():
+    """nap_ring's own subcircuit; its cells come from the sign-off netlist."""
+    text = TOP.read_text()
+    return "\n".join(line for line in text.splitlines()
+                     if not line.lower().startswith(".include"))
+
+
+def bits(name, value, count, vdd):
+    """Static logic pins, each through 1 kOhm from its level."""
+    lines = []
+    for k in range(count):
+        lines.append(f"v{name}{k} {name}{k}_src 0 {{{vdd}*(floor({value}/{2**k})-2*floor({value}/{2**(k+1)}))}}")
+        lines.append(f"r{name}{k} {name}{k}_src {name}{k} 1k")
+    return lines
+
+
+def deck(corner, tap, code=8, vdd=None, stop_ns=200, step_ps=20, save=("clk",),
+         settled=None, enable_ns=None, title="nap_ring frequency bench"):
+    """A transient of the whole circuit around the sign-off run's models and cells.
+
+    Code and supply are parameters, so one session can step them. It starts from
+    the settled state, or with enable_ns from everything off and en rising then. settled maps the pass gate, Miller node and rail to their
+    voltages; without it they start from guesses and the first run settles them.
+    """
+    vdd = corner.vdd if vdd is None else vdd
+    rail = rail_of(tap)
+    settled = settled or {}
+    pg = settled.get("pg", vdd - 0.75)
+    mil = settled.get("mil", rail)
+    rail_ic = settled.get("rail", rail)
+    lines = [f"* {title}",
+             f".include {corner.header}",
+             f".include {corner.netlist}",
+             top_subckt(),
+             "",
+             "* SUPPLY AND REFERENCES",
+             f".param supply={vdd} code={code} tapval={tap} pg0={pg} mil0={mil} rail0={rail_ic}",
+             "vdd vdd 0 {supply}",
+             "* bench supply for the bias source and the enable driver, kept out of i(vdd)",
+             "vbench bench 0 {supply}",
+             f"vref vref_src 0 {corner.vref}",
+             "rref vref_src vref 10k",
+             "cref vref 0 1p",
+             f"ibias bench ibias {corner.ibias}",
+             "rbias bench ibias 10meg",
+             "cbias ibias 0 1p",
+             "",
+             "* ENABLE DRIVER",
+             "ven en_src 0 0" if enable_ns is None else
+             f"ven en_src 0 pwl(0 {{supply}} {enable_ns}n {{supply}} {enable_ns + 0.1}n 0)",
+             "xend en en_src 0 0 sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26",
+             "xenu en en_src bench bench sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94",
+             "",
+             "* TRIM PINS"]
+    lines += bits("tap", "tapval", 3, "supply")
+    lines += bits("c", "code", 4, "supply")
+    lines += ["",
+              "* DEVICE UNDER TEST AND LOAD",
+              "xr vdd 0 en tap0 tap1 tap2 c0 c1 c2 c3 vref ibias clk nap_ring",
+              "cload clk 0 100f",
+              ""]
+    if enable_ns is None:
+        lines += ["* SETTLED STATE",
+                  ".ic v(xr.rail)={rail0} v(xr.xreg.pg)={pg0} v(xr.xreg.mil)={mil0}",
+                  ".ic v(xr.xcore.n0)=0 v(xr.xcore.n2)=0 v(xr.xcore.n1)={rail0} v(xr.xcore.n3)={rail0}",
+                  ""]
+    lines += [".save " + " ".join(f"v({node})" for node in save) + " i(vdd)",
+              f".tran {step_ps}p {stop_ns}n",
+              ".end", ""]
+    return "\n".join(lines)
+
+
+SAVE = ("clk", "xr.rail", "xr.xreg.pg", "xr.xreg.mil")
+
+
+def open_bench(name, code=8, save=SAVE):
+    """The corner, its table tap and a session on a settled-start deck written for it."""
+    corner = Corner.from_env()
+    tap = read_tap(corner.process)
+    path = corner.workdir / f"{name}.sp"
+    path.write_text(deck(corner, tap, code=code, save=save, title=f"nap_ring {name} bench"))
+    spiceinit(corner.workdir)
+    return corner, tap, Trimmer(Session(corner.workdir), path, corner.vdd)
+
+
+def spiceinit(folder):
+    Path(folder, ".spiceinit").write_text(
+        "set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\nset norefvalue\n")
+
+
+def figure(name, value):
+    """One figure line, as the sign-off tool reads it."""
+    if value != value:
+        raise BenchError(f"{name} is NaN")
+    print(f"{name} = {value:.6g}", flush=True)
+
+
+class Trimmer:
+    """One ngspice session on a frequency deck, run code by code."""
+
+    def __init__(self, session, deck_path, supply, periods=20):
+        self.session = session
+        self.supply = supply
+        self.periods = periods
+        self.temp = None
+        self.results = {}
+        session.load(str(deck_path))
+
+    def _analyse(self, stop_ns):
+        # reset restores the deck's own temperature, so set it again after each one
+        self.session.command("reset")
+        if self.temp is not None:
+            self.session.command(f"option temp={self.temp}")
+        self.session.command(f"tran 20p {stop_ns}n")
+
+    def settle(self, stop_ns=400):
+        """Runs once from the guessed state and keeps the end state as the next start."""
+        self._analyse(stop_ns)
+        return self.keep_state()
+
+    def keep_state(self):
+        """Takes the last run's end state as the start of the next."""
+        state = {name: float(self.session.vector(node)[-1])
+                 for name, node in (("pg0", "xr.xreg.pg"), ("mil0", "xr.xreg.mil"),
+                                    ("rail0", "xr.rail"))}
+        self.set(**{name: f"{value:.6f}" for name, value in state.items()})
+        return state
+
+    def set(self, **params):
+        for name, value in params.items():
+            self.session.command(f"alterparam {name}={value}")
+
+    def run(self, code, stop_ns=200):
+        """Frequency at clk over the last periods, with the duty kept beside it."""
+        self.set(code=code)
+        self._analyse(stop_ns)
+        time = self.session.vector("time")
+        clk = self.session.vector("clk")
+        freq = measure.frequency(time, clk, self.supply / 2, periods=self.periods)
+        duty = measure.duty(time, clk, self.supply / 2, periods=self.periods)
+        self.results[code] = (freq, duty)
+        return freq

@@ -1,0 +1,17 @@
+.subckt clkbuf vdd vss in en out
+* GATE
+xna1 nx in mid vss sky130_fd_pr__nfet_01v8 w=1.2 l=0.15 ad=0.348 as=0.348 pd=2.98 ps=2.98   $ stacked pair, fast fall of nx
+xna2 mid en vss vss sky130_fd_pr__nfet_01v8 w=1.2 l=0.15 ad=0.348 as=0.348 pd=2.98 ps=2.98   $ matches xna1
+xpa1 nx in vdd vdd sky130_fd_pr__pfet_01v8 w=0.6 l=0.15 ad=0.174 as=0.174 pd=1.78 ps=1.78   $ weak, slow rise of nx
+xpa2 nx en vdd vdd sky130_fd_pr__pfet_01v8 w=0.6 l=0.15 ad=0.174 as=0.174 pd=1.78 ps=1.78   $ matches xpa1
+
+* TAPER OF ABOUT FOUR INTO 100 fF
+* Every stage favours the path to a rising out, which lengthens the high phase by
+* about 110 ps (2.2 points of duty at fast_hot) to offset the level shifter's short one.
+xn1 s1 nx vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ minimum, slow fall of s1
+xp1 s1 nx vdd vdd sky130_fd_pr__pfet_01v8 w=1.6 l=0.15 ad=0.464 as=0.464 pd=3.78 ps=3.78   $ fast rise of s1
+xn2 s2 s1 vss vss sky130_fd_pr__nfet_01v8 w=2.4 l=0.15 ad=0.696 as=0.696 pd=5.38 ps=5.38   $ fast fall of s2
+xp2 s2 s1 vdd vdd sky130_fd_pr__pfet_01v8 w=2.8 l=0.15 ad=0.812 as=0.812 pd=6.18 ps=6.18   $ a third of the next stage's input
+xn3 out s2 vss vss sky130_fd_pr__nfet_01v8 w=3.5 l=0.15 ad=1.015 as=1.015 pd=7.58 ps=7.58   $ fanout of about four into the 100 fF load
+xp3 out s2 vdd vdd sky130_fd_pr__pfet_01v8 w=14.0 l=0.15 ad=4.06 as=4.06 pd=28.58 ps=28.58  $ fast rise of out
+.ends clkbuf

@@ -1,0 +1,49 @@
+# Design failures
+
+Each entry is a failure met while designing, with its cause and the fix. Figures are from schematic runs.
+
+## Ring on regular-threshold devices had no usable temperature-independent rail
+
+An nfet_01v8 and pfet_01v8 ring (L = 0.15 um) rose in frequency with temperature at every rail up to 1.5 V at tt, so its temperature-independent rail lay near 1.8 V, far above the 1.00 to 1.35 V the divider can set.
+The cause is the regular pfet's threshold, which keeps the ring in the threshold-dominated region up to a high rail.
+We moved the ring to nfet_01v8_lvt (L = 0.15 um) and pfet_01v8_lvt (L = 0.35 um, the shortest the kit models). The rail sweep of the ring block now crosses at 1.09 V (ff), 1.16 V (tt) and 1.25 V (ss).
+
+## Level shifter held clk high too long
+
+With the output inverter on the latch node that the ring node pulls down, clk_ls rose one gate after n0 but fell three gates after it (rail inverter, the other input, then the weak pfet pull-up), so the duty cycle at clk_ls was 54 to 56%.
+We now take the output from the other latch node through two inverters, the first with a low threshold so that it answers early to the pfet's slow rise, and shortened the cross-coupled pfets to 0.2 um. Duty at clk_ls was then 46 to 47%, and 45.9% at clk at fast_hot, too near the 45% limit. Every stage of clkbuf now favours the path to a rising clk, which lengthens the high phase by about 110 ps. Duty at clk is 48.2 to 51.8% at the three corners.
+
+## Ring oversized from a miscounted hand measurement
+
+An early hand script counted 10 periods between the 4th and 16th rising edges, so it read every frequency 20% low and the ring was sized at nfet 2.3 um and pfet 4.6 um. The whole-circuit trim bench then found 238 MHz at code 15 at fast_hot, with no code near 200 MHz.
+We resized the ring to 1.9 um and 3.8 um from the bench's own measurement, which is the product code in napring/measure.py and has tests against known signals.
+
+## Code range and trim step cannot both meet the plan's budget
+
+With every step the same pair of minimum MIM units, the off-state pairs form C0, so the relative range is f(0)/f(15) = 1 + 15 x (first step). The process spread between the temperature-independent rails of ss and ff (about 1.19 in frequency) and the MIM corners (about 1.3 more) need a range near 1.6 at fast_hot, which forces a first step of about 4.8% at slow_cold, against the 3.6% budget.
+This is not fixed in the first circuit. The ring is sized so that slow_cold trims at code 0 and fast_hot at code 15, both inside 2%, with little margin at either end. A larger bank or a segmented step would fix it and changes the architecture.
+
+## Code 0 below 200 MHz in 8 of 40 mismatch samples at slow_cold
+
+The first full run gave a code-0 frequency of 202.9 MHz mean and 3.3 MHz sigma over the 40 samples, and 8 fell below 200 MHz. Across the samples the frequency followed the rail at 465 MHz/V, and the rail's sigma was 6.2 mV. That left only 1.6 MHz of sigma to the ring and bank, so the regulator's offset was the cause. Its input pair was nfet_01v8_lvt 2/2 um.
+In regulator runs alone (30 seeds at slow_cold), an 8/4 um pair and a 16/6 um mirror took the rail sigma from 8.1 mV to 3.3 mV. The 0.35 um divider units then mattered, and 0.69 um units at the same area of poly took the sigma from 4.5 mV to 3.3 mV. With the ring sped up by 2% (nfet 1.96 um, pfet 3.92 um) every sample held, the lowest at 206.1 MHz, but code 15 at fast_hot rose to 204.2 MHz, a 2.09% trim error. We settled on nfet 1.92 um and pfet 3.84 um, where the lowest of the 40 samples is 202.0 MHz and fast_hot trims to 200.2 MHz at code 15. Both ends of the code range are used up (see the entry on the code range above).
+
+## Phase margin lost to the larger input pair
+
+The 8/4 um pair puts about 100 fF on the feedback node, and with the 100 kOhm upper leg its pole fell near 14 MHz. The phase margin at slow_cold and tap 0 dropped from 65.6 to 46.1 degrees.
+We cut the divider to a quarter of its resistance (25 kOhm upper leg, 1.1 to 4.5 times the old current, still under 20 uA) and raised the Miller capacitor from 0.73 to 1.0 pF, which lowers the crossover from 5.1 to 4.2 MHz. The margin is now 60.3 degrees or more at the three corners and both end taps.
+
+## Pass device too small for its gate range
+
+The plan sized the pass device at a W/L of about 60 for a normal threshold. The pfet_01v8 threshold is near 1.0 V at slow_cold, so 600 uA (two rings) at a 1.35 V rail needed a gate below the lowest level the OTA output reaches.
+The pass device is now 200/0.15 um in 40 fingers. At 600 uA, 1.62 V and tap 7 at slow_cold its gate sits at 0.56 V and its Vdsat is 0.12 V against 0.27 V across it.
+
+## Line regulation over 2 mV at the fast corner
+
+The first OTA (pair 4/1 um, regular-threshold mirror at 0.5 um) let the rail move 2.4 to 2.6 mV from 1.62 to 1.98 V at ff, -40 and 27 C, tap 7.
+A longer pair and an lvt mirror raised the loop gain. The worst case in the regulator's design decks was then 1.39 mV, before the input pair was enlarged for matching. With the present regulator the supply bench's worst frequency shift is 0.20% against the 0.5% row.
+
+## Start-up slowed by the Miller capacitor
+
+With the plan's 1.5 pF, the 5 uA tail took 1.07 us to slew the pass gate at slow_cold and tap 7.
+We first cut the capacitor to 0.73 pF with an 8 kOhm nulling resistor. The larger input pair later needed 1.0 pF for phase margin, and the start-up is now within 0.9 us at every corner, inside the 2 us row.
