@@ -25,7 +25,7 @@ The plan was reviewed before any design work, by reading and hand calculation, a
    * - R3
      - About 160 whole-circuit transients from enable make one CI pass take about an hour.
      - Serious
-     - Frequency benches start from the settled state and run 0.2 to 0.5 us. Code searches run in one ngspice session through its shared library. One settled transient costs 82 CPU seconds per simulated microsecond at typical, against the plan's 40, and the whole sign-off run takes about 15 minutes on 8 cores.
+     - Frequency benches start from the settled state and run 0.2 to 0.5 us. Code searches run in one ngspice session through its shared library. One settled transient costs 82 CPU seconds per simulated microsecond at typical, against the plan's 40, and the whole sign-off run took 887 s and 1849 s of wall time on 8 cores in two runs.
      - cpu bench at typical; CI wall time in the README
    * - R4
      - A cap-high MIM unit makes the first trim step over 4% at slow_cold, so half a step can exceed the 2% row.

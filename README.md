@@ -74,7 +74,7 @@ The trim bench kept code 5 at typical, 1 at slow_cold and 15 at fast_hot, so the
 
 The tuning curves above are from the schematic, drawn by `make plots` from the tuning bench at each corner's table tap.
 
-One settled 200 ns transient of the whole circuit takes 82 CPU seconds per simulated microsecond at typical (the cpu bench, run by `make review`). The whole sign-off run takes about 15 minutes on 8 cores.
+One settled 200 ns transient of the whole circuit takes 82 CPU seconds per simulated microsecond at typical (the cpu bench, run by `make review`). The sign-off run took 887 s of wall time on 8 cores in the run that made the table, and 1849 s in a later `.ci/run` on a clean clone, which gave the same figures. The whole `.ci/run` took 31 minutes.
 
 ## Benches
 
