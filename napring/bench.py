@@ -91,8 +91,9 @@ def deck(corner, tap, code=8, vdd=None, stop_ns=200, step_ps=20, save=("clk",),
     """A transient of the whole circuit around the sign-off run's models and cells.
 
     Code and supply are parameters, so one session can step them. It starts from
-    the settled state, or with enable_ns from everything off and en rising then. settled maps the pass gate, Miller node and rail to their
-    voltages; without it they start from guesses and the first run settles them.
+    the settled state, or with enable_ns from everything off and en rising then.
+    settled maps the pass gate, Miller node and rail to their voltages. Without it
+    they start from guesses and the first run settles them.
     """
     vdd = corner.vdd if vdd is None else vdd
     rail = rail_of(tap)
