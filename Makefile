@@ -10,7 +10,7 @@ all:
 	signoff sim signoff/nap_ring.toml current --corner typical
 
 # TESTS AND SIGN-OFF
-test: unit signoff
+test: unit layout signoff
 
 unit:
 	$(PYTHON) -m pytest -q tests
@@ -30,6 +30,15 @@ taps:
 plots:
 	signoff sim signoff/nap_ring.toml tuning --corner typical,slow_cold,fast_hot -j 3 --out build/plots
 	$(PYTHON) doc/plots/tuning.py build/plots
+	$(PYTHON_EXE) doc/plots/layout.py build/layout/nap_core.gds
+
+# LAYOUT
+.PHONY: layout
+layout:
+	rm -f build/layout/nap_core.gds
+	mkdir -p build/layout
+	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/nap_core.tcl < /dev/null > build/layout/magic.log 2>&1
+	test -s build/layout/nap_core.gds
 
 # DESIGN REVIEW RUNS
 review:

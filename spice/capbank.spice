@@ -1,7 +1,7 @@
 .subckt mimpair node vss sw
-* minimum MIM units, the lower one shorted while sw is high
-xcu node mid sky130_fd_pr__cap_mim_m3_1 w=2 l=2
-xcl mid vss sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+* the lower unit is shorted while sw is high
+xcu node mid sky130_fd_pr__cap_mim_m3_1 w=2 l=2.5 $ 2.5 um raises the step against the drawn core's 30 fF of wiring a node
+xcl mid vss sky130_fd_pr__cap_mim_m3_1 w=2 l=2   $ minimum unit, a small lower unit keeps the off state small
 * 2.6 kOhm at slow_cold, so the step's time constant stays under 30 ps against a 500 ps stage
 xsw mid sw vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 .ends mimpair

@@ -20,11 +20,4 @@ xd2 rail vss n2 lsdummy
 xd3 rail vss n3 lsdummy
 xd4 rail vss n4 lsdummy
 
-* WIRE ESTIMATES, REMOVED ONCE DRAWN
-cw0 n0 vss 8f   $ wire estimate, inverter to bank array
-cw1 n1 vss 8f   $ wire estimate
-cw2 n2 vss 8f   $ wire estimate
-cw3 n3 vss 8f   $ wire estimate
-cw4 n4 vss 8f   $ wire estimate
-cwo clk_ls vss 5f   $ wire estimate, to clkbuf
 .ends nap_core

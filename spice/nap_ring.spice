@@ -10,6 +10,7 @@ xreg vdd vss en vref ibias t1 t2 t3 t4 t5 t6 t7 rail regulator
 xcore vdd vss rail en c0 c1 c2 c3 clk_ls nap_core
 xbuf vdd vss clk_ls en clk clkbuf
 
-* WIRE ESTIMATES, REMOVED ONCE DRAWN
+* WIRE ESTIMATES BETWEEN BLOCKS
 cwr rail vss 20f   $ wire estimate, regulator to ring
+cwo clk_ls vss 5f   $ wire estimate, core to clkbuf
 .ends nap_ring
