@@ -29,7 +29,7 @@ def main():
     axis.axhspan(196, 204, color="0.85", label="200 MHz +/- 2%")
     axis.set_xlabel("code")
     axis.set_ylabel("frequency at clk (MHz)")
-    axis.set_title("nap_ring tuning at the table tap, schematic", fontsize=10)
+    axis.set_title("nap_ring tuning at the table tap, extracted nap_core", fontsize=10)
     axis.grid(True, linewidth=0.3)
     axis.legend(fontsize=8)
     figure.tight_layout()

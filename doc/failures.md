@@ -47,3 +47,13 @@ A longer pair and an lvt mirror raised the loop gain. The worst case in the regu
 
 With the plan's 1.5 pF, the 5 uA tail took 1.07 us to slew the pass gate at slow_cold and tap 7.
 We first cut the capacitor to 0.73 pF with an 8 kOhm nulling resistor. The larger input pair later needed 1.0 pF for phase margin, and the start-up is now within 0.9 us at every corner, inside the 2 us row.
+
+## Drawn core carried six times the estimated wiring
+
+The first drawing of nap_core put about 52 fF of wiring on every ring node against the 8 fF estimate of the schematic. The node ran on met4 buses over the met3 vss strips of the lower units, the ring tracks were padded to one length of 66 um, and every pair added 1.2 fF from the node to its middle node and 2.7 fF from the middle node to vss and the code lines. On the extraction the code range at fast_hot fell from 1.61 to 1.445 (core bench on a bench rail), code 0 at slow_cold came to 149 MHz and code 15 at fast_hot to 150.5 MHz, so no ring size could trim both corners.
+We redrew the banks with the units turned a quarter, so the top plates of a row join in met4 and each slice needs one node drop. The code lines now run under the lower units' vss plates, the switches sit between each pair's units and the tracks keep their natural lengths. This cut the wiring to about 30 fF a node, 17 fF of it load that does not switch with the code, and the range at fast_hot rose to 1.52. Code 0 at slow_cold was then only 1.4% above code 15 at fast_hot, against the 6% or more that the mismatch and trim margins need.
+
+## Upper MIM unit enlarged to regain the code range
+
+A pair of equal units switches half a unit, while its off state adds another half unit to C0. With 17 fF of fixed wiring a node the relative step was too small for the spread between slow_cold and fast_hot.
+We made the upper unit of every pair 2 x 2.5 um and kept the lower unit at the minimum 2 x 2 um. The step grows by about 30% and the off state by about 12%. On the extraction the range at fast_hot is 1.64, and code 0 at slow_cold lies 10% above code 15 at fast_hot. The ring stage grew from 1.92/3.84 um to 2.52/5.04 um to bring the frequency back to 200 MHz, which centres slow_cold's code 0 and fast_hot's code 15 at about +5% and -4% from 200 MHz. The larger first step (4.5% at slow_cold, 4.2% at typical between codes 4 and 5) means that a die whose frequency falls midway between two codes trims to just over 2%, so the trim error at every corner depends on where its frequency falls between codes. This is the trim-step case of the design review and stays open.
