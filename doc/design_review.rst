@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any design work, by reading and hand calculation, and again in a second reading of the plan and the specification. The table keeps each failing case that held for the plan, its severity, the fix or the reason for none, and the test or run that covers it. Figures are from schematic runs of the first circuit (``make review`` and the sign-off run named in the README).
+The plan was reviewed before any design work, by reading and hand calculation, and again in a second reading of the plan and the specification. The table keeps each failing case that held for the plan, its severity, the fix or the reason for none, and the test or run that covers it. Figures are from the sign-off run named in the README, with nap_core extracted and the other blocks as schematics, unless a row says otherwise.
 
 .. list-table::
    :header-rows: 1
@@ -15,22 +15,22 @@ The plan was reviewed before any design work, by reading and hand calculation, a
    * - R1
      - The selected tap sits at 0.9 V, so an nfet tap switch there is below threshold at slow_cold and adds a pole near the loop's crossover.
      - Serious
-     - The OTA input is wired to one fixed divider node, and the tap shorts lower segments to vss through nfet_01v8 switches whose sources sit at vss (4 um, under 200 Ohm at slow_cold). tapdec is a thermometer decoder. Phase margin at slow_cold is 59.9 degrees at tap 0 and 78.1 degrees at tap 7.
+     - The OTA input is wired to one fixed divider node, and the tap shorts lower segments to vss through nfet_01v8 switches whose sources sit at vss (4 um, under 200 Ohm at slow_cold). tapdec is a thermometer decoder. Phase margin at slow_cold is 64.1 degrees at tap 0 and 79.1 degrees at tap 7 with the extracted core.
      - loop bench at slow_cold, taps 0 and 7 (phase_margin); supply bench at slow_cold (supply_shift)
    * - R2
      - An always-clocked ready counter and a ring budgeted at code 0 put the supply current near 420 uA.
      - Serious
-     - The ring is budgeted at the mid code. The counter belongs to nap_ctrl, which is not built yet, and must stop its own clock once ready is high. The first circuit draws 225.8 uA at typical at the trimmed code.
+     - The ring is budgeted at the mid code. The counter belongs to nap_ctrl, which is not built yet, and must stop its own clock once ready is high. The circuit draws 295.1 uA at typical at the trimmed code with the extracted core (225.8 uA with the first, schematic core).
      - current bench at typical (supply_current)
    * - R3
      - About 160 whole-circuit transients from enable make one CI pass take about an hour.
      - Serious
-     - Frequency benches start from the settled state and run 0.2 to 0.5 us. Code searches run in one ngspice session through its shared library. One settled transient costs 82 CPU seconds per simulated microsecond at typical, against the plan's 40, and the whole sign-off run took 887 s and 1849 s of wall time on 8 cores in two runs.
+     - Frequency benches start from the settled state and run 0.2 to 0.5 us. Code searches run in one ngspice session through its shared library. One settled transient costs 75 CPU seconds per simulated microsecond at typical with the extracted core, against the plan's 40. The rows of the sign-off run took 1073 s of wall time on 6 cores.
      - cpu bench at typical; CI wall time in the README
    * - R4
      - A cap-high MIM unit makes the first trim step over 4% at slow_cold, so half a step can exceed the 2% row.
      - Serious
-     - Every step is the same pair of minimum MIM units with the switch across the lower one, so C0 follows the MIM corner. This does not close the case. The range needed for the process and MIM spread forces a first step of 4.8% at slow_cold against the 3.6% budget, while f(0)/f(15) at fast_hot is 1.61 against the 1.44 needed (see doc/failures.md). All three corners trim within 2% today, at codes 5, 1 and 15. The case stays open.
+     - Every step is an identical pair of MIM units with the switch across the lower one, so C0 follows the MIM corner. This does not close the case. On the drawn core the upper unit is 2 x 2.5 um to hold the code range against the wiring (see C1), and the first step is 5.3% at slow_cold and 4.5% at fast_hot. The three corners trim within 0.03 to 0.96% at codes 5, 1 and 13, but a die midway between two low codes would trim to about 2.6%. A finer least significant step needs a fifth bit, which changes the pins. The case stays open.
      - range bench at slow_cold and fast_hot (step0_pct, range_ratio); trim bench at every corner (clock_trimmed); mismatch bench (mismatch_code0, mismatch_code15)
    * - R5
      - Two MIM units in series leave a middle node with no DC path, so every operating point is singular.
@@ -62,3 +62,13 @@ The plan was reviewed before any design work, by reading and hand calculation, a
      - Moderate
      - None yet. Start-up settles within 0.9 us at every corner and both end taps. A mode with the regulator on and the ring stopped needs its own review.
      - startup bench at every corner and both taps
+   * - C1
+     - Neither end of the code range had slack, and drawing the core changes every node's capacitance (fast_hot trimmed at code 15, slow_cold's code 0 over 40 samples had its lowest at 202.0 MHz).
+     - Serious
+     - Each node's bank is drawn beside its own stage with the same routing on all five nodes and the node on the top plates. The extracted wiring is 30.0 to 30.8 fF a node against the 8 fF estimate. The upper MIM unit grew to 2 x 2.5 um and the ring stage to 2.52/5.04 um. Code 0 at slow_cold is 211.1 MHz mean, 2.15 MHz sigma and 206.6 MHz lowest over 40 samples (+3.3%), and code 15 at fast_hot is 191.4 MHz (-4.3%), with code 14 at 196.6 MHz.
+     - core_range row of nap_core at every corner; mismatch_code0 and clock_trimmed on the extracted core; margins in the README
+   * - C2
+     - The trim table held tt, ss and ff only, so a die from a skewed process would run far from its own temperature-independent rail.
+     - Moderate
+     - trim/taps.csv covers tt, ss, ff, sf and fs. sf needs tap 7 (1.337 V) and fs tap 2 (1.087 V). The README gives how production picks a die's row.
+     - drift bench at sf and fs with their own taps, run once outside CI (doc/crossings.md)
