@@ -392,41 +392,31 @@ proc levelshift {sx la lb} {
     vwire metal2 $lb $yn $ty(lb) 0.3
     via1 $lb $ty(lb)
 
-    # vdd pfets: name key x gate drain
-    foreach {name key x gnet dnet} {
+    # vdd pfets above, nfets below: name key x gate drain
+    foreach {row devices} [list $yp2 {
         xpa pload 2.0 lb la
         xpb pload 5.6 la lb
         xcp pclr 9.2 reg_en clr
         xp1 pmin 12.8 lb lbb
         xp2 pout 16.4 lbb clk_ls
         xpt pmin 20.0 la laa
-    } {
-        lassign [device $key [expr {$sx + $x}] $yp2] s d g gy
-        supply $s $yp2
-        vwire metal2 $g $gy $ty($gnet) 0.3
-        via1 $g $ty($gnet)
-        vwire metal2 $d $yp2 $ty($dnet) 0.3
-        via1 $d $ty($dnet)
-        lappend pins($gnet) $g
-        lappend pins($dnet) $d
-    }
-
-    # nfets
-    foreach {name key x gnet dnet} {
+    } $yn2 {
         xci nmin 3.8 reg_en clr
         xclr nmin 7.4 clr lb
         xn1 nlow 11.0 lb lbb
         xn2 nout 14.6 lbb clk_ls
         xnt nlow 25.0 la laa
-    } {
-        lassign [device $key [expr {$sx + $x}] $yn2] s d g gy
-        supply $s $yn2
-        vwire metal2 $g $gy $ty($gnet) 0.3
-        via1 $g $ty($gnet)
-        vwire metal2 $d $yn2 $ty($dnet) 0.3
-        via1 $d $ty($dnet)
-        lappend pins($gnet) $g
-        lappend pins($dnet) $d
+    }] {
+        foreach {name key x gnet dnet} $devices {
+            lassign [device $key [expr {$sx + $x}] $row] s d g gy
+            supply $s $row
+            vwire metal2 $g $gy $ty($gnet) 0.3
+            via1 $g $ty($gnet)
+            vwire metal2 $d $row $ty($dnet) 0.3
+            via1 $d $ty($dnet)
+            lappend pins($gnet) $g
+            lappend pins($dnet) $d
+        }
     }
 
     # channel tracks, the two ports run out to the left edge
