@@ -106,6 +106,12 @@ proc device {key x y} {
 # source to the supply bar above it
 proc supply {x y} {via2 $x $y}
 
+# met2 stub from a pin onto a met1 channel track
+proc stub {x y track} {
+    vwire metal2 $x $y $track 0.3
+    via1 $x $track
+}
+
 # FLOOR PLAN
 # Units are turned a quarter, which puts the bottom plate contact above or
 # below the top plate, so the top plates of a row join in met4.  Unit pitch
@@ -338,24 +344,16 @@ proc slice {pos node} {
     set t0 [lindex $chan 0]
     set t1 [lindex $chan 1]
     set t2 [lindex $chan 2]
-    vwire metal2 $pg $pgy $t0 0.3
-    via1 $pg $t0
+    stub $pg $pgy $t0
     vwire metal2 $ng $ngy $t0 0.3
-    vwire metal2 $pd $yp $t1 0.3
+    stub $pd $yp $t1
     vwire metal2 $nd $yn $t1 0.3
-    via1 $pd $t1
-    vwire metal2 $ig $igy $t1 0.3
-    via1 $ig $t1
-    vwire metal2 $jg $jgy $t1 0.3
-    via1 $jg $t1
-    vwire metal2 $ag $agy $t1 0.3
-    via1 $ag $t1
-    vwire metal2 $id $yp $t2 0.3
-    via1 $id $t2
-    vwire metal2 $jd $yn $t2 0.3
-    via1 $jd $t2
-    vwire metal2 $bg $bgy $t2 0.3
-    via1 $bg $t2
+    stub $ig $igy $t1
+    stub $jg $jgy $t1
+    stub $ag $agy $t1
+    stub $id $yp $t2
+    stub $jd $yn $t2
+    stub $bg $bgy $t2
     hwire metal1 $input $pg $t0 0.3
     hwire metal1 $pd $ag $t1 0.3
     hwire metal1 $jd $bg $t2 0.3
@@ -387,10 +385,8 @@ proc levelshift {sx la lb} {
     }
     set pins(la) [list $la]
     set pins(lb) [list $lb]
-    vwire metal2 $la $yn $ty(la) 0.3
-    via1 $la $ty(la)
-    vwire metal2 $lb $yn $ty(lb) 0.3
-    via1 $lb $ty(lb)
+    stub $la $yn $ty(la)
+    stub $lb $yn $ty(lb)
 
     # vdd pfets above, nfets below: name key x gate drain
     foreach {row devices} [list $yp2 {
@@ -410,10 +406,8 @@ proc levelshift {sx la lb} {
         foreach {name key x gnet dnet} $devices {
             lassign [device $key [expr {$sx + $x}] $row] s d g gy
             supply $s $row
-            vwire metal2 $g $gy $ty($gnet) 0.3
-            via1 $g $ty($gnet)
-            vwire metal2 $d $row $ty($dnet) 0.3
-            via1 $d $ty($dnet)
+            stub $g $gy $ty($gnet)
+            stub $d $row $ty($dnet)
             lappend pins($gnet) $g
             lappend pins($dnet) $d
         }
