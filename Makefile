@@ -2,7 +2,7 @@ PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORES ?= $(shell nproc)
 
-.PHONY: all test unit signoff taps plots review clean
+.PHONY: all test unit layout signoff taps plots review clean
 
 # MAIN JOB
 all:
@@ -23,8 +23,9 @@ signoff:
 	@echo "== pending"; cat signoff/pending
 
 # GENERATED FILES
-taps:
-	$(PYTHON) trim/make_taps.py
+taps: layout
+	signoff extract signoff/nap_core.toml nap_core
+	$(PYTHON) trim/make_taps.py --netlist build/extracted/nap_core.spice
 
 # PLOTS
 plots:
@@ -33,7 +34,6 @@ plots:
 	$(PYTHON_EXE) doc/plots/layout.py build/layout/nap_core.gds
 
 # LAYOUT
-.PHONY: layout
 layout:
 	rm -f build/layout/nap_core.gds
 	mkdir -p build/layout

@@ -33,7 +33,7 @@ def test_unknown_process_fails():
 
 
 def test_committed_table_covers_the_corners():
-    for process in ("tt", "ss", "ff"):
+    for process in ("tt", "ss", "ff", "sf", "fs"):
         tap = bench.read_tap(process)
         assert 1.00 <= bench.rail_of(tap) <= 1.35
 
