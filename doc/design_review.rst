@@ -20,17 +20,17 @@ The plan was reviewed before any design work, by reading and hand calculation, a
    * - R2
      - An always-clocked ready counter and a ring budgeted at code 0 put the supply current near 420 uA.
      - Serious
-     - The ring is budgeted at the mid code. The counter belongs to nap_ctrl, which is not built yet, and must stop its own clock once ready is high. The circuit draws 295.1 uA at typical at the trimmed code with the extracted core (225.8 uA with the first, schematic core).
+     - The ring is budgeted at the mid code. The counter belongs to nap_ctrl, which is not built yet, and must stop its own clock once ready is high. The circuit draws 326.8 uA at typical at the trimmed code with the extracted core and tap 4 (225.8 uA with the first, schematic core).
      - current bench at typical (supply_current)
    * - R3
      - About 160 whole-circuit transients from enable make one CI pass take about an hour.
      - Serious
-     - Frequency benches start from the settled state and run 0.2 to 0.5 us. Code searches run in one ngspice session through its shared library. One settled transient costs 75 CPU seconds per simulated microsecond at typical with the extracted core, against the plan's 40. The rows of the sign-off run took 1073 s of wall time on 6 cores.
+     - Frequency benches start from the settled state and run 0.2 to 0.5 us. Code searches run in one ngspice session through its shared library. One settled transient costs 75 CPU seconds per simulated microsecond at typical with the extracted core, against the plan's 40. The rows of the sign-off run took 806 s of wall time on 8 cores, and the whole ``.ci/run`` 16 minutes.
      - cpu bench at typical; CI wall time in the README
    * - R4
      - A cap-high MIM unit makes the first trim step over 4% at slow_cold, so half a step can exceed the 2% row.
      - Serious
-     - Every step is an identical pair of MIM units with the switch across the lower one, so C0 follows the MIM corner. This does not close the case. On the drawn core the upper unit is 2 x 2.5 um to hold the code range against the wiring (see C1), and the first step is 5.3% at slow_cold and 4.5% at fast_hot. The three corners trim within 0.03 to 0.96% at codes 5, 1 and 13, but a die midway between two low codes would trim to about 2.6%. A finer least significant step needs a fifth bit, which changes the pins. The case stays open.
+     - Every step is an identical pair of MIM units with the switch across the lower one, so C0 follows the MIM corner. This does not close the case. On the drawn core the upper unit is 2 x 2.5 um to hold the code range against the wiring (see C1), and the first step is 5.3% at slow_cold and 4.5% at fast_hot. The three corners trim within 0.03 to 1.49% at codes 7, 1 and 13, but a die midway between two low codes would trim to about 2.6%. A finer least significant step needs a fifth bit, which changes the pins. The case stays open.
      - range bench at slow_cold and fast_hot (step0_pct, range_ratio); trim bench at every corner (clock_trimmed); mismatch bench (mismatch_code0, mismatch_code15)
    * - R5
      - Two MIM units in series leave a middle node with no DC path, so every operating point is singular.
@@ -70,5 +70,5 @@ The plan was reviewed before any design work, by reading and hand calculation, a
    * - C2
      - The trim table held tt, ss and ff only, so a die from a skewed process would run far from its own temperature-independent rail.
      - Moderate
-     - trim/taps.csv covers tt, ss, ff, sf and fs. sf needs tap 7 (1.337 V) and fs tap 2 (1.087 V). The README gives how production picks a die's row.
+     - trim/taps.csv covers tt, ss, ff, sf and fs, from sweeps of the extracted core. sf needs tap 7 (1.346 V) and fs tap 2 (1.094 V). The README gives how production picks a die's row.
      - drift bench at sf and fs with their own taps, run once outside CI (doc/crossings.md)

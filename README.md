@@ -43,22 +43,22 @@ In this first circuit en drives the regulator enable directly and clkbuf gates c
 
 ## Results
 
-Every figure below comes from one `signoff run signoff/nap_ring.toml` of the circuit and benches as committed here, copied from its spec/table.md. nap_core is its Magic extraction in every row. The regulator, tapdec and clkbuf are schematics, so signoff labels each status "met on the schematic". The corners are typical (tt, 1.8 V, 27 C), slow_cold (ss, res and cap high, 1.62 V, -40 C) and fast_hot (ff, res and cap low, 1.98 V, 85 C).
+Every figure below comes from one `signoff run signoff/nap_ring.toml` of the circuit and benches as committed here, in a `.ci/run` on a clean clone, copied from its spec/table.md. nap_core is its Magic extraction in every row. The regulator, tapdec and clkbuf are schematics, so signoff labels each status "met on the schematic". The corners are typical (tt, 1.8 V, 27 C), slow_cold (ss, res and cap high, 1.62 V, -40 C) and fast_hot (ff, res and cap low, 1.98 V, 85 C).
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| trimmed clock within 2% of 200 MHz at typical | at most 2 | 0.95823 | % | typical | 0.95823 | 0.95823 | met, extracted core |
-| some code within 2% of 200 MHz (extracted core) | at most 2 | 0.95823 | % | typical | 0.034028 | 0.95823 | met, extracted core |
-| duty cycle at the trimmed code (extracted core) | at least 45, at most 55 | 47.753 | % | slow_cold | 47.753 | 48.424 | met, extracted core |
-| drift from -40 to 85 C after trim (extracted core) | at most 2 | 0.84183 | % | typical | 0.27824 | 0.84183 | met, extracted core |
-| drift from -40 to 85 C after trim, stretch | at most 1 | 0.84183 | % | typical | 0.27824 | 0.84183 | met, extracted core (stretch) |
+| trimmed clock within 2% of 200 MHz at typical | at most 2 | 1.4874 | % | typical | 1.4874 | 1.4874 | met, extracted core |
+| some code within 2% of 200 MHz (extracted core) | at most 2 | 1.4874 | % | typical | 0.034028 | 1.4874 | met, extracted core |
+| duty cycle at the trimmed code (extracted core) | at least 45, at most 55 | 47.753 | % | slow_cold | 47.753 | 48.427 | met, extracted core |
+| drift from -40 to 85 C after trim (extracted core) | at most 2 | 0.6394 | % | typical | 0.27824 | 0.6394 | met, extracted core |
+| drift from -40 to 85 C after trim, stretch | at most 1 | 0.6394 | % | typical | 0.27824 | 0.6394 | met, extracted core (stretch) |
 | frequency shift from 1.62 to 1.98 V | at most 0.5 | 0.3017 | % | slow_cold temp=85 | 0.0079845 | 0.3017 | met, extracted core |
 | ring node and output swing, share of their rails | at least 90 | 101.28 | % | slow_cold sample 3 | 101.28 | 101.38 | met, extracted core |
 | code 0 frequency | at least 200 | 206.6 | MHz | slow_cold sample 14 | 206.6 | 214.77 | met, extracted core |
 | code 15 frequency | at most 200 | 121.41 | MHz | slow_cold sample 2 | 116.55 | 121.41 | met, extracted core |
 | enable to output within 1% of its final frequency | at most 2 | 0.79001 | us | slow_cold tap=7 | 0.47795 | 0.79001 | met, extracted core |
 | regulator loop with the ring as its averaged load | at least 50 | 64.142 | deg | slow_cold tap=0 | 64.142 | 79.08 | met, extracted core |
-| supply current with the 100 fF load | at most 400 | 295.14 | uA | typical | 295.14 | 295.14 | met, extracted core |
+| supply current with the 100 fF load | at most 400 | 326.8 | uA | typical | 326.8 | 326.8 | met, extracted core |
 | model frequency against the transistors | at most 1 |  | % |  |  |  | not measured |
 | estimated period jitter from .noise | at most 5 |  | ps |  |  |  | not measured (stretch) |
 | drawn core area | no limit | 9366.1 | um2 | the bounding box of nap_core | 9366.1 | 9366.1 | measured (stretch) |
@@ -68,12 +68,12 @@ Every figure below comes from one `signoff run signoff/nap_ring.toml` of the cir
 | worst setup slack, slow and fast, 5% derate | at least 0 |  | ns |  |  |  | not measured |
 | worst hold slack, slow and fast, 5% derate | at least 0 |  | ns |  |  |  | not measured |
 
-The trim bench kept code 5 at typical, 1 at slow_cold and 13 at fast_hot. `signoff run signoff/nap_core.toml` passes DRC (the kit's KLayout deck and Magic's full rules), LVS and its own rows on nap_core alone:
+The trim bench kept code 7 at typical, 1 at slow_cold and 13 at fast_hot. `signoff run signoff/nap_core.toml` passes DRC (the kit's KLayout deck and Magic's full rules), LVS and its own rows on nap_core alone:
 
 | Row of nap_core | Limit | typical | slow_cold | fast_hot |
 |---|---|---|---|---|
-| f(code 0)/f(code 15) on a bench rail at the table tap | at least 1.44 | 1.71 | 1.77 | 1.64 |
-| n0 swing, share of the rail | at least 90% | 101.3 | 101.3 | 100.9 |
+| f(code 0)/f(code 15) on a bench rail at the table tap | at least 1.44 | 1.70 | 1.77 | 1.64 |
+| n0 swing, share of the rail | at least 90% | 101.2 | 101.3 | 100.9 |
 
 ### Margins at the ends of the code range
 
@@ -87,13 +87,13 @@ Both ends of the range are held by the extracted core. The figures come from the
 | code 15 at fast_hot | nominal | 191.37 MHz | -4.3% |
 | code 14 at fast_hot | nominal | 196.60 MHz | -1.7% |
 
-The first step is large, 5.3% between codes 0 and 1 at slow_cold and 4.5% at fast_hot (range bench, `make review`). A die whose frequency falls midway between two low codes therefore trims to about 2.6%, over the 2% row. The three corners happen to land near a code (0.03 to 0.96%). This is the trim-step case of the design review, and it stays open.
+The first step is large, 5.3% between codes 0 and 1 at slow_cold and 4.5% at fast_hot (range bench, `make review`). A die whose frequency falls midway between two low codes therefore trims to about 2.6%, over the 2% row. The three corners trim to 0.03 to 1.49%. This is the trim-step case of the design review, and it stays open.
 
 ![Tuning curves](doc/plots/tuning.png)
 
 The tuning curves above are from the extracted core with the other blocks as schematics, drawn by `make plots` from the tuning bench at each corner's table tap.
 
-One settled 200 ns transient of the whole circuit takes 75 CPU seconds per simulated microsecond at typical with the extracted core (the cpu bench, run by `make review`). The sign-off run of nap_ring above took 1073 s of wall time for its rows on 6 cores, and its planted fault another 109 s.
+One settled 200 ns transient of the whole circuit takes 75 CPU seconds per simulated microsecond at typical with the extracted core (the cpu bench, run by `make review`). In the `.ci/run` that made the table, the rows of nap_ring took 806 s of wall time on 8 cores and its planted fault another 95 s. The whole `.ci/run` took 16 minutes.
 
 ## Drawn core
 
@@ -152,17 +152,19 @@ benches/crossings/crossings.toml adds the crossings of the corner ranges to the 
 
 ## Trim
 
-trim/taps.csv gives the rail tap of each process corner that the kit models. trim/make_taps.py writes it from sweeps of nap_core over its rail at -40 and 85 C, taking the tap nearest to where the two frequency curves cross. The benches read it through the corner's process.
+trim/taps.csv gives the rail tap of each process corner that the kit models. `make taps` writes it with trim/make_taps.py from sweeps of the extracted nap_core over its rail at -40 and 85 C, taking the tap nearest to where the two frequency curves cross. The benches read it through the corner's process.
 
 | Process | Tap | Rail (V) | Temperature-independent rail (V) |
 |---|---|---|---|
-| tt | 3 | 1.15 | 1.169 |
-| ss | 5 | 1.25 | 1.262 |
-| ff | 2 | 1.10 | 1.091 |
-| sf | 7 | 1.35 | 1.337 |
-| fs | 2 | 1.10 | 1.087 |
+| tt | 4 | 1.20 | 1.177 |
+| ss | 5 | 1.25 | 1.269 |
+| ff | 2 | 1.10 | 1.099 |
+| sf | 7 | 1.35 | 1.346 |
+| fs | 2 | 1.10 | 1.094 |
 
-The skewed corners sit far from the typical rail, and sf is at the top of the tap range. A die trimmed at the typical tap from a skewed wafer would drift by several percent, so production must pick the die's row first. We expect the test to classify each wafer from its scribe-line process monitors (nfet and pfet saturation current), taking the nearest of the five corners, and to write that row's tap. Where a hot test insertion exists, the row can be checked on the die itself: run code 8 at 27 and 85 C at the candidate taps and keep the tap with the smaller change. The capacitor code is then trimmed at 27 C.
+The typical rail lies 2 mV past the middle of taps 3 and 4. The schematic core, with no wiring, put it at 1.169 V and tap 3, and both taps meet the drift row at typical (0.84% at tap 3, 0.64% at tap 4).
+
+The skewed corners sit far from the typical rail, and sf is at the top of the tap range. An sf die at the typical tap would run 146 mV below its own temperature-independent rail, where the ring's frequency moves with temperature (we did not simulate that case), so production must pick the die's row first. We expect the test to classify each wafer from its scribe-line process monitors (nfet and pfet saturation current), taking the nearest of the five corners, and to write that row's tap. Where a hot test insertion exists, the row can be checked on the die itself: run code 8 at 27 and 85 C at the candidate taps and keep the tap with the smaller change. The capacitor code is then trimmed at 27 C.
 
 In the benches the code is found by a bisection over the 16 codes within one ngspice session, after which both codes that bracket 200 MHz are simulated and the nearer by measured frequency is kept.
 
