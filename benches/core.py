@@ -33,7 +33,7 @@ def core_deck(corner, rail):
               "xlm mid vdd 0 0 sky130_fd_pr__nfet_01v8 w=1.2 l=0.15 ad=0.348 as=0.348 pd=2.98 ps=2.98",
               "xlp nx clk_ls vdd vdd sky130_fd_pr__pfet_01v8 w=0.6 l=0.15 ad=0.174 as=0.174 pd=1.78 ps=1.78",
               "xlq nx vdd vdd vdd sky130_fd_pr__pfet_01v8 w=0.6 l=0.15 ad=0.174 as=0.174 pd=1.78 ps=1.78",
-              "cw clk_ls 0 5f",
+              "cw clk_ls 0 5f $ wire estimate, core to clkbuf",
               "",
               "* RUNNING START",
               ".ic v(xc.n0)=0 v(xc.n2)=0 v(xc.n1)={rail0} v(xc.n3)={rail0}",

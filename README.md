@@ -91,13 +91,15 @@ The first step is large, 5.3% between codes 0 and 1 at slow_cold and 4.5% at fas
 
 ![Tuning curves](doc/plots/tuning.png)
 
-The tuning curves above are from the extracted core with the other blocks as schematics, drawn by `make plots` from the tuning bench at each corner's table tap.
+The tuning curves above are from the extracted core with the other blocks as schematics, drawn by doc/plots/tuning.py from the tuning bench at each corner's table tap. The slow_cold and fast_hot curves come from one `make plots`. The typical curve comes from a later `signoff sim signoff/nap_ring.toml tuning --corner typical` after the table moved typical to tap 4, because the taps of the other two corners did not change.
 
 One settled 200 ns transient of the whole circuit takes 75 CPU seconds per simulated microsecond at typical with the extracted core (the cpu bench, run by `make review`). In the `.ci/run` that made the table, the rows of nap_ring took 806 s of wall time on 8 cores and its planted fault another 95 s. The whole `.ci/run` took 16 minutes.
 
 ## Drawn core
 
 layout/nap_core.tcl draws nap_core in Magic from the kit's device generators, and `make layout` writes build/layout/nap_core.gds. The five stages sit in a row in the folded order n0, n4, n1, n3, n2, so no ring track spans more than two slices. Each slice holds one stage, the level shifter's input devices (the real ones on n0, load copies elsewhere) and the node's bank above them. The bank is a 4 x 4 grid of pairs in a common-centroid pattern of its four bits, with the sixteenth pair and a ring of units around the grid as dummies on vss. Units are turned a quarter, so the top plates of a row join in met4 and one drop per slice takes the node down to its stage. The code lines run under the lower units' vss plates. The level shifter's latch and output stage sit below the n0 slice.
+
+The figures below are from `signoff extract signoff/nap_core.toml nap_core` of the committed script, summing each net's extracted capacitors.
 
 | Figure | Value |
 |---|---|
