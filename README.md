@@ -128,6 +128,7 @@ Every bench runs the whole circuit with the 100 fF load on clk. The reference ar
 | startup | deck | settle_us | the circuit from en rising at code 8, taps 0 and 7, until every period lies within 1% of the final one |
 | loop | deck | pm_deg | a running copy gives the ring's average current and capacitance, a second regulator carries them in an .ac loop with the signal injected at vref |
 | current | command | idd_ua | the code search, then 1 us from en rising, mean vdd current over the last 200 ns |
+| jitter | command | period_jitter_ps, rail_ps, stage_ps | an estimate from .noise of the regulated rail (ring as its averaged load) and of n0 of the extracted core held at its switching point, with edge slopes and df/dV from nap_core on a bench rail (doc/jitter.md) |
 | range, op, cpu, tuning | command, deck | review and plot figures | no row; run by `make review` and `make plots` |
 | core | command, in signoff/nap_core.toml | f_code0_mhz, f_code15_mhz, range_ratio, swing_pct | nap_core alone on a bench rail at the table tap (1 Ohm and 10 pF), codes 0 and 15, with clkbuf's input pair on clk_ls |
 
