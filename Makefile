@@ -2,7 +2,7 @@ PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORES ?= $(shell nproc)
 
-.PHONY: all test unit layout signoff taps plots review clean
+.PHONY: all test unit layout signoff taps sweeps plots review clean
 
 # MAIN JOB
 all:
@@ -25,7 +25,15 @@ signoff:
 # GENERATED FILES
 taps: layout
 	signoff extract signoff/nap_core.toml nap_core
-	$(PYTHON) trim/make_taps.py --netlist build/extracted/nap_core.spice
+	$(PYTHON) trim/make_taps.py --netlist build/extracted/nap_core.spice --fits build/taps/fits.json
+
+# LONG SWEEPS ON THE MODEL
+sweeps: layout
+	signoff extract signoff/nap_core.toml nap_core
+	$(PYTHON) trim/make_taps.py --netlist build/extracted/nap_core.spice --fits build/taps/fits.json --out build/taps/taps.csv
+	signoff sim signoff/nap_ring.toml spread --corner typical,slow_cold,fast_hot -j 2 --out build/sweeps/nominal
+	signoff sim signoff/nap_ring.toml spread --corner typical,slow_cold --samples 40 -j 2 --out build/sweeps/spread
+	$(PYTHON) doc/sweeps.py --fits build/taps/fits.json --nominal build/sweeps/nominal --spread build/sweeps/spread --out build/sweeps
 
 # PLOTS
 plots:

@@ -1,21 +1,23 @@
 import argparse
+import json
+import multiprocessing
 import os
-import re
-import subprocess
 import sys
-import tempfile
-from concurrent.futures import ThreadPoolExecutor
+import time
+from dataclasses import asdict
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from napring.bench import RAIL_BASE, RAIL_STEP, spiceinit  # noqa: E402
+from napring import model  # noqa: E402
+from napring.bench import RAIL_BASE, RAIL_STEP  # noqa: E402
 
 PROCESSES = ("tt", "ss", "ff", "sf", "fs")
-TEMPS = (-40, 85)
 RAILS = [round(RAIL_BASE + RAIL_STEP * tap, 3) for tap in range(8)]
-CODE = 8
+TEMPS = (-40, -10, 27, 55, 85)
+FIT_RAILS = (1.00, 1.15, 1.25, 1.35)
+VDD = 1.8
 
 
 def library():
@@ -28,50 +30,27 @@ def library():
     return lib
 
 
-def sweep_deck(process, temp, core):
-    bits = " ".join(f"vc{k} c{k} 0 {1.8 * ((CODE >> k) & 1)}\n" for k in range(4))
-    runs = "\n".join(
-        f"alter vr dc={rail}\n"
-        "tran 10p 220n 0 uic\n"
-        f"meas tran t1 when v(xc.n0)={rail / 2} rise=6\n"
-        f"meas tran t2 when v(xc.n0)={rail / 2} rise=18\n"
-        f"echo \"rail {rail} $&t1 $&t2\"\n"
-        "destroy all"
-        for rail in RAILS)
-    return f"""* ring block rail sweep, {process} at {temp} C
-.lib {library()} {process}
-.include {core}
-.temp {temp}
-vdd vdd 0 1.8
-vr rail 0 {RAILS[0]}
-ven reg_en 0 1.8
-{bits}
-xc vdd 0 rail reg_en c0 c1 c2 c3 clk_ls nap_core
-.ic v(xc.n0)=0 v(xc.n2)=0 v(xc.n1)={RAILS[0]} v(xc.n3)={RAILS[0]}
-.save v(xc.n0)
-.control
-{runs}
-.endc
-.end
-"""
+def points():
+    """Code 8 at every tap's rail, codes 0 and 15 at four rails, each at five temperatures."""
+    return (model.grid(RAILS, TEMPS, (model.TI_CODE,))
+            + model.grid(FIT_RAILS, TEMPS, (0, model.CODES - 1)))
 
 
-def sweep(process, temp, core):
-    with tempfile.TemporaryDirectory(prefix=f"taps_{process}_{temp}_") as folder:
-        spiceinit(folder)
-        Path(folder, "sweep.sp").write_text(sweep_deck(process, temp, core))
-        run = subprocess.run(["ngspice", "-b", "sweep.sp"], cwd=folder,
-                             capture_output=True, text=True, timeout=1800)
-    found = {}
-    for match in re.finditer(r"^rail (\S+) (\S+) (\S+)$", run.stdout, re.M):
-        rail, t1, t2 = (float(x) for x in match.groups())
-        if not t2 > t1 > 0:
-            raise SystemExit(f"make_taps: bad crossings at {process} {temp} C {rail} V")
-        found[rail] = 12 / (t2 - t1)
-    if run.returncode or sorted(found) != RAILS:
-        sys.stderr.write(run.stdout[-3000:] + run.stderr[-3000:])
-        raise SystemExit(f"make_taps: sweep {process} {temp} C failed")
-    return found
+def characterise(job):
+    """Block runs of one process in its own ngspice, and the fit to them."""
+    process, core, folder = job
+    folder = Path(folder) / process
+    folder.mkdir(parents=True, exist_ok=True)
+    started = time.process_time()
+    sweep = model.BlockSweep(folder, [f".lib {library()} {process}", f".include {core}"], VDD)
+    rail, temp, code, freq = sweep.run(points())
+    sweep.close()
+    fit = model.fit_delay(rail, temp, code, freq)
+    return {"process": process,
+            "law": {name: float(value) for name, value in asdict(fit.law).items()},
+            "fit_worst_pct": fit.worst_pct,
+            "points": [[float(x) for x in row] for row in zip(rail, temp, code, freq)],
+            "cpu_s": time.process_time() - started}
 
 
 def crossing(cold, hot):
@@ -84,36 +63,59 @@ def crossing(cold, hot):
                      f"{RAILS[0]} and {RAILS[-1]} V: {diff}")
 
 
+def measured_crossing(result):
+    """The code 8 runs' own crossing, as a check on the model's."""
+    curves = {model.COLD: {}, model.HOT: {}}
+    for rail, temp, code, freq in result["points"]:
+        if code == model.TI_CODE and temp in curves:
+            curves[temp][round(rail, 3)] = freq
+    return crossing(curves[model.COLD], curves[model.HOT])
+
+
 def main():
-    """Writes trim/taps.csv from sweeps of the ring block over its rail at -40 and 85 C.
+    """Writes the trim table from the ring model of each process.
 
-    nap_core runs from an ideal rail at code 8, one ngspice session per process and
-    temperature. The temperature-independent rail is where the two frequency curves
-    cross, and the tap is the nearest 50 mV step to it.
+    nap_core runs on an ideal rail in one ngspice session per process. The stage
+    delay is fitted to the runs, the temperature-independent rail is where the
+    model's code 8 frequencies at -40 and 85 C meet, and the tap is the nearest
+    50 mV step to it.
 
-        python3 trim/make_taps.py [--out trim/taps.csv] [--jobs 2] [--netlist build/extracted/nap_core.spice]
+        python3 trim/make_taps.py [--out trim/taps.csv] [--fits build/taps/fits.json] [--jobs 2]
+                                  [--netlist build/extracted/nap_core.spice]
     """
     parser = argparse.ArgumentParser()
     parser.add_argument("--out", default=str(ROOT / "trim" / "taps.csv"))
-    parser.add_argument("--netlist", default=str(ROOT / "spice" / "nap_core.spice"),
-                        help="nap_core as a schematic or an extraction")
+    parser.add_argument("--netlist", default=str(ROOT / "build" / "extracted" / "nap_core.spice"),
+                        help="nap_core as an extraction or a schematic")
+    parser.add_argument("--fits", default=str(ROOT / "build" / "taps" / "fits.json"),
+                        help="the fitted laws and their runs, for the sweeps")
     parser.add_argument("--jobs", type=int, default=2, help="ngspice runs at once")
     args = parser.parse_args()
     core = Path(args.netlist).resolve()
     if not core.is_file():
         sys.exit(f"make_taps: no nap_core netlist at {core}")
+    fits = Path(args.fits).resolve()
+    fits.parent.mkdir(parents=True, exist_ok=True)
 
-    jobs = [(p, t) for p in PROCESSES for t in TEMPS]
-    with ThreadPoolExecutor(max(1, args.jobs)) as pool:
-        results = dict(zip(jobs, pool.map(lambda job: sweep(*job, core), jobs)))
+    # each worker loads its own ngspice library
+    jobs = [(process, str(core), str(fits.parent)) for process in PROCESSES]
+    with multiprocessing.get_context("spawn").Pool(max(1, args.jobs)) as pool:
+        results = pool.map(characterise, jobs)
 
     source = core.relative_to(ROOT) if core.is_relative_to(ROOT) else core.name
-    lines = [f"# Generated by trim/make_taps.py from sweeps of {source} at -40 and 85 C; do not edit.",
+    lines = [f"# Generated by trim/make_taps.py from the ring model fitted to block runs of {source}; "
+             "do not edit.",
              "process,tap,rail,ti_rail"]
-    for process in PROCESSES:
-        ti_rail = crossing(results[(process, -40)], results[(process, 85)])
-        tap = min(range(8), key=lambda k: abs(RAIL_BASE + RAIL_STEP * k - ti_rail))
-        lines.append(f"{process},{tap},{RAIL_BASE + RAIL_STEP * tap:.2f},{ti_rail:.4f}")
+    for result in results:
+        law = model.StageDelay(**result["law"])
+        ti_rail = model.ti_rail(law)
+        tap = model.nearest_tap(ti_rail)
+        result.update(ti_rail=ti_rail, tap=tap, measured_ti_rail=measured_crossing(result))
+        lines.append(f"{result['process']},{tap},{model.design_rail(tap):.2f},{ti_rail:.4f}")
+        print(f"# {result['process']}: fit within {result['fit_worst_pct']:.3f}%, "
+              f"crossing of the code 8 runs {result['measured_ti_rail']:.4f} V, "
+              f"{result['cpu_s']:.0f} s CPU")
+    fits.write_text(json.dumps({"netlist": str(source), "vdd": VDD, "fits": results}, indent=1) + "\n")
     Path(args.out).write_text("\n".join(lines) + "\n")
     print("\n".join(lines))
 

@@ -1,0 +1,69 @@
+import sys
+import time
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+
+from napring import bench, model  # noqa: E402
+
+
+def main():
+    """Model bench: fit the stage delay to nap_core block runs at the corner, trim the
+    code on the model at 27 C, and compare with the whole circuit at that code.
+
+    Prints error_pct = 100 |f_model / f_circuit - 1| at the corner's temperature,
+    with the model's rail taken from the divider's design ratio and vref.
+    """
+    corner = bench.Corner.from_env()
+    tap = bench.read_tap(corner.process)
+    rail = model.design_rail(tap, corner.vref)
+    started = time.process_time()
+
+    # block runs and fit
+    sweep = model.BlockSweep(corner.workdir, [f".include {corner.header}", f".include {corner.netlist}"],
+                             corner.vdd)
+    fit, points = sweep.fit(temps=sorted(set(model.FIT_TEMPS) | {corner.temp}))
+    sweep.close()
+    law = fit.law
+    print(f"# {points[0].size} block runs in {time.process_time() - started:.0f} s CPU")
+    print("# " + ", ".join(f"{name} {value:.5g}" for name, value in vars(law).items()))
+
+    # trim and tuning on the model
+    found = model.trim_code(law, rail)
+    for temp in (model.COLD, model.ROOM, model.HOT):
+        curve = model.tuning_curve(law, rail, temp) / 1e6
+        print(f"# {temp:g} C: code 0 {curve[0]:.2f} MHz, code 15 {curve[-1]:.2f} MHz, "
+              f"range {curve[0] / curve[-1]:.4f}")
+    f_model = float(model.frequency(law, rail, corner.temp, found.code))
+
+    # whole circuit at the model's code
+    circuit_started = time.process_time()
+    _, _, trimmer = bench.open_bench("model", code=found.code)
+    trimmer.temp = corner.temp
+    trimmer.settle()
+    f_circuit = trimmer.run(found.code)
+    times = trimmer.session.vector("time")
+    window = times > times[-1] - 100e-9
+    rail_circuit = float(np.mean(trimmer.session.vector("xr.rail")[window]))
+    trimmer.session.close()
+    f_at_rail = float(model.frequency(law, rail_circuit, corner.temp, found.code))
+    print(f"# whole circuit in {time.process_time() - circuit_started:.0f} s CPU, "
+          f"rail {rail_circuit:.5f} V against {rail:.5f} V designed")
+    print(f"# model at the circuit's rail: {f_at_rail / 1e6:.3f} MHz, "
+          f"{100 * (f_at_rail / f_circuit - 1):+.3f}%")
+
+    bench.figure("tap", tap)
+    bench.figure("code", found.code)
+    bench.figure("f_mhz", f_model / 1e6)
+    bench.figure("circuit_mhz", f_circuit / 1e6)
+    bench.figure("error_pct", 100 * abs(f_model / f_circuit - 1))
+    bench.figure("rail_offset_mv", 1e3 * (rail_circuit - rail))
+    bench.figure("ti_rail_v", model.ti_rail(law))
+    bench.figure("range_ratio", model.range_ratio(law, rail, corner.temp))
+    bench.figure("fit_worst_pct", fit.worst_pct)
+
+
+if __name__ == "__main__":
+    main()

@@ -1,0 +1,363 @@
+from __future__ import annotations
+
+from dataclasses import astuple, dataclass, fields, replace
+from pathlib import Path
+
+import numpy as np
+from scipy.optimize import brentq, least_squares
+
+from napring import measure
+from napring.bench import RAIL_BASE, RAIL_STEP, TARGET_HZ, bits, spiceinit
+from napring.search import TrimResult, search_code
+from napring.session import Session
+
+__all__ = [
+    "ModelError", "StageDelay", "Fit", "PRIOR",
+    "divider_ratio", "design_rail", "nearest_tap", "frequency", "fit_delay",
+    "crossing_rail", "ti_rail", "trim_code", "tuning_curve", "range_ratio", "drift",
+    "Spread", "low_supply_yield", "trim_yield", "BlockSweep", "block_deck", "grid",
+]
+
+STAGES = 5
+CODES = 16
+TAPS = 8
+KELVIN = 273.15
+ROOM = 27.0            # C, trim temperature and the law's reference
+REFERENCE_RAIL = 1.2   # V, the law's reference rail
+COLD, HOT = -40.0, 85.0
+TI_CODE = 8            # code at which the temperature-independent rail is found
+DESIGN_VREF = 0.9      # V, the reference the divider was designed for
+RAIL_LOW = RAIL_BASE
+RAIL_HIGH = RAIL_BASE + RAIL_STEP * (TAPS - 1)
+
+
+class ModelError(RuntimeError):
+    pass
+
+
+def kelvin(temp):
+    return np.asarray(temp, dtype=float) + KELVIN
+
+
+# RAIL
+
+def divider_ratio(tap):
+    """Rail over vref for a tap, as the divider was designed."""
+    if not 0 <= tap < TAPS:
+        raise ModelError(f"tap {tap} is outside 0 to {TAPS - 1}")
+    return (RAIL_BASE + RAIL_STEP * tap) / DESIGN_VREF
+
+
+def design_rail(tap, vref=DESIGN_VREF):
+    return vref * divider_ratio(tap)
+
+
+def nearest_tap(rail):
+    return min(range(TAPS), key=lambda tap: abs(design_rail(tap) - rail))
+
+
+# STAGE DELAY
+
+@dataclass(frozen=True)
+class StageDelay:
+    """Stage delay tp = tp0 (C/C0) (V/V0) / (I/I0) with an alpha-power drain current.
+
+    C is the node capacitance, I = (T/T0)^-mobility (V - Vt(T))^alpha, and the
+    threshold falls with temperature as a power of T. V0 is 1.2 V and T0 is 27 C.
+    """
+    delay: float            # s, tp at 1.2 V, 27 C, code 0
+    code_step: float        # capacitance of one code step, share of code 0's at 1.2 V, 27 C
+    cap_rail: float         # 1/V, rise of the fixed node capacitance with the rail
+    cap_temp: float         # 1/K, rise of the fixed node capacitance with temperature
+    threshold: float        # V, at 27 C
+    threshold_drift: float  # V/K, fall of the threshold at 27 C
+    threshold_power: float  # the threshold moves as T^power
+    alpha: float            # velocity saturation index
+    mobility: float         # mobility falls as T^-mobility
+
+    def capacitance(self, rail, temp, code):
+        """Node capacitance over its value at code 0, 1.2 V and 27 C."""
+        return (1 + self.cap_rail * (np.asarray(rail) - REFERENCE_RAIL)
+                + self.cap_temp * (np.asarray(temp) - ROOM) + self.code_step * np.asarray(code))
+
+    def threshold_at(self, temp):
+        ratio = kelvin(temp) / kelvin(ROOM)
+        power = self.threshold_power
+        return self.threshold - self.threshold_drift * kelvin(ROOM) * (ratio ** power - 1) / power
+
+    def current(self, rail, temp):
+        """Drain current over its value at 1.2 V and 27 C."""
+        overdrive = np.asarray(rail, dtype=float) - self.threshold_at(temp)
+        if np.any(overdrive <= 0):
+            raise ModelError(f"rail at or below the threshold ({np.min(overdrive):.3f} V overdrive)")
+        mobility = (kelvin(temp) / kelvin(ROOM)) ** -self.mobility
+        return mobility * (overdrive / (REFERENCE_RAIL - self.threshold)) ** self.alpha
+
+    def __call__(self, rail, temp, code):
+        return (self.delay * self.capacitance(rail, temp, code)
+                * (np.asarray(rail) / REFERENCE_RAIL) / self.current(rail, temp))
+
+
+# a typical-corner fit of the extracted core, used only to guess run lengths and start fits
+PRIOR = StageDelay(delay=3.699e-10, code_step=0.04677, cap_rail=0.1699, cap_temp=3.574e-4,
+                   threshold=0.5282, threshold_drift=8.359e-4, threshold_power=0.4161,
+                   alpha=1.888, mobility=0.6531)
+
+BOUNDS = {"delay": (1e-12, 1e-8), "code_step": (0.0, 1.0), "cap_rail": (-2.0, 2.0),
+          "cap_temp": (-1e-2, 1e-2), "threshold": (0.05, 1.0), "threshold_drift": (-5e-3, 5e-3),
+          "threshold_power": (0.05, 4.0), "alpha": (0.8, 3.0), "mobility": (-1.0, 3.0)}
+
+
+def frequency(law, rail, temp, code):
+    """f = 1/(2 N tp)."""
+    return 1.0 / (2 * STAGES * law(rail, temp, code))
+
+
+# FIT
+
+@dataclass(frozen=True)
+class Fit:
+    law: StageDelay
+    residual_pct: np.ndarray   # model over measured frequency, minus one, point by point
+
+    @property
+    def worst_pct(self):
+        return float(np.max(np.abs(self.residual_pct)))
+
+
+def fit_delay(rail, temp, code, freq, start=PRIOR):
+    """Least-squares fit of the stage delay to measured ring frequencies, in log terms."""
+    rail, temp, code, freq = (np.asarray(x, dtype=float).ravel() for x in (rail, temp, code, freq))
+    if not rail.size == temp.size == code.size == freq.size:
+        raise ModelError("rail, temp, code and freq differ in length")
+    if not np.all(np.isfinite(freq)) or np.any(freq <= 0):
+        raise ModelError("a measured frequency is not a positive number")
+    parameters = len(fields(StageDelay))
+    if rail.size < 2 * parameters:
+        raise ModelError(f"{rail.size} points for {parameters} parameters")
+    for name, values, least in (("rails", rail, 3), ("temperatures", temp, 3), ("codes", code, 2)):
+        if np.unique(values).size < least:
+            raise ModelError(f"the fit needs at least {least} {name}")
+
+    measured = 1.0 / (2 * STAGES * freq)
+    start = replace(start, delay=start.delay * float(np.exp(np.mean(np.log(measured / start(rail, temp, code))))))
+    names = [item.name for item in fields(StageDelay)]
+    low, high = zip(*(BOUNDS[name] for name in names))
+
+    def error(values):
+        law = StageDelay(*values)
+        overdrive = rail - law.threshold_at(temp)
+        if np.any(overdrive <= 0):
+            return np.full(rail.size, 10.0)
+        return np.log(law(rail, temp, code) / measured)
+
+    result = least_squares(error, astuple(start), bounds=(low, high), x_scale="jac",
+                           ftol=1e-12, xtol=1e-12, gtol=1e-12, max_nfev=20000)
+    if not result.success:
+        raise ModelError(f"the fit did not converge: {result.message}")
+    law = StageDelay(*result.x)
+    residual = 100 * (measured / law(rail, temp, code) - 1)
+    return Fit(law, residual)
+
+
+# TEMPERATURE-INDEPENDENT RAIL
+
+def crossing_rail(cold, hot, low=RAIL_LOW, high=RAIL_HIGH):
+    """Rail where hot(rail) = cold(rail), with hot the faster one at the low end."""
+    def gap(rail):
+        return hot(rail) / cold(rail) - 1
+
+    below, above = gap(low), gap(high)
+    if not below >= 0 > above:
+        raise ModelError(f"the curves do not cross between {low:.3f} and {high:.3f} V "
+                         f"(hot over cold minus one: {below:+.4f} and {above:+.4f})")
+    if below == 0:
+        return float(low)
+    return float(brentq(gap, low, high, xtol=1e-7))
+
+
+def ti_rail(law, code=TI_CODE):
+    """Rail where f(-40 C) = f(85 C)."""
+    return crossing_rail(lambda rail: frequency(law, rail, COLD, code),
+                         lambda rail: frequency(law, rail, HOT, code))
+
+
+# TRIM AND TUNING
+
+def trim_code(law, rail, temp=ROOM, target_hz=TARGET_HZ) -> TrimResult:
+    """The code that the benches' search would keep, picked on the model."""
+    return search_code(lambda code: float(frequency(law, rail, temp, code)), target_hz, CODES)
+
+
+def tuning_curve(law, rail, temp):
+    return frequency(law, rail, temp, np.arange(CODES))
+
+
+def range_ratio(law, rail, temp):
+    """f(code 0) / f(code 15)."""
+    return float(frequency(law, rail, temp, 0) / frequency(law, rail, temp, CODES - 1))
+
+
+def drift(law, rail, code, temps, reference=ROOM):
+    """Largest |f(T)/f(27 C) - 1| over temps, in percent."""
+    base = frequency(law, rail, reference, code)
+    return float(np.max(np.abs(frequency(law, rail, np.asarray(temps, dtype=float), code) / base - 1)) * 100)
+
+
+# MISMATCH
+
+@dataclass(frozen=True)
+class Spread:
+    """Relative frequency shifts of mismatch samples at codes 0 and 15, one row a sample."""
+    shifts: np.ndarray
+
+    @classmethod
+    def from_samples(cls, code0_hz, code15_hz):
+        fast = np.asarray(code0_hz, dtype=float)
+        slow = np.asarray(code15_hz, dtype=float)
+        if fast.shape != slow.shape or fast.ndim != 1 or fast.size < 3:
+            raise ModelError("the spread needs at least three samples with both codes")
+        if not (np.all(np.isfinite(fast)) and np.all(np.isfinite(slow))):
+            raise ModelError("a sample's frequency is not finite")
+        return cls(np.column_stack([fast / fast.mean() - 1, slow / slow.mean() - 1]))
+
+    @property
+    def sigma(self):
+        return self.shifts.std(axis=0, ddof=1)
+
+    def draw(self, count, seed):
+        """Normal draws with the samples' covariance, about zero."""
+        generator = np.random.default_rng(seed)
+        covariance = np.cov(self.shifts, rowvar=False)
+        return generator.multivariate_normal(np.zeros(2), covariance, size=count, method="eigh")
+
+
+def low_supply_yield(law, rail, temp, spread, draws=200000, seed=1, target_hz=TARGET_HZ):
+    """Share of drawn dies with code 0 above and code 15 below the target.
+
+    Returns the share and each end's margin in its own sigmas.
+    """
+    fast = float(frequency(law, rail, temp, 0))
+    slow = float(frequency(law, rail, temp, CODES - 1))
+    shifts = spread.draw(draws, seed)
+    good = (fast * (1 + shifts[:, 0]) > target_hz) & (slow * (1 + shifts[:, 1]) < target_hz)
+    sigma = spread.sigma
+    return (float(np.mean(good)),
+            (fast / target_hz - 1) / sigma[0],
+            (1 - slow / target_hz) / sigma[1])
+
+
+def trim_yield(law, rail, spread, limit_pct=2.0, draws=20000, seed=1, target_hz=TARGET_HZ):
+    """Trimmed error at 27 C of drawn dies, with each die's shift taken linear in the code.
+
+    Returns the share within limit_pct and the largest error in percent.
+    """
+    curve = tuning_curve(law, rail, ROOM)
+    weight = np.arange(CODES) / (CODES - 1)
+    shifts = spread.draw(draws, seed)
+    dies = curve * (1 + np.outer(shifts[:, 0], 1 - weight) + np.outer(shifts[:, 1], weight))
+    errors = np.empty(draws)
+    for index, die in enumerate(dies):
+        found = search_code(lambda code: float(die[code]), target_hz, CODES)
+        errors[index] = abs(found.frequency / target_hz - 1) * 100
+    return float(np.mean(errors <= limit_pct)), float(errors.max())
+
+
+# BLOCK RUNS
+
+SETTLE_PERIODS = 2     # periods dropped after the start from .ic
+PERIODS = 4            # periods measured
+STEP_PS = 20           # the whole-circuit benches' step
+
+# a corner's own fit: 48 runs, about 80 s of CPU at typical
+FIT_RAILS = (1.00, 1.15, 1.25, 1.35)
+FIT_TEMPS = (-40, -10, 27, 85)
+FIT_CODES = (0, 7, 15)
+
+
+def grid(rails, temps, codes):
+    """Every combination, ordered so that neighbouring runs are alike."""
+    return [(float(rail), float(temp), int(code))
+            for temp in temps for code in codes for rail in rails]
+
+
+def block_deck(models, vdd, title="nap_core block sweep"):
+    """nap_core on an ideal rail, reg_en and code pins through 1 kOhm from their levels."""
+    lines = [f"* {title}", *models, "",
+             "* SUPPLIES",
+             f".param supply={vdd} rail0={REFERENCE_RAIL} code=0",
+             "vdd vdd 0 {supply}",
+             "vrail rail 0 {rail0}",
+             "ven reg_en_src 0 {supply}",
+             "ren reg_en_src reg_en 1k",
+             "",
+             "* CODE PINS", *bits("c", "code", 4, "supply"), "",
+             "* CORE AND ITS LOAD",
+             "xc vdd 0 rail reg_en c0 c1 c2 c3 clk_ls nap_core",
+             "cls clk_ls 0 10f $ clkbuf's input pair and the 5 fF wire estimate",
+             "",
+             "* RUNNING START",
+             ".ic v(xc.n0)=0 v(xc.n2)=0 v(xc.n1)={rail0} v(xc.n3)={rail0}",
+             ".save v(xc.n0)",
+             f".tran {STEP_PS}p 100n",
+             ".end", ""]
+    return "\n".join(lines)
+
+
+class BlockSweep:
+    """One ngspice session on the block deck, run point by point."""
+
+    def __init__(self, workdir, models, vdd, name="block"):
+        workdir = Path(workdir)
+        path = workdir / f"{name}.sp"
+        path.write_text(block_deck(models, vdd))
+        spiceinit(workdir)
+        self.session = Session(workdir)
+        self.session.load(str(path))
+        self.measured = {}
+
+    def _guess(self, rail, temp, code):
+        """Period from the prior law, scaled by the nearest point already run."""
+        def prior(point):
+            return 2 * STAGES * float(PRIOR(*point))
+
+        point = (rail, temp, code)
+        if not self.measured:
+            return 1.5 * prior(point)
+        nearest = min(self.measured, key=lambda known: (abs(known[0] - rail) / 0.35
+                                                        + abs(known[1] - temp) / 125
+                                                        + abs(known[2] - code) / 15))
+        return prior(point) * self.measured[nearest] / prior(nearest)
+
+    def frequency(self, rail, temp, code, attempts=4):
+        stop = (SETTLE_PERIODS + PERIODS + 1) * 1.1 * self._guess(rail, temp, code)
+        self.session.command(f"alterparam rail0={rail:.6f}")
+        self.session.command(f"alterparam code={code}")
+        for _ in range(attempts):
+            self.session.command("reset")
+            self.session.command(f"option temp={temp}")
+            self.session.command(f"tran {STEP_PS}p {stop * 1e9:.3f}n")
+            time = self.session.vector("time")
+            node = self.session.vector("xc.n0")
+            rises = measure.crossings(time, node, rail / 2, "rise")
+            if rises.size >= SETTLE_PERIODS + PERIODS + 1:
+                hz = measure.frequency(time, node, rail / 2, periods=PERIODS)
+                self.measured[(rail, temp, code)] = 1.0 / hz
+                return hz
+            stop *= 1.6
+        raise ModelError(f"nap_core gave {rises.size} rises in {stop / 1.6 * 1e9:.0f} ns "
+                         f"at {rail:.3f} V, {temp:g} C, code {code}")
+
+    def run(self, points):
+        """Frequencies at (rail, temp, code) points, as four arrays."""
+        rows = [(rail, temp, code, self.frequency(rail, temp, code)) for rail, temp, code in points]
+        return tuple(np.array(column, dtype=float) for column in zip(*rows))
+
+    def fit(self, rails=FIT_RAILS, temps=FIT_TEMPS, codes=FIT_CODES):
+        """Runs the grid and fits the stage delay to it."""
+        points = self.run(grid(rails, temps, codes))
+        return fit_delay(*points), points
+
+    def close(self):
+        self.session.close()
+

@@ -2,7 +2,7 @@
 
 nap-ring is a crystal-free 200 MHz clock IP for an industrial microcontroller on SKY130. A five-stage inverter ring runs from its own regulated rail, and the rail is held at the supply where the ring's frequency does not move with temperature. A 4-bit bank of MIM capacitor pairs on every ring node trims the frequency at 27 C, so the rail never has to leave that point. A cross-coupled level shifter restores 1.8 V swing and an inverter buffer drives the clk pin.
 
-Every block is hand-written SPICE on the kit's 1.8 V devices. The core (ring, banks and level shifter) is drawn in Magic from the kit's device generators, and every row simulates its capacitance-only extraction. The regulator, tap decoder and clock buffer are simulated as schematics with estimated wire loads. The enable controller and the model are not built yet (see Open items below).
+Every block is hand-written SPICE on the kit's 1.8 V devices. The core (ring, banks and level shifter) is drawn in Magic from the kit's device generators, and every row simulates its capacitance-only extraction. The regulator, tap decoder and clock buffer are simulated as schematics with estimated wire loads. The enable controller is not built yet (see Open items below). A Python model of the ring (napring/model.py) is fitted to block runs at each corner and checked against the whole circuit.
 
 ## Block diagram
 
@@ -122,6 +122,8 @@ Every bench runs the whole circuit with the 100 fF load on clk. The reference ar
 | Bench | Kind | Figures | What it runs |
 |---|---|---|---|
 | trim | command | error_pct, duty_pct | the table tap and the code search at the corner |
+| model | command | error_pct, f_mhz, circuit_mhz, ti_rail_v, range_ratio, fit_worst_pct | nap_core block runs on a bench rail (rails, temperatures and codes), the model's fit to them, the model's code at 27 C, then the whole circuit at that code and the row's temperature |
+| spread | command | no row | codes 0 and 15 of nap_core on a bench rail, for the model's Monte Carlo in `make sweeps` |
 | drift | command | drift_pct | the code search at 27 C, then the largest \|f(T)/f(27 C) - 1\| at -40, -15, 10, 35, 60 and 85 C |
 | supply | command | shift_pct | code 8 at 1.62 and 1.98 V, at -40, 27 and 85 C |
 | mismatch | command | f_code0_mhz, f_code15_mhz, swing_pct | codes 0 and 15 at slow_cold for each of 40 seeds, swing of n0 over the rail and of clk over vdd |
@@ -141,7 +143,8 @@ benches/crossings/crossings.toml adds the crossings of the corner ranges to the 
 | `make` | the main job: the whole circuit at typical, trimmed by the code search, printing the trimmed frequency, error and duty at clk, then the supply current from enable |
 | `make test` | the unit tests, the layout, then `signoff run` on every configuration in signoff/ and the pending list |
 | `make layout` | draws nap_core into build/layout/nap_core.gds |
-| `make taps` | rewrites trim/taps.csv from rail sweeps of the ring block |
+| `make taps` | rewrites trim/taps.csv from the ring model, fitted to block runs of the extracted nap_core at each process |
+| `make sweeps` | the long temperature sweeps and the Monte Carlo on the model, recorded in doc/sweeps.md |
 | `make plots` | the tuning curves and the layout picture in doc/plots |
 | `make review` | the design review's runs (phase margin at slow_cold, current, code range, operating point, CPU time) |
 
@@ -151,21 +154,21 @@ benches/crossings/crossings.toml adds the crossings of the corner ranges to the 
 
 - ngspice 45 with its shared library (libngspice), Magic, and the sky130A PDK under PDK_ROOT. `make plots` also needs the klayout module in $PYTHON_EXE.
 - `signoff`, the project's sign-off command, which the project needs and does not contain. It runs every bench at the specification's corners and judges each figure against the locked limits. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in signoff/pending.
-- Python 3.11 with numpy, spicelib and pytest (requirements.txt). ngspice raw files are read by spicelib, a maintained reader, behind our own checks of the file's structure in napring/raw.py.
+- Python 3.11 with numpy, scipy, spicelib and pytest (requirements.txt). ngspice raw files are read by spicelib, a maintained reader, behind our own checks of the file's structure in napring/raw.py.
 
 ## Trim
 
-trim/taps.csv gives the rail tap of each process corner that the kit models. `make taps` writes it with trim/make_taps.py from sweeps of the extracted nap_core over its rail at -40 and 85 C, taking the tap nearest to where the two frequency curves cross. The benches read it through the corner's process.
+trim/taps.csv gives the rail tap of each process corner that the kit models. `make taps` writes it with trim/make_taps.py. For each process it runs the extracted nap_core from a bench rail at every tap's rail and five temperatures, fits the model's stage delay to those runs (napring/model.py), and takes the tap nearest to the rail where the model's code 8 curves at -40 and 85 C cross. It also checks the model's crossing against the runs' own. The benches read the table through the corner's process.
 
 | Process | Tap | Rail (V) | Temperature-independent rail (V) |
 |---|---|---|---|
-| tt | 4 | 1.20 | 1.177 |
-| ss | 5 | 1.25 | 1.269 |
-| ff | 2 | 1.10 | 1.099 |
-| sf | 7 | 1.35 | 1.346 |
-| fs | 2 | 1.10 | 1.094 |
+| tt | 4 | 1.20 | 1.1775 |
+| ss | 5 | 1.25 | 1.2677 |
+| ff | 2 | 1.10 | 1.0988 |
+| sf | 7 | 1.35 | 1.3363 |
+| fs | 2 | 1.10 | 1.0947 |
 
-The typical rail lies 2 mV past the middle of taps 3 and 4. The schematic core, with no wiring, put it at 1.169 V and tap 3, and both taps meet the drift row at typical (0.84% at tap 3, 0.64% at tap 4).
+The typical rail lies 2.5 mV past the middle of taps 3 and 4. The schematic core, with no wiring, put it at 1.169 V and tap 3, and both taps meet the drift row at typical (0.84% at tap 3, 0.64% at tap 4).
 
 The skewed corners sit far from the typical rail, and sf is at the top of the tap range. An sf die at the typical tap would run 146 mV below its own temperature-independent rail, where the ring's frequency moves with temperature (we did not simulate that case), so production must pick the die's row first. We expect the test to classify each wafer from its scribe-line process monitors (nfet and pfet saturation current), taking the nearest of the five corners, and to write that row's tap. Where a hot test insertion exists, the row can be checked on the die itself: run code 8 at 27 and 85 C at the candidate taps and keep the tap with the smaller change. The capacitor code is then trimmed at 27 C.
 
@@ -173,7 +176,7 @@ In the benches the code is found by a bisection over the 16 codes within one ngs
 
 ## Open items
 
-signoff/pending lists everything that is not met or not built, and CI prints it after every run. Every binding row that has a bench is met with the extracted core. The model and its agreement row, the jitter estimate, the enable controller with its logic bench and flow rows, two of the four planted faults, the two-ring mode and the datasheet are not built yet. The trim step at the low codes is larger than the 2% row allows for a die that falls midway between two codes (see Margins above).
+signoff/pending lists everything that is not met or not built, and CI prints it after every run. Every binding row that has a bench is met with the extracted core. The enable controller with its logic bench and flow rows, two of the four planted faults, the two-ring mode and the datasheet are not built yet. The trim step at the low codes is larger than the 2% row allows for a die that falls midway between two codes (see Margins above).
 
 The two planted faults that exist are patches in tests/faults/: a tap decoder whose T3 gate has its TAP1 and TAP0 nfets in parallel (caught by clock_trimmed at fast_hot), and a bank switch that loses its via to the middle node in layout/nap_core.tcl (caught by LVS of nap_core).
 
