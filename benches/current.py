@@ -9,15 +9,16 @@ from napring import bench, measure  # noqa: E402
 from napring.search import search_code  # noqa: E402
 
 ENABLE_NS = 20
-STOP_NS = 1000
+STOP_NS = 1500
 WINDOW_NS = 200
 
 
 def main():
     """Supply current bench: code search at the corner, then the whole circuit from enable.
 
-    Prints idd_ua, the mean current into the vdd pin over the last 200 ns of a 1 us
-    run from en rising, with the trimmed code and the 100 fF load on clk.
+    Prints idd_ua, the mean current into the vdd pin over the last 200 ns of a 1.5 us
+    run from en rising, with the routed nap_ctrl, the trimmed code and the 100 fF
+    load on clk. The window lies after ready, with the counter's clock stopped.
     """
     # trim
     corner, tap, trimmer = bench.open_bench("current_trim")
@@ -26,7 +27,7 @@ def main():
 
     # from enable at the trimmed code
     deck = corner.workdir / "current.sp"
-    deck.write_text(bench.deck(corner, tap, code=found.code, save=("clk",), stop_ns=STOP_NS,
+    deck.write_text(bench.deck(corner, tap, code=found.code, save=("clk", "ready"), stop_ns=STOP_NS,
                                enable_ns=ENABLE_NS, title="nap_ring current bench"))
     session = trimmer.session
     session.load(str(deck))
@@ -37,6 +38,9 @@ def main():
     window = time >= time[-1] - WINDOW_NS * 1e-9
     mean = np.trapezoid(supply[window], time[window]) / (time[window][-1] - time[window][0])
     freq = measure.frequency(time, clk, corner.vdd / 2, periods=20)
+    ready = measure.crossings(time, session.vector("ready"), corner.vdd / 2, "rise")
+    if len(ready) != 1 or ready[0] > time[window][0]:
+        raise bench.BenchError("ready did not rise once before the averaging window")
 
     print(f"# code {found.code}, {freq / 1e6:.3f} MHz at clk over the last 20 periods")
     bench.figure("code", found.code)

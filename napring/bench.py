@@ -70,30 +70,65 @@ def rail_of(tap):
     return RAIL_BASE + RAIL_STEP * tap
 
 
-def top_subckt():
-    """nap_ring's own subcircuit; its cells come from the sign-off netlist."""
-    text = TOP.read_text()
-    return "\n".join(line for line in text.splitlines()
-                     if not line.lower().startswith(".include"))
+IDLE_CTRL = """* NAP_CTRL IDLE AFTER READY
+* Settled decks start with the rail up and the gate open, where only nap_ctrl's clock
+* gate switches, so they keep that cell and drive reg_en and ready from en.
+xidle_en en vss vss vdd vdd reg_en sky130_fd_sc_hd__buf_2
+xidle_ready en vss vss vdd vdd ready sky130_fd_sc_hd__buf_1
+xidle_gate clk_ls en vss vss vdd vdd gclk sky130_fd_sc_hd__dlclkp_1"""
 
 
-def bits(name, value, count, vdd):
-    """Static logic pins, each through 1 kOhm from its level."""
+def top_subckt(idle=False):
+    """nap_ring's own subcircuit; its cells come from the sign-off netlist.
+
+    With idle, nap_ctrl is replaced by its state after ready (IDLE_CTRL).
+    """
+    lines = []
+    for line in TOP.read_text().splitlines():
+        if line.lower().startswith(".include"):
+            continue
+        if idle and line.startswith("xctrl "):
+            lines.append(IDLE_CTRL)
+            continue
+        lines.append(line)
+    return "\n".join(lines)
+
+
+def bits(name, value, count, vdd, ramp_ns=None):
+    """Static logic pins, each through 1 kOhm from its level, ramped with the supply if asked."""
     lines = []
     for k in range(count):
-        lines.append(f"v{name}{k} {name}{k}_src 0 {{{vdd}*(floor({value}/{2**k})-2*floor({value}/{2**(k+1)}))}}")
+        level = f"{{{vdd}*(floor({value}/{2**k})-2*floor({value}/{2**(k+1)}))}}"
+        if ramp_ns is not None:
+            level = f"pwl(0 0 {ramp_ns}n {level})"
+        lines.append(f"v{name}{k} {name}{k}_src 0 {level}")
         lines.append(f"r{name}{k} {name}{k}_src {name}{k} 1k")
     return lines
 
 
+DRIVER = ("xend {pin} {pin}_src 0 0 sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26",
+          "xenu {pin} {pin}_src bench bench sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94")
+
+
+def driver(pin, source):
+    """An inverter-sized pin driver from the bench supply, inverting its source."""
+    return [f"v{pin} {pin}_src 0 {source}"] + [line.format(pin=pin).replace("xen", f"x{pin}")
+                                               for line in DRIVER]
+
+
 def deck(corner, tap, code=8, vdd=None, stop_ns=200, step_ps=20, save=("clk",),
-         settled=None, enable_ns=None, title="nap_ring frequency bench"):
+         settled=None, enable_ns=None, disable_ns=None, ramp_ns=None, por_ns=None,
+         title="nap_ring frequency bench"):
     """A transient of the whole circuit around the sign-off run's models and cells.
 
-    Code and supply are parameters, so one session can step them. It starts from
-    the settled state, or with enable_ns from everything off and en rising then.
-    settled maps the pass gate, Miller node and rail to their voltages. Without it
-    they start from guesses and the first run settles them.
+    Code and supply are parameters, so one session can step them. Three starts:
+    - settled (default): rail and ring from .ic, nap_ctrl idle with its gate open.
+      settled maps the pass gate, Miller node and rail to their voltages. Without
+      it they start from guesses and the first run settles them.
+    - enable_ns: vdd up, everything off, the routed nap_ctrl, por_n released at
+      half of enable_ns, en rising at enable_ns and falling at disable_ns if given.
+    - ramp_ns: vdd, the references and en ramp up together from 0 over ramp_ns,
+      with en tied high and por_n released at por_ns.
     """
     vdd = corner.vdd if vdd is None else vdd
     rail = rail_of(tap)
@@ -101,38 +136,62 @@ def deck(corner, tap, code=8, vdd=None, stop_ns=200, step_ps=20, save=("clk",),
     pg = settled.get("pg", vdd - 0.75)
     mil = settled.get("mil", rail)
     rail_ic = settled.get("rail", rail)
+    idle = enable_ns is None and ramp_ns is None
+
+    # supplies, steady or ramped
+    if ramp_ns is None:
+        supply, reference, bias = "{supply}", f"{corner.vref}", f"{corner.ibias}"
+    else:
+        supply = f"pwl(0 0 {ramp_ns}n {{supply}})"
+        reference = f"pwl(0 0 {ramp_ns}n {corner.vref})"
+        bias = f"pwl(0 0 {ramp_ns}n {corner.ibias})"
+
+    # pin drivers invert, so a source at supply holds its pin low
+    if enable_ns is not None:
+        en_src = f"pwl(0 {{supply}} {enable_ns}n {{supply}} {enable_ns + 0.1}n 0"
+        if disable_ns is not None:
+            en_src += f" {disable_ns}n 0 {disable_ns + 0.1}n {{supply}}"
+        en_src += ")"
+        por_src = f"pwl(0 {{supply}} {enable_ns / 2}n {{supply}} {enable_ns / 2 + 0.1}n 0)"
+    elif ramp_ns is not None:
+        en_src = "0"
+        por_src = f"pwl(0 {{supply}} {por_ns}n {{supply}} {por_ns + 0.1}n 0)"
+    else:
+        en_src, por_src = "0", "0"
+
     lines = [f"* {title}",
              f".include {corner.header}",
              f".include {corner.netlist}",
-             top_subckt(),
+             "* KLU runs the routed nap_ctrl about 1.5 times faster than the default solver"
+             if not idle else "",
+             ".option klu" if not idle else "",
+             top_subckt(idle=idle),
              "",
              "* SUPPLY AND REFERENCES",
              f".param supply={vdd} code={code} tapval={tap} pg0={pg} mil0={mil} rail0={rail_ic}",
-             "vdd vdd 0 {supply}",
-             "* bench supply for the bias source and the enable driver, kept out of i(vdd)",
-             "vbench bench 0 {supply}",
-             f"vref vref_src 0 {corner.vref}",
+             f"vdd vdd 0 {supply}",
+             "* bench supply for the bias source and the pin drivers, kept out of i(vdd)",
+             f"vbench bench 0 {supply}",
+             f"vref vref_src 0 {reference}",
              "rref vref_src vref 10k",
              "cref vref 0 1p",
-             f"ibias bench ibias {corner.ibias}",
+             f"ibias bench ibias {bias}",
              "rbias bench ibias 10meg",
              "cbias ibias 0 1p",
              "",
-             "* ENABLE DRIVER",
-             "ven en_src 0 0" if enable_ns is None else
-             f"ven en_src 0 pwl(0 {{supply}} {enable_ns}n {{supply}} {enable_ns + 0.1}n 0)",
-             "xend en en_src 0 0 sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26",
-             "xenu en en_src bench bench sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94",
-             "",
-             "* TRIM PINS"]
-    lines += bits("tap", "tapval", 3, "supply")
-    lines += bits("c", "code", 4, "supply")
+             "* ENABLE AND RESET DRIVERS, 100 ps edges"]
+    lines += driver("en", en_src)
+    lines += driver("por_n", por_src)
+    lines += ["", "* TRIM PINS"]
+    lines += bits("tap", "tapval", 3, "supply", ramp_ns)
+    lines += bits("c", "code", 4, "supply", ramp_ns)
     lines += ["",
               "* DEVICE UNDER TEST AND LOAD",
-              "xr vdd 0 en tap0 tap1 tap2 c0 c1 c2 c3 vref ibias clk nap_ring",
+              "xr vdd 0 en por_n tap0 tap1 tap2 c0 c1 c2 c3 vref ibias clk ready nap_ring",
               "cload clk 0 100f",
+              "cready ready 0 10f   $ one gate and its wire",
               ""]
-    if enable_ns is None:
+    if idle:
         lines += ["* SETTLED STATE",
                   ".ic v(xr.rail)={rail0} v(xr.xreg.pg)={pg0} v(xr.xreg.mil)={mil0}",
                   ".ic v(xr.xcore.n0)=0 v(xr.xcore.n2)=0 v(xr.xcore.n1)={rail0} v(xr.xcore.n3)={rail0}",

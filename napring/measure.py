@@ -182,6 +182,28 @@ def settle_time(t, v, level, final_hz, tol: float = 0.01, start: float = 0.0) ->
     return float(rises[first] - start)
 
 
+def shortest_phase(t, v, level) -> float:
+    """Shortest high or low phase between the first rise and the last fall.
+
+    A runt cut by a gate shows as a high phase, or a low phase between two high
+    ones, far shorter than its neighbours.
+    """
+    t, v = _waveform(t, v)
+    rises = crossings(t, v, level, "rise")
+    falls = crossings(t, v, level, "fall")
+    if rises.size == 0:
+        raise MeasureError(f"no rising crossing of {level:g}")
+    falls = falls[falls > rises[0]]
+    if falls.size == 0:
+        raise MeasureError(f"no falling crossing of {level:g} after the first rise")
+    rises = rises[rises < falls[-1]]
+
+    # rises and falls alternate from here, a rise first and a fall last
+    high = falls - rises
+    low = rises[1:] - falls[:-1]
+    return float(min(high.min(), low.min()) if low.size else high.min())
+
+
 # CORNERS
 
 def worst(values, sense: str) -> tuple[str, float]:

@@ -1,9 +1,9 @@
-.subckt clkbuf vdd vss in en out
-* GATE
-xna1 nx in mid vss sky130_fd_pr__nfet_01v8 w=1.2 l=0.15 ad=0.348 as=0.348 pd=2.98 ps=2.98   $ stacked pair, fast fall of nx
-xna2 mid en vss vss sky130_fd_pr__nfet_01v8 w=1.2 l=0.15 ad=0.348 as=0.348 pd=2.98 ps=2.98   $ matches xna1
-xpa1 nx in vdd vdd sky130_fd_pr__pfet_01v8 w=0.6 l=0.15 ad=0.174 as=0.174 pd=1.78 ps=1.78   $ weak, slow rise of nx
-xpa2 nx en vdd vdd sky130_fd_pr__pfet_01v8 w=0.6 l=0.15 ad=0.174 as=0.174 pd=1.78 ps=1.78   $ matches xpa1
+.subckt clkbuf vdd vss in out
+* INPUT INVERTER
+* The clock gate's hvt pull-up delays gclk's rise, most at slow_cold, so this stage
+* takes a strong pull-down to win the high phase back.
+xn0 nx in vss vss sky130_fd_pr__nfet_01v8 w=1.6 l=0.15 ad=0.464 as=0.464 pd=3.78 ps=3.78   $ fast fall of nx, duty 48.0% at slow_cold against 46.1% with 0.6 um
+xp0 nx in vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ minimum, slow rise of nx
 
 * TAPER OF ABOUT FOUR INTO 100 fF
 * Every stage favours the path to a rising out, which lengthens the high phase by

@@ -2,15 +2,17 @@
 .include regulator.spice
 .include tapdec.spice
 .include clkbuf.spice
+.include nap_ctrl.spice
 
-* en drives reg_en directly until the enable controller exists
-.subckt nap_ring vdd vss en tap0 tap1 tap2 c0 c1 c2 c3 vref ibias clk
+.subckt nap_ring vdd vss en por_n tap0 tap1 tap2 c0 c1 c2 c3 vref ibias clk ready
 xdec vdd vss tap0 tap1 tap2 t1 t2 t3 t4 t5 t6 t7 tapdec
-xreg vdd vss en vref ibias t1 t2 t3 t4 t5 t6 t7 rail regulator
-xcore vdd vss rail en c0 c1 c2 c3 clk_ls nap_core
-xbuf vdd vss clk_ls en clk clkbuf
+xreg vdd vss reg_en vref ibias t1 t2 t3 t4 t5 t6 t7 rail regulator
+xcore vdd vss rail reg_en c0 c1 c2 c3 clk_ls nap_core
+xctrl vdd vss en por_n clk_ls reg_en gclk ready nap_ctrl
+xbuf vdd vss gclk clk clkbuf
 
 * WIRE ESTIMATES BETWEEN BLOCKS
 cwr rail vss 20f   $ wire estimate, regulator to ring
-cwo clk_ls vss 5f   $ wire estimate, core to clkbuf
+cwo clk_ls vss 5f   $ wire estimate, core to nap_ctrl
+cwg gclk vss 5f   $ wire estimate, nap_ctrl to clkbuf
 .ends nap_ring

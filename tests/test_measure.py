@@ -4,7 +4,7 @@ import numpy as np
 import pytest
 
 from napring.measure import (MeasureError, crossings, duty, frequency, period, settle_time,
-                             swing_pct, worst)
+                             shortest_phase, swing_pct, worst)
 
 FREQUENCY = 200e6
 PERIOD = 1 / FREQUENCY
@@ -215,3 +215,23 @@ def test_worst_rejects_bad_input():
         worst({"typical": 1.0}, "maximum")
     with pytest.raises(MeasureError):
         worst([("typical", 1.0, 2.0)], "max")
+
+
+def test_shortest_phase_finds_a_runt():
+    t = np.linspace(0, 100e-9, 100001)
+    clock = (np.sin(2 * np.pi * 200e6 * t) > 0).astype(float)
+    clock[(t > 40.2e-9) & (t < 41.0e-9)] = 0.0   # high phase cut to 0.2 ns
+    assert shortest_phase(t, clock, 0.5) == pytest.approx(0.2e-9, rel=0.02)
+
+
+def test_shortest_phase_of_a_clean_gated_clock():
+    t = np.linspace(0, 100e-9, 100001)
+    clock = (np.sin(2 * np.pi * 200e6 * t) > 0).astype(float)
+    clock[(t < 20e-9) | (t > 80e-9)] = 0.0
+    assert shortest_phase(t, clock, 0.5) == pytest.approx(2.5e-9, rel=0.01)
+
+
+def test_shortest_phase_raises_without_edges():
+    t = np.linspace(0, 10e-9, 101)
+    with pytest.raises(MeasureError):
+        shortest_phase(t, np.zeros_like(t), 0.5)

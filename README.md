@@ -7,39 +7,46 @@ Every block is hand-written SPICE on the kit's 1.8 V devices. The core (ring, ba
 ## Block diagram
 
 ```
-        vref   ibias   en (reg_en)        tap[2:0]
-          |      |      |                     |
-      +---v------v------v-----+  t[7:1]  +----v---+
-      | regulator             |<---------| tapdec |
-      |  ota5t, pfet pass,    |          +--------+
-      |  Miller C, MIM decap, |
-      |  res_high_po divider  |
-      +-----------+-----------+
+        vref   ibias      reg_en                tap[2:0]
+          |      |     +-----------+                |
+      +---v------v-----v+          |   t[7:1]  +----v---+
+      | regulator       |          +-----------| tapdec |
+      |  ota5t, pfet pass,         |           +--------+
+      |  Miller C, MIM decap,      |
+      |  res_high_po divider       |
+      +-----------+----+           |
                   | rail, 1.00 to 1.35 V
       +-----------v-------------------------+
       | nap_core                            |<-- code[3:0]
-      |  ring5 + 5 x capbank + levelshift   |
+      |  ring5 + 5 x capbank + levelshift   |<-- reg_en
       +-----------+-------------------------+
-                  | clk_ls, vdd swing
+                  | clk_ls, vdd swing      |
+      en ----->+--v----------------+ reg_en
+      por_n -->| nap_ctrl          |-------+
+               |  synchroniser,    |--> ready
+               |  ready counter,   |
+               |  clock gate       |
+               +--+----------------+
+                  | gclk
             +-----v-----+
-      en -->| clkbuf    |--> clk (100 fF)
-            | NAND, 3 x |
+            | clkbuf    |--> clk (100 fF)
+            | 4 stages  |
             +-----------+
 ```
-
-In this first circuit en drives the regulator enable directly and clkbuf gates clk with a NAND on en.
 
 ## Ports
 
 | Pin | Direction | Function |
 |---|---|---|
 | vdd, vss | supply | 1.62 to 1.98 V |
-| en | input | high runs the regulator and passes the clock, low grounds the rail and holds clk low |
+| en | input | high starts the regulator at once and opens the clock gate once the rail has settled. Low closes the gate in a low phase of clk, then grounds the rail |
+| por_n | input | low clears every flop of nap_ctrl asynchronously. Released once vdd is up, so en may be tied high |
 | tap[2:0] | input | rail = 1.00 V + 50 mV x tap, set per process corner from the trim table, changed only while en is low |
 | code[3:0] | input | capacitor steps added on every ring node, 0 is the fastest, changed only while en is low |
 | vref | analog input | 0.9 V reference, a gate input only |
 | ibias | analog input | 5 uA sunk into a diode-connected nfet |
-| clk | output | 1.8 V clock into a 100 fF load |
+| clk | output | 1.8 V clock into a 100 fF load, low while disabled and until ready |
+| ready | output | high once clk runs, 128 ring cycles after the synchronised en |
 
 ## Results
 

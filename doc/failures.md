@@ -57,3 +57,8 @@ We redrew the banks with the units turned a quarter, so the top plates of a row 
 
 A pair of equal units switches half a unit, while its off state adds another half unit to C0. With 17 fF of fixed wiring a node the relative step was too small for the spread between slow_cold and fast_hot.
 We made the upper unit of every pair 2 x 2.5 um and kept the lower unit at the minimum 2 x 2 um. The step grows by about 30% and the off state by about 12%. On the extraction the range at fast_hot is 1.64, and code 0 at slow_cold lies 10% above code 15 at fast_hot. The ring stage grew from 1.92/3.84 um to 2.52/5.04 um to bring the frequency back to 200 MHz, which puts slow_cold's code 0 at +5.6% (mean of 40 samples, +3.3% for the lowest) and fast_hot's code 15 at -4.3% from 200 MHz. The first step grew with the range, to 5.3% at slow_cold and 4.5% at fast_hot (range bench). A die whose frequency falls midway between two low codes would trim to about 2.6%, so the trim error at a corner depends on where its frequency falls between codes (0.03 to 1.49% at the three sign-off corners). This is the trim-step case of the design review and stays open.
+
+## Duty lost to the clock gate
+
+With nap_ctrl's clock gate (sky130_fd_sc_hd__dlclkp_1) in front of clkbuf, in place of the NAND on en, the duty cycle at slow_cold fell from 47.75% to 46.08% (trim bench, typical 47.61%, fast_hot 47.15%). The gate's output stage rises through an hvt pfet, so at slow_cold gclk's rise lags its fall and the high phase shrinks.
+We gave clkbuf's new input inverter a 1.6 um pull-down and a minimum pull-up, so the following taper starts the high phase earlier. The trim bench then gives 48.04% at slow_cold, 48.88% at typical and 47.99% at fast_hot.
