@@ -43,12 +43,7 @@ def core_deck(corner, code, rail):
     lines += ["",
               "* CORE AND ITS NEXT STAGE",
               "xc vdd 0 rail reg_en c0 c1 c2 c3 clk_ls nap_core",
-              "* clkbuf's input pair on clk_ls",
-              "xln nx clk_ls mid 0 sky130_fd_pr__nfet_01v8 w=1.2 l=0.15 ad=0.348 as=0.348 pd=2.98 ps=2.98",
-              "xlm mid vdd 0 0 sky130_fd_pr__nfet_01v8 w=1.2 l=0.15 ad=0.348 as=0.348 pd=2.98 ps=2.98",
-              "xlp nx clk_ls vdd vdd sky130_fd_pr__pfet_01v8 w=0.6 l=0.15 ad=0.174 as=0.174 pd=1.78 ps=1.78",
-              "xlq nx vdd vdd vdd sky130_fd_pr__pfet_01v8 w=0.6 l=0.15 ad=0.174 as=0.174 pd=1.78 ps=1.78",
-              "cw clk_ls 0 5f $ wire estimate, core to clkbuf",
+              "cls clk_ls 0 19.4f $ nap_ctrl's five clock pins (14.4 fF in the kit's Liberty) and the 5 fF wire estimate",
               "",
               "* RUNNING START",
               ".ic v(xc.n0)=0 v(xc.n2)=0 v(xc.n1)={rail0} v(xc.n3)={rail0}",
@@ -106,7 +101,7 @@ def stage_deck(corner, code, rail, switching):
               "vm2 n2 0 {vm}",
               "vm3 n3 0 {vm}",
               "vm4 n4 0 dc {vm} ac 1",
-              "cw clk_ls 0 5f $ wire estimate, core to clkbuf",
+              "cls clk_ls 0 19.4f $ nap_ctrl's five clock pins (14.4 fF in the kit's Liberty) and the 5 fF wire estimate",
               ".end", ""]
     return "\n".join(lines)
 

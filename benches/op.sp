@@ -11,9 +11,11 @@ ibias bench ibias {ibias}
 rbias bench ibias 10meg
 cbias ibias 0 1p
 
-* PINS, enabled, tap 3 and code 8
+* PINS, enabled and out of reset, tap 3 and code 8
 ven en_src 0 {vdd}
 ren en_src en 1k
+vpor por_src 0 {vdd}
+rpor por_src por_n 1k
 vtap0 tap0 0 {vdd}
 vtap1 tap1 0 {vdd}
 vtap2 tap2 0 0
@@ -22,8 +24,9 @@ vc1 c1 0 0
 vc2 c2 0 0
 vc3 c3 0 {vdd}
 
-xr vdd 0 en tap0 tap1 tap2 c0 c1 c2 c3 vref ibias clk nap_ring
+xr vdd 0 en por_n tap0 tap1 tap2 c0 c1 c2 c3 vref ibias clk ready nap_ring
 cload clk 0 100f
+cready ready 0 10f
 
 * the ring sits at its metastable middle, so only the rail and an open pair's middle node are printed
 .control

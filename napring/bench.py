@@ -71,11 +71,13 @@ def rail_of(tap):
 
 
 IDLE_CTRL = """* NAP_CTRL IDLE AFTER READY
-* Settled decks start with the rail up and the gate open, where only nap_ctrl's clock
-* gate switches, so they keep that cell and drive reg_en and ready from en.
+* Settled decks start with the rail up and the gate open, where nap_ctrl only passes
+* clk_ls through its clock gate, so they keep that cell, drive reg_en and ready from
+* en, and put the other clock pins on clk_ls as their capacitance.
 xidle_en en vss vss vdd vdd reg_en sky130_fd_sc_hd__buf_2
 xidle_ready en vss vss vdd vdd ready sky130_fd_sc_hd__buf_1
-xidle_gate clk_ls en vss vss vdd vdd gclk sky130_fd_sc_hd__dlclkp_1"""
+xidle_gate clk_ls en vss vss vdd vdd gclk sky130_fd_sc_hd__dlclkp_1
+cidle_clock clk_ls vss 10.2f   $ count gate and three flops, 4.9 fF and 3 x 1.8 fF in the kit's Liberty"""
 
 
 def top_subckt(idle=False):

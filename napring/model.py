@@ -294,7 +294,7 @@ def block_deck(models, vdd, title="nap_core block sweep"):
              "* CODE PINS", *bits("c", "code", 4, "supply"), "",
              "* CORE AND ITS LOAD",
              "xc vdd 0 rail reg_en c0 c1 c2 c3 clk_ls nap_core",
-             "cls clk_ls 0 10f $ clkbuf's input pair and the 5 fF wire estimate",
+             "cls clk_ls 0 19.4f $ nap_ctrl's five clock pins (14.4 fF in the kit's Liberty) and the 5 fF wire estimate",
              "",
              "* RUNNING START",
              ".ic v(xc.n0)=0 v(xc.n2)=0 v(xc.n1)={rail0} v(xc.n3)={rail0}",
