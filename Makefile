@@ -2,7 +2,7 @@ PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORES ?= $(shell nproc)
 
-.PHONY: all test unit layout signoff taps sweeps plots review clean
+.PHONY: all test unit layout signoff taps sweeps logic flow nap_ctrl plots review clean
 
 # MAIN JOB
 all:
@@ -34,6 +34,19 @@ sweeps: layout
 	signoff sim signoff/nap_ring.toml spread --corner typical,slow_cold,fast_hot -j 2 --out build/sweeps/nominal
 	signoff sim signoff/nap_ring.toml spread --corner typical,slow_cold --samples 40 -j 2 --out build/sweeps/spread
 	$(PYTHON) doc/sweeps.py --fits build/taps/fits.json --nominal build/sweeps/nominal --spread build/sweeps/spread --out build/sweeps
+
+# ENABLE CONTROLLER
+logic:
+	$(PYTHON) benches/logic.py
+
+flow:
+	$(PYTHON) benches/flow.py
+
+# rewrites spice/nap_ctrl.spice from a fresh routing of rtl/nap_ctrl.sv
+nap_ctrl:
+	rm -rf build/flow
+	$(MAKE) -f $(FLOW_HOME)/Makefile DESIGN_CONFIG=flow/config.mk WORK_HOME=$(CURDIR)/build/flow
+	$(PYTHON) spice/make_nap_ctrl.py
 
 # PLOTS
 plots:

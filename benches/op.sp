@@ -32,7 +32,8 @@ cready ready 0 10f
 .control
 op
 let rail_v = v(xr.rail)
-let bank_mid_v = v(xr.xcore.xb0.xp0.mid)
+* the extraction names the pair's middle node xb0_xp0_mid
+let bank_mid_v = v(xr.xcore.xb0_xp0_mid)
 print rail_v bank_mid_v
 .endc
 .end

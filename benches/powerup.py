@@ -8,7 +8,7 @@ from napring.session import Session  # noqa: E402
 
 RAMP_NS = 1000
 POR_NS = 1200
-STOP_NS = 3200
+STOP_NS = 2200
 SAVE = ("clk", "en", "por_n", "ready", "xr.reg_en", "xr.rail")
 
 

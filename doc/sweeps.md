@@ -123,7 +123,7 @@ The predicted low-supply yield is 100% of the drawn dies, with code 0 8.1 sigma 
 
 ## What was run
 
-The model bench was run at the three sign-off corners at -40, 27 and 85 C (nine runs, two at a time), with the extracted core and the other blocks as schematics. The tables of the long sweeps come from the steps of `make sweeps` run one after the other: trim/make_taps.py with two workers (7.7 minutes), the spread bench's nominal runs at typical, slow_cold and fast_hot (2.7 minutes), its 40 samples at typical and slow_cold (3.4 minutes), and doc/sweeps.py. The drift bench was run at the three corners for the comparison. The 240 runs at typical that chose the law's form were a one-off sweep on an equivalent block deck, outside the make targets. No mismatch samples were run at fast_hot, and no sweep covers the supply, which the model does not carry because the ring runs from the regulated rail.
+The model bench was run at the three sign-off corners at -40, 27 and 85 C (nine runs, two at a time), with the extracted core and the other blocks as schematics. The tables of the long sweeps come from the steps of `make sweeps` run one after the other: trim/make_taps.py with two workers (7.7 minutes), the spread bench's nominal runs at typical, slow_cold and fast_hot (2.7 minutes), its 40 samples at typical and slow_cold (3.4 minutes), and doc/sweeps.py. The drift bench was run at the three corners for the comparison. The 240 runs at typical that chose the law's form were a one-off sweep on an equivalent block deck, outside the make targets. A later `make sweeps`, run whole after nap_ctrl's clock pins (19.4 fF with the wire estimate) replaced clkbuf's input pair as the block decks' load on clk_ls, gave the same tables and the same trim table. No mismatch samples were run at fast_hot, and no sweep covers the supply, which the model does not carry because the ring runs from the regulated rail.
 
 | Command | What it does |
 |---|---|
