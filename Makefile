@@ -2,7 +2,7 @@ PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORES ?= $(shell nproc)
 
-.PHONY: all test unit layout signoff taps sweeps logic flow nap_ctrl plots review clean
+.PHONY: all test unit layout signoff taps sweeps logic flow nap_ctrl plots datasheet-plots review clean
 
 # MAIN JOB
 all:
@@ -53,6 +53,11 @@ plots:
 	signoff sim signoff/nap_ring.toml tuning --corner typical,slow_cold,fast_hot -j 3 --out build/plots
 	$(PYTHON) doc/plots/tuning.py build/plots
 	$(PYTHON_EXE) doc/plots/layout.py build/layout/nap_core.gds
+
+# the datasheet's other curves, after make sweeps and make signoff
+datasheet-plots:
+	$(PYTHON) doc/plots/drift.py build/sweeps/temperature.csv
+	$(PYTHON) doc/plots/startup.py build/signoff/nap_ring
 
 # LAYOUT
 layout:

@@ -20,12 +20,12 @@ The plan was reviewed before any design work, by reading and hand calculation, a
    * - R2
      - An always-clocked ready counter and a ring budgeted at code 0 put the supply current near 420 uA.
      - Serious
-     - The ring is budgeted at the mid code. The counter belongs to nap_ctrl, which is not built yet, and must stop its own clock once ready is high. The circuit draws 326.8 uA at typical at the trimmed code with the extracted core and tap 4 (225.8 uA with the first, schematic core).
-     - current bench at typical (supply_current)
+     - The ring is budgeted at the mid code, and nap_ctrl stops its counter's clock with a second kit clock gate once ready is high. Its synchroniser, its running flop and both gates stay clocked, so the routed nap_ctrl draws 11.8 uA at 200 MHz and typical (10.2 to 13.8 uA at the three corners) against the plan's 3 uA. The whole circuit draws 343.3 uA at typical at the trimmed code, with the extracted core, tap 4 and the routed nap_ctrl.
+     - current bench at typical after ready, with the routed nap_ctrl (supply_current)
    * - R3
      - About 160 whole-circuit transients from enable make one CI pass take about an hour.
      - Serious
-     - Frequency benches start from the settled state and run 0.2 to 0.5 us. Code searches run in one ngspice session through its shared library. One settled transient costs 75 CPU seconds per simulated microsecond at typical with the extracted core, against the plan's 40. The rows of the sign-off run took 806 s of wall time on 8 cores, and the whole ``.ci/run`` 16 minutes.
+     - Frequency benches start from the settled state and run 0.2 to 0.5 us, with nap_ctrl idle (its clock gate cell only). Code searches run in one ngspice session through its shared library. One settled transient costs 75 CPU seconds per simulated microsecond at typical with the extracted core, against the plan's 40. The routed nap_ctrl has 770 transistors, not 500, and made a 2.5 us start-up run take 19 minutes alone on a core. With KLU and 50 ps steps it took 11 minutes, with the same settle time within 0.2 ns. In the ``.ci/run`` of the README one start-up run took 9.6 to 21.8 minutes with 8 runs on 8 cores, and the whole ``.ci/run`` 49.7 minutes, over the 30 minutes aimed at. The case stays open for CI time.
      - cpu bench at typical; CI wall time in the README
    * - R4
      - A cap-high MIM unit makes the first trim step over 4% at slow_cold, so half a step can exceed the 2% row.
@@ -45,8 +45,8 @@ The plan was reviewed before any design work, by reading and hand calculation, a
    * - R7
      - A NAND on en cuts a runt pulse when en falls in a high phase, and the level shifter's latch can keep a high state across a power-down.
      - Moderate
-     - An nfet clears the level shifter's latch while the regulator is off, so clk_ls starts low. The runt remains in this first circuit, because the glitch-free gate belongs to nap_ctrl, which is not built yet.
-     - startup bench (settle_us); the shortest-phase row waits for nap_ctrl
+     - An nfet clears the level shifter's latch while the regulator is off, so clk_ls starts low. nap_ctrl closes the kit's latch-based clock gate in a low phase and drops reg_en only after the gate has closed and its flops are clear. tap and code change only while en is low, as the datasheet states.
+     - startup bench at every corner, taps 0 and 7, with en falling at 2.3 us (clk_phase, the shortest phase at 45% of the period or more); nap_ctrl's testbench (logic_bench)
    * - R8
      - A pass device sized for one ring leaves saturation with two rings at slow_cold and tap 7.
      - Moderate
@@ -55,8 +55,8 @@ The plan was reviewed before any design work, by reading and hand calculation, a
    * - S1
      - nap_ctrl has no reset. With en tied high through the supply ramp, its flops wake in any state, so clk can stay dead or be ungated while the rail rises.
      - Serious
-     - nap_ctrl must take a power-on reset input that clears every flop asynchronously, and a start-up case with en high through the ramp and the reset release must be added. nap_ctrl is not built yet, so the rule and the case stand on the pending list.
-     - pending (nap_ctrl, nap_ctrl_startup_en_high)
+     - nap_ctrl takes por_n, which clears every flop asynchronously. reg_en follows en under reset, so the regulator may start during the ramp, while the gate stays closed until the count after the release.
+     - powerup bench at every corner (startup_por, clk_phase_por); reset test in Icarus (logic_reset); planted fault ctrl_running_sync_clear
    * - N1
      - The regulator's phase margin falls under 50 degrees below about 50 uA of load (36 degrees at 20 uA and 16 degrees at 5 uA, design deck at typical and tap 0). The running ring never draws less than 54 uA, but the regulator is on before the ring starts.
      - Moderate
@@ -72,3 +72,13 @@ The plan was reviewed before any design work, by reading and hand calculation, a
      - Moderate
      - trim/taps.csv covers tt, ss, ff, sf and fs, from sweeps of the extracted core. sf needs tap 7 (1.346 V) and fs tap 2 (1.094 V). The README gives how production picks a die's row.
      - drift bench at sf and fs with their own taps, run once outside CI (doc/crossings.md)
+   * - D1
+     - nap_ctrl's clock gate (dlclkp_1) replaces the NAND in front of clkbuf. Its output stage rises through an hvt pfet, so the duty cycle at slow_cold fell from 47.75% to 46.08%.
+     - Moderate
+     - clkbuf's input inverter has a 1.6 um pull-down and a minimum pull-up, which gives 48.0% at slow_cold back (doc/failures.md).
+     - trim bench at every corner (duty_cycle)
+   * - K1
+     - No fixed ready count serves every setting of the start-up row. At fast_hot and tap 7 (334 MHz at code 8) the clock needs 107 edges to come within 1%, while at slow_cold and tap 0 (70 MHz) only 107 edges fit in 2 us.
+     - Moderate
+     - nap_ctrl counts 80 cycles and opens the gate at edge 83. That is 23 edges after the slowest trimmed setting has settled, and 1.65 us after en at slow_cold and tap 0. At fast_hot and tap 7, a setting trim never selects, ready comes 72 ns before the clock is within 1%. The datasheet says that ready means within 1% at trimmed settings.
+     - startup bench at every corner, taps 0 and 7 (startup); doc/nap_ctrl.md

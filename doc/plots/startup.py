@@ -12,7 +12,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[2]))
 from napring import measure  # noqa: E402
 from napring.raw import read_raw  # noqa: E402
 
-RUNS = ("typical_tap_0.0", "typical_tap_7.0", "slow_cold_tap_0.0", "fast_hot_tap_7.0")
+RUNS = ("typical_tap_0", "typical_tap_7", "slow_cold_tap_0", "fast_hot_tap_7")
 VDD = {"typical": 1.8, "slow_cold": 1.62, "fast_hot": 1.98}
 
 
@@ -41,7 +41,7 @@ def main():
         final = measure.frequency(time[running], waves["v(clk)"][running], half, periods=20)
         cycle = 100 * (1 / np.diff(rises) / final - 1)
         ready = measure.crossings(time, waves["v(ready)"], half, "rise")[0]
-        label = f"{corner}, tap {run.split('_tap_')[1].split('.')[0]}, {final / 1e6:.0f} MHz"
+        label = f"{corner}, tap {run.split('_tap_')[1]}, {final / 1e6:.0f} MHz"
         line, = axis.plot((rises[1:] - enable) * 1e6, cycle, linewidth=1, label=label)
         axis.plot([(ready - enable) * 1e6], [0], "o", color=line.get_color(), markersize=4)
     axis.axhspan(-1, 1, color="0.85", label="within 1%")

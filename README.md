@@ -1,8 +1,8 @@
 # nap-ring
 
-nap-ring is a crystal-free 200 MHz clock IP for an industrial microcontroller on SKY130. A five-stage inverter ring runs from its own regulated rail, and the rail is held at the supply where the ring's frequency does not move with temperature. A 4-bit bank of MIM capacitor pairs on every ring node trims the frequency at 27 C, so the rail never has to leave that point. A cross-coupled level shifter restores 1.8 V swing and an inverter buffer drives the clk pin.
+nap-ring is a crystal-free 200 MHz clock IP for an industrial microcontroller on SKY130. A five-stage inverter ring runs from its own regulated rail, and the rail is held at the supply where the ring's frequency does not move with temperature. A 4-bit bank of MIM capacitor pairs on every ring node trims the frequency at 27 C, so the rail never has to leave that point. A cross-coupled level shifter restores 1.8 V swing. An enable controller (nap_ctrl) starts the regulator, waits for the ring to settle and passes the clock through the kit's glitch-free clock gate, and an inverter buffer drives the clk pin.
 
-Every block is hand-written SPICE on the kit's 1.8 V devices. The core (ring, banks and level shifter) is drawn in Magic from the kit's device generators, and every row simulates its capacitance-only extraction. The regulator, tap decoder and clock buffer are simulated as schematics with estimated wire loads. The enable controller is not built yet (see Open items below). A Python model of the ring (napring/model.py) is fitted to block runs at each corner and checked against the whole circuit.
+Every block is hand-written SPICE on the kit's 1.8 V devices. The core (ring, banks and level shifter) is drawn in Magic from the kit's device generators, and every row simulates its capacitance-only extraction. The regulator, tap decoder and clock buffer are simulated as schematics with estimated wire loads. nap_ctrl is synthesisable SystemVerilog (rtl/nap_ctrl.sv) taken through the kit's stock OpenROAD flow, and its routed netlist of kit cells runs in the start-up, power-up and current benches. A Python model of the ring (napring/model.py) is fitted to block runs at each corner and checked against the whole circuit. The datasheet is doc/datasheet.md.
 
 ## Block diagram
 
@@ -46,34 +46,37 @@ Every block is hand-written SPICE on the kit's 1.8 V devices. The core (ring, ba
 | vref | analog input | 0.9 V reference, a gate input only |
 | ibias | analog input | 5 uA sunk into a diode-connected nfet |
 | clk | output | 1.8 V clock into a 100 fF load, low while disabled and until ready |
-| ready | output | high once clk runs, 128 ring cycles after the synchronised en |
+| ready | output | high while clk runs. It rises 82 ring cycles after en, once clk is within 1% of its final frequency at the trimmed setting |
 
 ## Results
 
-Every figure below comes from one `signoff run signoff/nap_ring.toml` of the circuit and benches as committed here, in a `.ci/run` on a clean clone, copied from its spec/table.md. nap_core is its Magic extraction in every row. The regulator, tapdec and clkbuf are schematics, so signoff labels each status "met on the schematic". The corners are typical (tt, 1.8 V, 27 C), slow_cold (ss, res and cap high, 1.62 V, -40 C) and fast_hot (ff, res and cap low, 1.98 V, 85 C).
+Every figure below comes from one `signoff run signoff/nap_ring.toml` of the circuit and benches as committed here, in a `.ci/run` on a clean clone, copied from its spec/table.md. nap_core is its Magic extraction in every row. The regulator, tapdec and clkbuf are schematics and nap_ctrl is its routed netlist of kit cells, so signoff labels each status "met on the schematic", which we write as "met, extracted core". The last three rows are the project's own rows on nap_ctrl. The logic and flow rows come from Icarus and the stock flow, not from a transistor corner. The corners are typical (tt, 1.8 V, 27 C), slow_cold (ss, res and cap high, 1.62 V, -40 C) and fast_hot (ff, res and cap low, 1.98 V, 85 C).
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| trimmed clock within 2% of 200 MHz at typical | at most 2 | 1.4874 | % | typical | 1.4874 | 1.4874 | met, extracted core |
-| some code within 2% of 200 MHz (extracted core) | at most 2 | 1.4874 | % | typical | 0.034028 | 1.4874 | met, extracted core |
-| duty cycle at the trimmed code (extracted core) | at least 45, at most 55 | 47.753 | % | slow_cold | 47.753 | 48.427 | met, extracted core |
-| drift from -40 to 85 C after trim (extracted core) | at most 2 | 0.6394 | % | typical | 0.27824 | 0.6394 | met, extracted core |
-| drift from -40 to 85 C after trim, stretch | at most 1 | 0.6394 | % | typical | 0.27824 | 0.6394 | met, extracted core (stretch) |
-| frequency shift from 1.62 to 1.98 V | at most 0.5 | 0.3017 | % | slow_cold temp=85 | 0.0079845 | 0.3017 | met, extracted core |
-| ring node and output swing, share of their rails | at least 90 | 101.28 | % | slow_cold sample 3 | 101.28 | 101.38 | met, extracted core |
-| code 0 frequency | at least 200 | 206.6 | MHz | slow_cold sample 14 | 206.6 | 214.77 | met, extracted core |
-| code 15 frequency | at most 200 | 121.41 | MHz | slow_cold sample 2 | 116.55 | 121.41 | met, extracted core |
-| enable to output within 1% of its final frequency | at most 2 | 0.79001 | us | slow_cold tap=7 | 0.47795 | 0.79001 | met, extracted core |
+| trimmed clock within 2% of 200 MHz at typical | at most 2 | 1.4875 | % | typical | 1.4875 | 1.4875 | met, extracted core |
+| some code within 2% of 200 MHz (extracted core) | at most 2 | 1.4875 | % | typical | 0.035879 | 1.4875 | met, extracted core |
+| duty cycle at the trimmed code (extracted core) | at least 45, at most 55 | 47.821 | % | slow_cold | 47.821 | 49.005 | met, extracted core |
+| drift from -40 to 85 C after trim (extracted core) | at most 2 | 0.63855 | % | typical | 0.27606 | 0.63855 | met, extracted core |
+| drift from -40 to 85 C after trim, stretch | at most 1 | 0.63855 | % | typical | 0.27606 | 0.63855 | met, extracted core (stretch) |
+| frequency shift from 1.62 to 1.98 V | at most 0.5 | 0.30128 | % | slow_cold temp=85 | 0.012428 | 0.30128 | met, extracted core |
+| ring node and output swing, share of their rails | at least 90 | 101.28 | % | slow_cold sample 28 | 101.28 | 101.37 | met, extracted core |
+| code 0 frequency | at least 200 | 204.76 | MHz | slow_cold sample 22 | 204.76 | 213.9 | met, extracted core |
+| code 15 frequency | at most 200 | 120.92 | MHz | slow_cold sample 4 | 115.51 | 120.92 | met, extracted core |
+| enable to output within 1% of its final frequency | at most 2 | 1.6469 | us | slow_cold tap=0 | 0.5886 | 1.6469 | met, extracted core |
 | regulator loop with the ring as its averaged load | at least 50 | 64.142 | deg | slow_cold tap=0 | 64.142 | 79.08 | met, extracted core |
-| supply current with the 100 fF load | at most 400 | 326.8 | uA | typical | 326.8 | 326.8 | met, extracted core |
-| model frequency against the transistors | at most 1 |  | % |  |  |  | not measured |
-| estimated period jitter from .noise | at most 5 |  | ps |  |  |  | not measured (stretch) |
+| supply current with the 100 fF load | at most 400 | 343.33 | uA | typical | 343.33 | 343.33 | met, extracted core |
+| model frequency against the transistors | at most 1 | 0.46578 | % | typical temp=-40 | 0.064601 | 0.46578 | met, extracted core |
+| estimated period jitter from .noise | at most 5 | 2.0281 | ps | fast_hot | 1.8791 | 2.0281 | met, extracted core (stretch) |
 | drawn core area | no limit | 9366.1 | um2 | the bounding box of nap_core | 9366.1 | 9366.1 | measured (stretch) |
-| self-checking bench failures | at most 0 |  |  |  |  |  | not measured |
-| unknown outputs after reset in Icarus | at most 0 |  |  |  |  |  | not measured |
-| routing violations of the stock flow | at most 0 |  |  |  |  |  | not measured |
-| worst setup slack, slow and fast, 5% derate | at least 0 |  | ns |  |  |  | not measured |
-| worst hold slack, slow and fast, 5% derate | at least 0 |  | ns |  |  |  | not measured |
+| self-checking bench failures | at most 0 | 0 |  | typical | 0 | 0 | met |
+| unknown outputs after reset in Icarus | at most 0 | 0 |  | typical | 0 | 0 | met |
+| routing violations of the stock flow | at most 0 | 0 |  | typical | 0 | 0 | met |
+| worst setup slack, slow and fast, 5% derate | at least 0 | 0.4756 | ns | typical | 0.4756 | 0.4756 | met |
+| worst hold slack, slow and fast, 5% derate | at least 0 | 0.1217 | ns | typical | 0.1217 | 0.1217 | met |
+| en tied high through the supply ramp, por_n release to clk within 1% of its final frequency | at most 2 | 0.5505 | us | slow_cold | 0.35514 | 0.5505 | met, extracted core |
+| shortest clk high or low phase through en rising and falling, share of the period | at least 45 | 46.84 | % | slow_cold tap=0 | 46.84 | 49.274 | met, extracted core |
+| shortest clk high or low phase after the por_n release, share of the period | at least 45 | 47.552 | % | slow_cold | 47.552 | 48.849 | met, extracted core |
 
 The trim bench kept code 7 at typical, 1 at slow_cold and 13 at fast_hot. `signoff run signoff/nap_core.toml` passes DRC (the kit's KLayout deck and Magic's full rules), LVS and its own rows on nap_core alone:
 
@@ -84,13 +87,13 @@ The trim bench kept code 7 at typical, 1 at slow_cold and 13 at fast_hot. `signo
 
 ### Margins at the ends of the code range
 
-Both ends of the range are held by the extracted core. The figures come from the mismatch rows of the run above and from `make plots` (tuning bench, nominal sample).
+Both ends of the range are held by the extracted core. The code 0 figures come from the mismatch rows of the run above, and the fast_hot figures from `make plots` (tuning bench, nominal sample) before nap_ctrl was put in.
 
 | End | Figure | Value | From 200 MHz |
 |---|---|---|---|
-| code 0 at slow_cold, 40 samples | mean | 211.13 MHz | +5.6% |
-| | sigma | 2.15 MHz | 1.0% |
-| | lowest sample | 206.60 MHz | +3.3% |
+| code 0 at slow_cold, 40 samples | mean | 210.23 MHz | +5.1% |
+| | sigma | 2.17 MHz | 1.0% |
+| | lowest sample | 204.76 MHz | +2.4% |
 | code 15 at fast_hot | nominal | 191.37 MHz | -4.3% |
 | code 14 at fast_hot | nominal | 196.60 MHz | -1.7% |
 
@@ -98,9 +101,9 @@ The first step is large, 5.3% between codes 0 and 1 at slow_cold and 4.5% at fas
 
 ![Tuning curves](doc/plots/tuning.png)
 
-The tuning curves above are from the extracted core with the other blocks as schematics, drawn by doc/plots/tuning.py from the tuning bench at each corner's table tap. The slow_cold and fast_hot curves come from one `make plots`. The typical curve comes from a later `signoff sim signoff/nap_ring.toml tuning --corner typical` after the table moved typical to tap 4, because the taps of the other two corners did not change.
+The tuning curves above are from the extracted core with the other blocks as schematics, drawn by doc/plots/tuning.py from the tuning bench at each corner's table tap, before nap_ctrl's clock gate took the place of the NAND in clkbuf. The trim bench's frequency at each kept code has moved by under 0.01% since. The slow_cold and fast_hot curves come from one `make plots`. The typical curve comes from a later `signoff sim signoff/nap_ring.toml tuning --corner typical` after the table moved typical to tap 4, because the taps of the other two corners did not change.
 
-One settled 200 ns transient of the whole circuit takes 75 CPU seconds per simulated microsecond at typical with the extracted core (the cpu bench, run by `make review`). In the `.ci/run` that made the table, the rows of nap_ring took 806 s of wall time on 8 cores and its planted fault another 95 s. The whole `.ci/run` took 16 minutes.
+One settled 200 ns transient of the whole circuit takes 75 CPU seconds per simulated microsecond at typical with the extracted core and nap_ctrl idle (the cpu bench, run by `make review`, before nap_ctrl was put in). The routed nap_ctrl adds 770 transistors, so the runs that carry it are far dearer. In the `.ci/run` that made the table (a clean clone of commit 0a6efe2, whose circuits and benches are those committed here), one start-up run took 9.6 to 21.8 minutes with 8 runs sharing 8 cores, the rows of nap_ring took 2195 s of wall time and its three planted faults another 718 s. The whole `.ci/run` took 49.7 minutes, over the 30 minutes that CI aims at.
 
 ## Drawn core
 
@@ -122,9 +125,19 @@ The rest of each node's wiring (about 14 fF) couples it to its own middle nodes 
 
 The picture is drawn by doc/plots/layout.py from the GDS that `make layout` writes (`make plots`).
 
+## Enable controller
+
+nap_ctrl (rtl/nap_ctrl.sv) sets reg_en as soon as en rises, synchronises en to clk_ls, counts 80 ring cycles with a Gray-coded counter and then opens the kit's clock gate (sky130_fd_sc_hd__dlclkp_1) for gclk, in a low phase of clk_ls. A second clock gate stops the counter's clock once ready is high. When en falls the gate closes first, and reg_en falls only once every flop is back at its reset value. por_n clears every flop asynchronously. doc/nap_ctrl.md gives the sequences, the special cases and the choice of the count.
+
+The stock flow routes it into 67 kit cells (11 flops and 2 clock gates, 770 transistors, 693 um2 of cells) with no clock tree and no port buffers. spice/make_nap_ctrl.py writes the routed netlist as spice/nap_ctrl.spice, and the flow bench fails when the committed file no longer matches.
+
+## Model
+
+napring/model.py gives f = 1/(2 N tp), with N = 5 and an alpha-power stage delay whose threshold, mobility and node capacitance move with rail, temperature and code. Its nine parameters are fitted to 48 runs of the extracted nap_core on a bench rail at the corner, and the fit leaves 0.41 to 0.48% on its own runs. The model's rail is the divider's design value, so a slip in the regulator shows as disagreement. The model finds the temperature-independent rail of every process for the trim table, and `make sweeps` runs the long temperature sweeps and the Monte Carlo on it (doc/sweeps.md).
+
 ## Benches
 
-Every bench runs the whole circuit with the 100 fF load on clk. The reference arrives through 10 kOhm and 1 pF, the bias from a current source with 10 MOhm and 1 pF, and en through a kit inverter driven by a 100 ps edge. Frequency and duty are measured at clk over the last 20 periods, and the frequency benches start from the settled rail, pass gate, Miller node and ring nodes.
+Every bench runs the whole circuit with the 100 fF load on clk. The reference arrives through 10 kOhm and 1 pF, the bias from a current source with 10 MOhm and 1 pF, and en and por_n each through a kit inverter driven by a 100 ps edge. Frequency and duty are measured at clk over the last 20 periods. The frequency benches start from the settled rail, pass gate, Miller node and ring nodes with nap_ctrl idle after ready. There only its clock gate switches, so those decks keep that kit cell, drive reg_en and ready from en through kit buffers and put nap_ctrl's other clock pins on clk_ls as 10.2 fF (napring/bench.py). The startup, powerup and current benches run the routed nap_ctrl.
 
 | Bench | Kind | Figures | What it runs |
 |---|---|---|---|
@@ -134,12 +147,15 @@ Every bench runs the whole circuit with the 100 fF load on clk. The reference ar
 | drift | command | drift_pct | the code search at 27 C, then the largest \|f(T)/f(27 C) - 1\| at -40, -15, 10, 35, 60 and 85 C |
 | supply | command | shift_pct | code 8 at 1.62 and 1.98 V, at -40, 27 and 85 C |
 | mismatch | command | f_code0_mhz, f_code15_mhz, swing_pct | codes 0 and 15 at slow_cold for each of 40 seeds, swing of n0 over the rail and of clk over vdd |
-| startup | deck | settle_us | the circuit from en rising at code 8, taps 0 and 7, until every period lies within 1% of the final one |
+| startup | deck | settle_us, min_phase_pct | the circuit with the routed nap_ctrl from por_n and en rising at code 8, taps 0 and 7, until every period lies within 1% of the final one, and on to en falling at 2.3 us. It fails if clk rises before ready or runs on after reg_en falls |
+| powerup | command | settle_us, min_phase_pct | vdd, references and pins ramping from 0 in 1 us with en tied high, por_n released at 1.2 us, table tap and code 8, times from the release |
 | loop | deck | pm_deg | a running copy gives the ring's average current and capacitance, a second regulator carries them in an .ac loop with the signal injected at vref |
-| current | command | idd_ua | the code search, then 1 us from en rising, mean vdd current over the last 200 ns |
+| current | command | idd_ua | the code search, then 1.5 us from en rising with the routed nap_ctrl, mean vdd current over the last 200 ns, after ready |
+| logic | command, no corners | failures, reset_unknowns | nap_ctrl's self-checking testbench around a behavioural ring and its reset test, both in Icarus on the RTL (doc/nap_ctrl.md) |
+| flow | command, no corners | route_violations, setup_slack_ns, hold_slack_ns | nap_ctrl through the kit's stock OpenROAD flow, timed one corner at a time at slow and fast with a 5% derate, and a check that spice/nap_ctrl.spice matches the routed netlist |
 | jitter | command | period_jitter_ps, rail_ps, stage_ps | an estimate from .noise of the regulated rail (ring as its averaged load) and of n0 of the extracted core held at its switching point, with edge slopes and df/dV from nap_core on a bench rail (doc/jitter.md) |
 | range, op, cpu, tuning | command, deck | review and plot figures | no row; run by `make review` and `make plots` |
-| core | command, in signoff/nap_core.toml | f_code0_mhz, f_code15_mhz, range_ratio, swing_pct | nap_core alone on a bench rail at the table tap (1 Ohm and 10 pF), codes 0 and 15, with clkbuf's input pair on clk_ls |
+| core | command, in signoff/nap_core.toml | f_code0_mhz, f_code15_mhz, range_ratio, swing_pct | nap_core alone on a bench rail at the table tap (1 Ohm and 10 pF), codes 0 and 15, with nap_ctrl's clock pins and wire as 19.4 fF on clk_ls |
 
 benches/crossings/crossings.toml adds the crossings of the corner ranges to the same benches. CI never runs it. Its runs are in doc/crossings.md.
 
@@ -152,7 +168,11 @@ benches/crossings/crossings.toml adds the crossings of the corner ranges to the 
 | `make layout` | draws nap_core into build/layout/nap_core.gds |
 | `make taps` | rewrites trim/taps.csv from the ring model, fitted to block runs of the extracted nap_core at each process |
 | `make sweeps` | the long temperature sweeps and the Monte Carlo on the model, recorded in doc/sweeps.md |
+| `make logic` | nap_ctrl's testbench and reset test in Icarus |
+| `make flow` | nap_ctrl through the stock flow, its slacks and the check of its SPICE view |
+| `make nap_ctrl` | routes nap_ctrl afresh and rewrites spice/nap_ctrl.spice from the routed netlist |
 | `make plots` | the tuning curves and the layout picture in doc/plots |
+| `make datasheet-plots` | the drift and start-up curves of the datasheet, after `make sweeps` and `make signoff` |
 | `make review` | the design review's runs (phase margin at slow_cold, current, code range, operating point, CPU time) |
 
 `.ci/run` installs the Python packages, checks for the tools below and calls `make test` with an empty HOME.
@@ -160,6 +180,7 @@ benches/crossings/crossings.toml adds the crossings of the corner ranges to the 
 ## Tools
 
 - ngspice 45 with its shared library (libngspice), Magic, and the sky130A PDK under PDK_ROOT. `make plots` also needs the klayout module in $PYTHON_EXE.
+- Icarus Verilog 13, Yosys with read_slang built in, and OpenROAD with the OpenROAD flow scripts under FLOW_HOME, for nap_ctrl.
 - `signoff`, the project's sign-off command, which the project needs and does not contain. It runs every bench at the specification's corners and judges each figure against the locked limits. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in signoff/pending.
 - Python 3.11 with numpy, scipy, spicelib and pytest (requirements.txt). ngspice raw files are read by spicelib, a maintained reader, behind our own checks of the file's structure in napring/raw.py.
 
@@ -183,15 +204,24 @@ In the benches the code is found by a bisection over the 16 codes within one ngs
 
 ## Open items
 
-signoff/pending lists everything that is not met or not built, and CI prints it after every run. Every binding row that has a bench is met with the extracted core. The enable controller with its logic bench and flow rows, two of the four planted faults, the two-ring mode and the datasheet are not built yet. The trim step at the low codes is larger than the 2% row allows for a die that falls midway between two codes (see Margins above).
+signoff/pending lists everything that is not met or not built, and CI prints it after every run. Every row of the specification is met, with the extracted core, and both configurations end SIGNOFF PASS. The pending list holds only the two-ring mode, which comes after the specification's rows. The trim step at the low codes is larger than the 2% row allows for a die that falls midway between two codes (see Margins above), and the design review keeps that case open.
 
-The two planted faults that exist are patches in tests/faults/: a tap decoder whose T3 gate has its TAP1 and TAP0 nfets in parallel (caught by clock_trimmed at fast_hot), and a bank switch that loses its via to the middle node in layout/nap_core.tcl (caught by LVS of nap_core).
+The four planted faults are patches in tests/faults/, each applied by signoff to a copy of the project:
+
+| Fault | Slip | Caught by |
+|---|---|---|
+| tapdec_t3_parallel_nfets | the T3 gate of the tap decoder has its TAP1 and TAP0 nfets in parallel | clock_trimmed at fast_hot |
+| divider_segment_length | one divider segment typed 3.87 um long in place of 8.37 um, so the rail sits 8 mV high at tap 4 | model_agreement at typical, where the model keeps the designed rail |
+| layout_switch_via | a bank switch loses its via to the middle node in layout/nap_core.tcl | LVS of nap_core |
+| ctrl_running_sync_clear | nap_ctrl's running flop gets a synchronous clear, so reg_en is unknown after power-up with en low | the reset test in Icarus (logic_reset) |
 
 ## Layout of the repository
 
 | Folder | Contents |
 |---|---|
-| spice/ | one block a file, nap_ring.spice on top |
+| spice/ | one block a file, nap_ring.spice on top, and nap_ctrl.spice written from the routed netlist by make_nap_ctrl.py |
+| rtl/ | nap_ctrl in SystemVerilog, and its testbenches in rtl/tb/ |
+| flow/ | nap_ctrl's configuration, constraints and scripts for the stock flow |
 | benches/ | the sign-off benches (plain decks and command benches), and the regulator's design decks in benches/blocks/ |
 | napring/ | measurement, raw file reading, code search, the ngspice session and the bench decks |
 | trim/ | the trim table and its generator |

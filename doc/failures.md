@@ -62,3 +62,8 @@ We made the upper unit of every pair 2 x 2.5 um and kept the lower unit at the m
 
 With nap_ctrl's clock gate (sky130_fd_sc_hd__dlclkp_1) in front of clkbuf, in place of the NAND on en, the duty cycle at slow_cold fell from 47.75% to 46.08% (trim bench, typical 47.61%, fast_hot 47.15%). The gate's output stage rises through an hvt pfet, so at slow_cold gclk's rise lags its fall and the high phase shrinks.
 We gave clkbuf's new input inverter a 1.6 um pull-down and a minimum pull-up, so the following taper starts the high phase earlier. The trim bench then gives 48.04% at slow_cold, 48.88% at typical and 47.99% at fast_hot.
+
+## Ready count cannot serve both ends of the start-up settings
+
+The plan set ready after enough ring cycles for the rail to settle to 0.5%. The start-up row runs at code 8 and taps 0 and 7 at every corner, where the ring runs from 70 MHz (slow_cold, tap 0) to 334 MHz (fast_hot, tap 7). The fast end needs 107 edges to come within 1% and the slow end has only 107 edges within the row's 2 us, so no count fits both.
+We count 80 cycles (gate open at edge 83), which covers every trimmed setting with 23 edges to spare and opens at 1.65 us at slow_cold and tap 0. At fast_hot and tap 7 ready comes 72 ns early. The datasheet limits ready's meaning to trimmed settings.

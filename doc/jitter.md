@@ -30,7 +30,7 @@ Node noise slower than f0 moves both crossings that bound a period alike, so the
 
 ## Results
 
-The figures come from `signoff sim` of the jitter bench at the three corners of the specification. nap_core is its capacitance-only extraction, and the regulator and tapdec are schematics. The bench takes about 1.5 CPU minutes a corner, most of it in the six or seven 200 ns runs of nap_core.
+The figures come from `signoff sim` of the jitter bench at the three corners of the specification, and the `.ci/run` named in the README gave the same figures. nap_core is its capacitance-only extraction, and the regulator and tapdec are schematics. The bench takes about 1.5 CPU minutes a corner, most of it in the six or seven 200 ns runs of nap_core.
 
 | Figure | Unit | typical | slow_cold | fast_hot |
 |---|---|---|---|---|

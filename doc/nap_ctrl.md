@@ -92,7 +92,7 @@ The flow leaves the clock unbuffered on purpose. Its tree builder balanced the g
 
 The timing figures come from an OpenSTA session of our own on the routed block, one corner at a time, with the committed SDC and the flow's extraction, so they do not depend on how the flow rewrites the SDC between its steps.
 
-spice/make_nap_ctrl.py writes spice/nap_ctrl.spice from the routed Verilog, with vdd on VPWR and VPB and vss on VGND and VNB. Fill and tap cells hold no devices and are left out, after a check against the routed DEF that nothing else is. The frequency benches start the whole circuit with the rail up and the gate open, where only the clock gate switches, so they replace nap_ctrl by that gate cell and drive reg_en and ready from en through kit buffers. The startup, powerup and current benches run this routed netlist.
+spice/make_nap_ctrl.py writes spice/nap_ctrl.spice from the routed Verilog, with vdd on VPWR and VPB and vss on VGND and VNB. Fill and tap cells hold no devices and are left out, after a check against the routed DEF that nothing else is. The frequency benches start the whole circuit with the rail up and the gate open, where only the clock gate switches, so they replace nap_ctrl by that gate cell, drive reg_en and ready from en through kit buffers and put the other clock pins on clk_ls as 10.2 fF. The startup, powerup and current benches run this routed netlist.
 
 ## What the benches check
 
@@ -102,6 +102,8 @@ benches/logic.py runs both testbenches in Icarus on the RTL, with the kit's Veri
 - rtl/tb/nap_ctrl_reset_tb.sv starts four copies with every flop unknown and por_n low, with en low or high and the ring stopped or already running. It counts each output that is unknown at any time from 10 ns after por_n falls, which leaves time for a low phase to clear the gate latches, through a start and a stop. The figure is logic.reset_unknowns.
 
 benches/flow.py prints flow.route_violations (detailed routing DRC errors and antenna violations), flow.setup_slack_ns and flow.hold_slack_ns (the worst over slow and fast). It fails when the committed spice/nap_ctrl.spice differs from what the generator writes from the routed netlist.
+
+The figures below come from `make logic` and `make flow`, and the `.ci/run` named in the README gave the same.
 
 | Figure | Value |
 |---|---|

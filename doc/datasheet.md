@@ -1,0 +1,153 @@
+# nap-ring datasheet
+
+nap-ring is a crystal-free 200 MHz clock for SKY130, built for an industrial microcontroller. A five-stage inverter ring runs from its own regulated rail, and the rail is held at the supply where the ring's frequency does not move with temperature. Trim follows production practice: the rail tap is set per process corner from the trim table, and a 4-bit capacitor code is trimmed per die at 27 C, so the rail never leaves its temperature-independent point. An enable controller (nap_ctrl) starts the regulator at once, holds clk low until the ring has settled, and starts and stops the clock without a runt.
+
+Every figure below names where it comes from. "Extracted" means the whole circuit with nap_core (ring, banks and level shifter) as its Magic extraction and the regulator, tap decoder and clock buffer as schematics with estimated wire loads. "Model" means napring/model.py fitted to block runs of the extracted nap_core. Unless a row says otherwise, a figure comes from the `.ci/run` named in the last section.
+
+## Key figures
+
+| Parameter | Condition | Value | Limit | From |
+|---|---|---|---|---|
+| frequency after trim | three sign-off corners, code from the search at 27 C | 200.07 to 202.98 MHz (0.04 to 1.49% from 200 MHz) | within 2% | extracted, trim bench |
+| duty cycle at clk | trimmed, 100 fF | 47.8 to 49.0% | 45 to 55% | extracted, trim bench |
+| drift, -40 to 85 C | after trim at 27 C, three corners | 0.28 to 0.64% | 2% (stretch 1%) | extracted, drift bench |
+| drift, -40 to 85 C, every 5 C | after trim, five processes at their table taps | 0.25 to 0.61% | 2% | model |
+| supply shift, 1.62 to 1.98 V | code 8, -40, 27 and 85 C at each corner | 0.30% or less | 0.5% | extracted, supply bench |
+| start-up, en to clk within 1% | code 8, taps 0 and 7, every corner | 0.59 to 1.65 us | 2 us | extracted, startup bench |
+| start-up, por_n release to clk within 1% | en tied high through a 1 us ramp, table tap, code 8 | 0.36 to 0.55 us | 2 us | extracted, powerup bench |
+| shortest clk phase | through en rising and falling, taps 0 and 7 | 46.8% of the period or more | 45% | extracted, startup bench |
+| supply current | typical, trimmed, after ready, 100 fF on clk | 343.3 uA | 400 uA | extracted, current bench |
+| regulator phase margin | ring as its averaged load, taps 0 and 7 | 64.1 to 79.1 deg | 50 deg | extracted, loop bench |
+| code 0 at low supply | ss, 1.62 V, -40 C, 40 mismatch samples | 204.8 MHz lowest, 210.2 MHz mean | above 200 MHz | extracted, mismatch bench |
+| code 15 at low supply | same samples | 120.9 MHz highest | below 200 MHz | extracted, mismatch bench |
+| swing of ring node and clk | same samples | 101.3% of their rails or more | 90% | extracted, mismatch bench |
+| relative tuning range f(0)/f(15) | table tap, -40 to 85 C | 1.64 to 1.77 | | model |
+| period jitter | three corners | 1.88 to 2.03 ps rms | stretch 5 ps | estimate from .noise |
+| model against transistors | three corners at -40, 27 and 85 C | 0.47% or less | 1% | model and extracted, model bench |
+| nap_ctrl timing | stock flow, slow and fast, 5% derate | setup slack 0.48 ns, hold slack 0.12 ns, no routing violation | 0 ns, none | stock flow |
+
+## Block diagram
+
+```
+        vref   ibias      reg_en                tap[2:0]
+          |      |     +-----------+                |
+      +---v------v-----v+          |   t[7:1]  +----v---+
+      | regulator       |          +-----------| tapdec |
+      +-----------+-----+          |           +--------+
+                  | rail, 1.00 to 1.35 V
+      +-----------v-------------------------+
+      | nap_core: ring5, 5 x capbank,       |<-- code[3:0]
+      |           levelshift                |<-- reg_en
+      +-----------+-------------------------+
+                  | clk_ls, vdd swing      |
+      en ----->+--v----------------+ reg_en
+      por_n -->| nap_ctrl          |-------+
+               +--+----------------+--> ready
+                  | gclk
+            +-----v-----+
+            | clkbuf    |--> clk (100 fF)
+            +-----------+
+```
+
+## Pins
+
+| Pin | Direction | Function |
+|---|---|---|
+| vdd, vss | supply | 1.62 to 1.98 V |
+| en | input | high starts the regulator at once and opens the clock gate once the ring has settled. Low closes the gate in a low phase of clk, then turns the regulator off |
+| por_n | input | low clears every flop of nap_ctrl asynchronously. Release it once vdd is up. en may then be tied high |
+| tap[2:0] | input | rail = 1.00 V + 50 mV x tap, from the trim table's row for the die's process |
+| code[3:0] | input | capacitor steps on every ring node, 0 is the fastest, trimmed at 27 C |
+| vref | analog input | 0.9 V reference, a gate input only |
+| ibias | analog input | 5 uA sunk into a diode-connected nfet |
+| clk | output | 1.8 V clock into a 100 fF load, low while disabled and until ready |
+| ready | output | high while clk runs |
+
+Change tap and code only while en is low. A tap change while the clock runs moves the frequency by about 5% with ready still high.
+
+## Operation
+
+### Enable and disable
+
+| Event | What follows | Time |
+|---|---|---|
+| en rises | reg_en rises at once, the regulator starts and the rail ramps | |
+| ring starts | clk_ls runs, first slowly, while the rail settles | 0.22 to 0.49 us after en |
+| 2 clk_ls edges | en synchronised, ready counter starts | |
+| 82 clk_ls edges | ready rises, the clock gate opens in the next low phase of clk_ls | 0.65 to 0.91 us after en at the trimmed settings (doc/nap_ctrl.md) |
+| en falls | the gate closes in a low phase, so the last clk pulse is whole. reg_en falls about three cycles after en, with every flop clear | |
+| en falls before the ring runs | reg_en falls with en | |
+
+With en tied high, the regulator starts while vdd ramps, and nap_ctrl holds clk low until por_n is released. The count then runs from the release.
+
+ready means that clk is within 1% of its final frequency at a trimmed setting (the table's tap and a code near 200 MHz). At settings that trim never selects, the ring can take longer to settle than the count: at fast_hot, tap 7 and code 8 (334 MHz), ready comes 72 ns before clk is within 1%.
+
+### Trim
+
+1. Read the die's process row from scribe-line monitors (nfet and pfet saturation current), taking the nearest of the five corners of trim/taps.csv, and set its tap.
+2. At 27 C, run the code search: a bisection over the 16 codes, then the nearer of the two codes that bracket 200 MHz by measured frequency.
+
+| Process | Tap | Rail (V) | Temperature-independent rail, model (V) |
+|---|---|---|---|
+| tt | 4 | 1.20 | 1.1775 |
+| ss | 5 | 1.25 | 1.2677 |
+| ff | 2 | 1.10 | 1.0988 |
+| sf | 7 | 1.35 | 1.3363 |
+| fs | 2 | 1.10 | 1.0947 |
+
+The first code step is large (5.3% at slow_cold and 4.5% at fast_hot), so a die whose frequency falls midway between two low codes trims to about 2.6%. On the model, 1.6% of drawn dies at slow_cold trim to more than 2% (doc/sweeps.md). This is open (see Limits).
+
+## Curves
+
+![Tuning curves](plots/tuning.png)
+
+Frequency at clk against the code at each corner's table tap, extracted (tuning bench, `make plots`).
+
+![Drift after trim](plots/drift.png)
+
+Trimmed frequency against temperature for every process the kit models, at its table tap and the code the model trims at 27 C (model, `make sweeps`). The dotted curves are the three sign-off corners. The drift bench's six temperatures on the extracted circuit agree with the model within 0.12% (doc/sweeps.md).
+
+![Start-up](plots/startup.png)
+
+Frequency of every clk period from en rising, at code 8 and the start-up row's end taps, with a dot where ready rises (extracted, routed nap_ctrl, startup bench of the `.ci/run` below). Before ready there is no clk.
+
+## Jitter
+
+The period jitter is an estimate from .noise, because ngspice has no periodic noise analysis. The rail's noise, turned into period shifts through the ring's df/dV, dominates at every corner. The stage part takes a ring node's noise at the switching point over its edge slope, which understates the noise of a device with full gate drive. doc/jitter.md gives the method, the formula (after McNeill, "Jitter in ring oscillators", IEEE Journal of Solid-State Circuits, 1997) and what the estimate leaves out.
+
+| Corner | Rail part (ps) | Stage part (ps) | Period jitter, estimate (ps rms) |
+|---|---|---|---|
+| typical | 1.82 | 0.48 | 1.88 |
+| slow_cold | 1.88 | 0.17 | 1.89 |
+| fast_hot | 1.88 | 0.77 | 2.03 |
+
+## Area
+
+| Block | Area | From |
+|---|---|---|
+| nap_core (ring, five banks, level shifter) | 110.3 x 84.9 um, 9366 um2 | layout/nap_core.tcl, drawn |
+| nap_ctrl | 693 um2 of cells, 55.5 x 55.5 um routed | stock flow |
+| regulator, tapdec, clkbuf | not drawn | |
+
+![Layout of nap_core](plots/layout.png)
+
+## Integration
+
+- Feed vref from a 0.9 V reference. It drives only a gate, through the bench's 10 kOhm and 1 pF in every run. Drift figures exclude the reference's own drift.
+- Sink 5 uA through ibias. The bench uses a current source with 10 MOhm and 1 pF.
+- clk drives 100 fF. A larger load skews the duty cycle.
+- Hold por_n low until vdd is within its range.
+- Settle tap and code before en rises.
+
+## Limits and open items
+
+- Trim step: the first code step exceeds the 2% row's room at slow_cold and fast_hot, so a die midway between two low codes trims to about 2.6%. A fifth bit, which changes the pins, would close it.
+- The regulator, tap decoder and clock buffer are not drawn. Their figures rest on schematics with estimated wire loads.
+- nap_ctrl draws 11.8 uA at typical, against the plan's 3 uA, because its synchroniser and clock gates stay clocked.
+- The jitter figure is an estimate, and its stage part is low (see Jitter).
+- A second ring on the shared regulator (two-ring mode) is not built.
+- Mismatch was run at slow_cold only, 40 fixed-seed samples, on the whole circuit.
+
+## Source of the figures
+
+The extracted and estimated figures come from `signoff run signoff/nap_ring.toml` in a `.ci/run` on a clean clone of commit 0a6efe2, whose circuits and benches are those of this release (both configurations ended SIGNOFF PASS). The model figures come from `make sweeps` and the model bench. The regulator, tapdec and clkbuf are schematics with estimated wire loads, and nap_ctrl is its routed netlist of kit cells without extracted wiring. The enable timing at the trimmed settings comes from start-up runs with clk_ls saved, recorded in doc/nap_ctrl.md. Mismatch was run only at slow_cold, as the specification asks.
