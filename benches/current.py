@@ -27,8 +27,9 @@ def main():
 
     # from enable at the trimmed code
     deck = corner.workdir / "current.sp"
+    # 50 ps steps, as in the startup bench, because the routed nap_ctrl makes every step dear
     deck.write_text(bench.deck(corner, tap, code=found.code, save=("clk", "ready"), stop_ns=STOP_NS,
-                               enable_ns=ENABLE_NS, title="nap_ring current bench"))
+                               step_ps=50, enable_ns=ENABLE_NS, title="nap_ring current bench"))
     session = trimmer.session
     session.load(str(deck))
     session.command("run")

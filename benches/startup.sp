@@ -15,12 +15,12 @@ rbias bench ibias 10meg
 cbias ibias 0 1p
 
 * RESET AND ENABLE DRIVERS, inverting, 100 ps edges
-* por_n rises at 20 ns. en rises at 50 ns and falls at 2300 ns, a time that lands
+* por_n rises at 20 ns. en rises at 50 ns and falls at 2000 ns, a time that lands
 * anywhere in a clk period.
 vpor por_src 0 pwl(0 {vdd} 20n {vdd} 20.1n 0)
 xpord por_n por_src 0 0 sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xporu por_n por_src bench bench sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
-ven en_src 0 pwl(0 {vdd} 50n {vdd} 50.1n 0 2300n 0 2300.1n {vdd})
+ven en_src 0 pwl(0 {vdd} 50n {vdd} 50.1n 0 2000n 0 2000.1n {vdd})
 xend en en_src 0 0 sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xenu en en_src bench bench sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
 
@@ -47,7 +47,7 @@ cready ready 0 10f   $ one gate and its wire
 
 .save v(clk) v(en) v(ready) v(xr.reg_en) v(xr.rail)
 * 50 ps steps give the 20 ps run's settle time within 0.2 ns and its phases within 0.1 point
-.tran 50p 2500n
+.tran 50p 2200n
 .control
 run
 write startup.raw v(clk) v(en) v(ready) v(xr.reg_en) v(xr.rail)

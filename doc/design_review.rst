@@ -46,7 +46,7 @@ The plan was reviewed before any design work, by reading and hand calculation, a
      - A NAND on en cuts a runt pulse when en falls in a high phase, and the level shifter's latch can keep a high state across a power-down.
      - Moderate
      - An nfet clears the level shifter's latch while the regulator is off, so clk_ls starts low. nap_ctrl closes the kit's latch-based clock gate in a low phase and drops reg_en only after the gate has closed and its flops are clear. tap and code change only while en is low, as the datasheet states.
-     - startup bench at every corner, taps 0 and 7, with en falling at 2.3 us (clk_phase, the shortest phase at 45% of the period or more); nap_ctrl's testbench (logic_bench)
+     - startup bench at every corner, taps 0 and 7, with en falling at 2.0 us (clk_phase, the shortest phase at 45% of the period or more); nap_ctrl's testbench (logic_bench)
    * - R8
      - A pass device sized for one ring leaves saturation with two rings at slow_cold and tap 7.
      - Moderate

@@ -147,7 +147,7 @@ Every bench runs the whole circuit with the 100 fF load on clk. The reference ar
 | drift | command | drift_pct | the code search at 27 C, then the largest \|f(T)/f(27 C) - 1\| at -40, -15, 10, 35, 60 and 85 C |
 | supply | command | shift_pct | code 8 at 1.62 and 1.98 V, at -40, 27 and 85 C |
 | mismatch | command | f_code0_mhz, f_code15_mhz, swing_pct | codes 0 and 15 at slow_cold for each of 40 seeds, swing of n0 over the rail and of clk over vdd |
-| startup | deck | settle_us, min_phase_pct | the circuit with the routed nap_ctrl from por_n and en rising at code 8, taps 0 and 7, until every period lies within 1% of the final one, and on to en falling at 2.3 us. It fails if clk rises before ready or runs on after reg_en falls |
+| startup | deck | settle_us, min_phase_pct | the circuit with the routed nap_ctrl from por_n and en rising at code 8, taps 0 and 7, until every period lies within 1% of the final one, and on to en falling at 2.0 us. It fails if clk rises before ready or runs on after reg_en falls |
 | powerup | command | settle_us, min_phase_pct | vdd, references and pins ramping from 0 in 1 us with en tied high, por_n released at 1.2 us, table tap and code 8, times from the release |
 | loop | deck | pm_deg | a running copy gives the ring's average current and capacitance, a second regulator carries them in an .ac loop with the signal injected at vref |
 | current | command | idd_ua | the code search, then 1.5 us from en rising with the routed nap_ctrl, mean vdd current over the last 200 ns, after ready |
