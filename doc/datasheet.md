@@ -2,7 +2,7 @@
 
 nap-ring is a crystal-free 200 MHz clock for SKY130, built for an industrial microcontroller. A five-stage inverter ring runs from its own regulated rail, and the rail is held at the supply where the ring's frequency does not move with temperature. Trim follows production practice: the rail tap is set per process corner from the trim table, and a 4-bit capacitor code is trimmed per die at 27 C, so the rail never leaves its temperature-independent point. An enable controller (nap_ctrl) starts the regulator at once, holds clk low until the ring has settled, and starts and stops the clock without a runt.
 
-Every figure below names where it comes from. "Extracted" means the whole circuit with nap_core (ring, banks and level shifter) as its Magic extraction and the regulator, tap decoder and clock buffer as schematics with estimated wire loads. "Model" means napring/model.py fitted to block runs of the extracted nap_core. Unless a row says otherwise, a figure comes from the `.ci/run` named in the last section.
+Every figure below names where it comes from. "Extracted" means the whole circuit with nap_core (ring, banks and level shifter) as its Magic extraction, the regulator, tap decoder and clock buffer as schematics with estimated wire loads, and nap_ctrl as its routed netlist of kit cells. "Model" means napring/model.py fitted to block runs of the extracted nap_core. Unless a row says otherwise, a figure comes from the `.ci/run` named in the last section.
 
 ## Key figures
 
@@ -95,7 +95,7 @@ ready means that clk is within 1% of its final frequency at a trimmed setting (t
 | sf | 7 | 1.35 | 1.3363 |
 | fs | 2 | 1.10 | 1.0947 |
 
-The first code step is large (5.3% at slow_cold and 4.5% at fast_hot), so a die whose frequency falls midway between two low codes trims to about 2.6%. On the model, 1.6% of drawn dies at slow_cold trim to more than 2% (doc/sweeps.md). This is open (see Limits).
+The first code step is large (5.3% at slow_cold and 4.5% at fast_hot, range bench of `make review` before nap_ctrl was put in), so a die whose frequency falls midway between two low codes trims to about 2.6%. On the model, 1.6% of drawn dies at slow_cold trim to more than 2% (doc/sweeps.md). This is open (see Limits).
 
 ## Curves
 
