@@ -25,7 +25,7 @@ The plan was reviewed before any design work, by reading and hand calculation, a
    * - R3
      - About 160 whole-circuit transients from enable make one CI pass take about an hour.
      - Serious
-     - Frequency benches start from the settled state and run 0.2 to 0.5 us, with nap_ctrl idle (its clock gate cell only). Code searches run in one ngspice session through its shared library. One settled transient costs 75 CPU seconds per simulated microsecond at typical with the extracted core, against the plan's 40. The routed nap_ctrl has 770 transistors, not 500, and made a 2.5 us start-up run take 19 minutes alone on a core. With KLU and 50 ps steps it took 11 minutes, with the same settle time within 0.2 ns. In the ``.ci/run`` of the README one start-up run took 9.6 to 21.8 minutes with 8 runs on 8 cores, and the whole ``.ci/run`` 49.7 minutes, over the 30 minutes aimed at. The case stays open for CI time.
+     - Frequency benches start from the settled state and run 0.2 to 0.5 us, with nap_ctrl idle (its clock gate cell only). Code searches run in one ngspice session through its shared library. One settled transient costs 75 CPU seconds per simulated microsecond at typical with the extracted core, against the plan's 40. The routed nap_ctrl has 770 transistors, not 500, and made a 2.5 us start-up run take 19 minutes alone on a core. With KLU and 50 ps steps it took 11 minutes, with the same settle time within 0.2 ns. In the ``.ci/run`` of the README one start-up run took 6.4 to 16.8 minutes with 8 runs on 8 cores, and the whole ``.ci/run`` 45.9 minutes, over the 30 minutes aimed at. The case stays open for CI time.
      - cpu bench at typical; CI wall time in the README
    * - R4
      - A cap-high MIM unit makes the first trim step over 4% at slow_cold, so half a step can exceed the 2% row.

@@ -65,7 +65,7 @@ Every figure below comes from one `signoff run signoff/nap_ring.toml` of the cir
 | code 15 frequency | at most 200 | 120.92 | MHz | slow_cold sample 4 | 115.51 | 120.92 | met, extracted core |
 | enable to output within 1% of its final frequency | at most 2 | 1.6469 | us | slow_cold tap=0 | 0.5886 | 1.6469 | met, extracted core |
 | regulator loop with the ring as its averaged load | at least 50 | 64.142 | deg | slow_cold tap=0 | 64.142 | 79.08 | met, extracted core |
-| supply current with the 100 fF load | at most 400 | 343.33 | uA | typical | 343.33 | 343.33 | met, extracted core |
+| supply current with the 100 fF load | at most 400 | 343.31 | uA | typical | 343.31 | 343.31 | met, extracted core |
 | model frequency against the transistors | at most 1 | 0.46578 | % | typical temp=-40 | 0.064601 | 0.46578 | met, extracted core |
 | estimated period jitter from .noise | at most 5 | 2.0281 | ps | fast_hot | 1.8791 | 2.0281 | met, extracted core (stretch) |
 | drawn core area | no limit | 9366.1 | um2 | the bounding box of nap_core | 9366.1 | 9366.1 | measured (stretch) |
@@ -103,7 +103,7 @@ The first step is large, 5.3% between codes 0 and 1 at slow_cold and 4.5% at fas
 
 The tuning curves above are from the extracted core with the other blocks as schematics, drawn by doc/plots/tuning.py from the tuning bench at each corner's table tap, before nap_ctrl's clock gate took the place of the NAND in clkbuf. The trim bench's frequency at each kept code has moved by under 0.01% since. The slow_cold and fast_hot curves come from one `make plots`. The typical curve comes from a later `signoff sim signoff/nap_ring.toml tuning --corner typical` after the table moved typical to tap 4, because the taps of the other two corners did not change.
 
-One settled 200 ns transient of the whole circuit takes 75 CPU seconds per simulated microsecond at typical with the extracted core and nap_ctrl idle (the cpu bench, run by `make review`, before nap_ctrl was put in). The routed nap_ctrl adds 770 transistors, so the runs that carry it are far dearer. In the `.ci/run` that made the table (a clean clone of commit 0a6efe2, whose circuits and benches are those committed here), one start-up run took 9.6 to 21.8 minutes with 8 runs sharing 8 cores, the rows of nap_ring took 2195 s of wall time and its three planted faults another 718 s. The whole `.ci/run` took 49.7 minutes, over the 30 minutes that CI aims at.
+One settled 200 ns transient of the whole circuit takes 75 CPU seconds per simulated microsecond at typical with the extracted core and nap_ctrl idle (the cpu bench, run by `make review`, before nap_ctrl was put in). The routed nap_ctrl adds 770 transistors, so the runs that carry it are far dearer. In the `.ci/run` that made the table (a clean clone of commit 37ea3c9, whose circuits and benches are those committed here), one start-up run took 6.4 to 16.8 minutes with 8 runs sharing 8 cores, the rows of nap_ring took 1980 s of wall time and its three planted faults another 713 s. The whole `.ci/run` took 45.9 minutes, over the 30 minutes that CI aims at.
 
 ## Drawn core
 

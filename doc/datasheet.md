@@ -150,4 +150,4 @@ The period jitter is an estimate from .noise, because ngspice has no periodic no
 
 ## Source of the figures
 
-The extracted and estimated figures come from `signoff run signoff/nap_ring.toml` in a `.ci/run` on a clean clone of commit 0a6efe2, whose circuits and benches are those of this release (both configurations ended SIGNOFF PASS). The model figures come from `make sweeps` and the model bench. The regulator, tapdec and clkbuf are schematics with estimated wire loads, and nap_ctrl is its routed netlist of kit cells without extracted wiring. The enable timing at the trimmed settings comes from start-up runs with clk_ls saved, recorded in doc/nap_ctrl.md. Mismatch was run only at slow_cold, as the specification asks.
+The extracted and estimated figures come from `signoff run signoff/nap_ring.toml` in a `.ci/run` on a clean clone of commit 37ea3c9, whose circuits and benches are those of this release (both configurations ended SIGNOFF PASS). The model figures come from `make sweeps` and the model bench. The regulator, tapdec and clkbuf are schematics with estimated wire loads, and nap_ctrl is its routed netlist of kit cells without extracted wiring. The enable timing at the trimmed settings comes from start-up runs with clk_ls saved, recorded in doc/nap_ctrl.md. Mismatch was run only at slow_cold, as the specification asks.
