@@ -157,7 +157,7 @@ Every bench runs the whole circuit with the 100 fF load on clk. The reference ar
 | range, op, cpu, tuning | command, deck | review and plot figures | no row; run by `make review` and `make plots` |
 | core | command, in signoff/nap_core.toml | f_code0_mhz, f_code15_mhz, range_ratio, swing_pct | nap_core alone on a bench rail at the table tap (1 Ohm and 10 pF), codes 0 and 15, with nap_ctrl's clock pins and wire as 19.4 fF on clk_ls |
 
-benches/crossings/crossings.toml adds the crossings of the corner ranges to the same benches. CI never runs it. Its runs are in doc/crossings.md.
+benches/crossings/crossings.toml adds the crossings of the corner ranges to the same benches. CI never runs it. Its runs, made before nap_ctrl was put in, are in doc/crossings.md.
 
 ## Commands
 

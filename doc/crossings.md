@@ -1,6 +1,6 @@
 # Corner crossings
 
-The sign-off corners put the extremes together: slow transistors with cold, high passives and low supply, and fast transistors with hot, low passives and high supply. The crossings are the other cases that the specification's ranges allow. They pair a process corner with the opposite supply, the passives with the opposite transistors, and the two skewed processes (sf, fs) at nominal supply and temperature. We ran each block's shortest bench once at every crossing, outside CI.
+The sign-off corners put the extremes together: slow transistors with cold, high passives and low supply, and fast transistors with hot, low passives and high supply. The crossings are the other cases that the specification's ranges allow. They pair a process corner with the opposite supply, the passives with the opposite transistors, and the two skewed processes (sf, fs) at nominal supply and temperature. We ran each block's shortest bench once at every crossing, outside CI. These runs were made before nap_ctrl was put between the pins and the blocks, with en driving the regulator directly and a NAND gating clk, and were not repeated since.
 
 | Case | Corner | Process | Passives (res, cap) | vdd (V) | temp (C) |
 |---|---|---|---|---|---|
