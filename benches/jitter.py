@@ -23,6 +23,19 @@ POINTS_PER_DECADE = 20
 
 # DECKS
 
+def core_pins(code):
+    """vdd, reg_en through 1 kOhm and the code pins of a nap_core block deck."""
+    lines = ["vdd vdd 0 {supply}",
+             "ven reg_en_src 0 {supply}",
+             "ren reg_en_src reg_en 1k",
+             "",
+             "* CODE PINS"]
+    return lines + bench.bits("c", "code", 4, "supply")
+
+
+CLK_LS_LOAD = "cls clk_ls 0 19.4f $ nap_ctrl's five clock pins (14.4 fF in the kit's Liberty) and the 5 fF wire estimate"
+
+
 def core_deck(corner, code, rail):
     lines = ["* nap_core on a bench rail for the jitter estimate",
              f".include {corner.header}",
@@ -30,20 +43,15 @@ def core_deck(corner, code, rail):
              "",
              "* SUPPLIES",
              f".param code={code} supply={corner.vdd} rail0={rail}",
-             "vdd vdd 0 {supply}",
              "* bench rail through 1 Ohm with the regulator's decoupling",
              "vrail rail_src 0 {rail0}",
              "rrail rail_src rail 1",
-             "crail rail 0 10p",
-             "ven reg_en_src 0 {supply}",
-             "ren reg_en_src reg_en 1k",
-             "",
-             "* CODE PINS"]
-    lines += bench.bits("c", "code", 4, "supply")
+             "crail rail 0 10p"]
+    lines += core_pins(code)
     lines += ["",
               "* CORE AND ITS NEXT STAGE",
               "xc vdd 0 rail reg_en c0 c1 c2 c3 clk_ls nap_core",
-              "cls clk_ls 0 19.4f $ nap_ctrl's five clock pins (14.4 fF in the kit's Liberty) and the 5 fF wire estimate",
+              CLK_LS_LOAD,
               "",
               "* RUNNING START",
               ".ic v(xc.n0)=0 v(xc.n2)=0 v(xc.n1)={rail0} v(xc.n3)={rail0}",
@@ -87,13 +95,8 @@ def stage_deck(corner, code, rail, switching):
              "",
              "* SUPPLIES",
              f".param code={code} supply={corner.vdd} rail0={rail} vm={switching}",
-             "vdd vdd 0 {supply}",
-             "vrail rail 0 {rail0}",
-             "ven reg_en_src 0 {supply}",
-             "ren reg_en_src reg_en 1k",
-             "",
-             "* CODE PINS"]
-    lines += bench.bits("c", "code", 4, "supply")
+             "vrail rail 0 {rail0}"]
+    lines += core_pins(code)
     lines += ["",
               "* CORE WITH n1 TO n4 HELD",
               "xc vdd 0 rail reg_en c0 c1 c2 c3 clk_ls n0 n1 n2 n3 n4 nap_core_nodes",
@@ -101,7 +104,7 @@ def stage_deck(corner, code, rail, switching):
               "vm2 n2 0 {vm}",
               "vm3 n3 0 {vm}",
               "vm4 n4 0 dc {vm} ac 1",
-              "cls clk_ls 0 19.4f $ nap_ctrl's five clock pins (14.4 fF in the kit's Liberty) and the 5 fF wire estimate",
+              CLK_LS_LOAD,
               ".end", ""]
     return "\n".join(lines)
 

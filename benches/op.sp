@@ -26,7 +26,7 @@ vc3 c3 0 {vdd}
 
 xr vdd 0 en por_n tap0 tap1 tap2 c0 c1 c2 c3 vref ibias clk ready nap_ring
 cload clk 0 100f
-cready ready 0 10f
+cready ready 0 10f   $ one gate and its wire
 
 * the ring sits at its metastable middle, so only the rail and an open pair's middle node are printed
 .control

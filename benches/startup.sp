@@ -18,11 +18,11 @@ cbias ibias 0 1p
 * por_n rises at 20 ns. en rises at 50 ns and falls at 2000 ns, a time that lands
 * anywhere in a clk period.
 vpor por_src 0 pwl(0 {vdd} 20n {vdd} 20.1n 0)
-xpord por_n por_src 0 0 sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xporu por_n por_src bench bench sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+xpord por_n por_src 0 0 sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26   $ pin driver, a real edge and source impedance
+xporu por_n por_src bench bench sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94   $ twice the nfet
 ven en_src 0 pwl(0 {vdd} 50n {vdd} 50.1n 0 2000n 0 2000.1n {vdd})
-xend en en_src 0 0 sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xenu en en_src bench bench sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+xend en en_src 0 0 sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26   $ pin driver, a real edge and source impedance
+xenu en en_src bench bench sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94   $ twice the nfet
 
 * TRIM PINS, tap from the row and the middle code
 vtap0 tap0_src 0 {vdd*(tap-2*floor(tap/2))}

@@ -75,7 +75,7 @@ The plan was reviewed before any design work, by reading and hand calculation, a
    * - D1
      - nap_ctrl's clock gate (dlclkp_1) replaces the NAND in front of clkbuf. Its output stage rises through an hvt pfet, so the duty cycle at slow_cold fell from 47.75% to 46.08%.
      - Moderate
-     - clkbuf's input inverter has a 1.6 um pull-down and a minimum pull-up, which gives 48.0% at slow_cold back (doc/failures.md).
+     - clkbuf's input inverter has a 1.6 um pull-down and a minimum pull-up, which brings slow_cold back to 47.8% (doc/failures.md).
      - trim bench at every corner (duty_cycle)
    * - K1
      - No fixed ready count serves every setting of the start-up row. At fast_hot and tap 7 (334 MHz at code 8) the clock needs 107 edges to come within 1%, while at slow_cold and tap 0 (70 MHz) only 107 edges fit in 2 us.

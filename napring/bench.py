@@ -108,8 +108,10 @@ def bits(name, value, count, vdd, ramp_ns=None):
     return lines
 
 
-DRIVER = ("xend {pin} {pin}_src 0 0 sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26",
-          "xenu {pin} {pin}_src bench bench sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94")
+DRIVER = ("xend {pin} {pin}_src 0 0 sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26"
+          "   $ pin driver, a real edge and source impedance",
+          "xenu {pin} {pin}_src bench bench sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94"
+          "   $ twice the nfet")
 
 
 def driver(pin, source):

@@ -2,7 +2,7 @@
 * INPUT INVERTER
 * The clock gate's hvt pull-up delays gclk's rise, most at slow_cold, so this stage
 * takes a strong pull-down to win the high phase back.
-xn0 nx in vss vss sky130_fd_pr__nfet_01v8 w=1.6 l=0.15 ad=0.464 as=0.464 pd=3.78 ps=3.78   $ fast fall of nx, duty 48.0% at slow_cold against 46.1% with 0.6 um
+xn0 nx in vss vss sky130_fd_pr__nfet_01v8 w=1.6 l=0.15 ad=0.464 as=0.464 pd=3.78 ps=3.78   $ fast fall of nx, duty 47.8% at slow_cold against 46.1% with 0.6 um
 xp0 nx in vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ minimum, slow rise of nx
 
 * TAPER OF ABOUT FOUR INTO 100 fF

@@ -61,7 +61,7 @@ We made the upper unit of every pair 2 x 2.5 um and kept the lower unit at the m
 ## Duty lost to the clock gate
 
 With nap_ctrl's clock gate (sky130_fd_sc_hd__dlclkp_1) in front of clkbuf, in place of the NAND on en, the duty cycle at slow_cold fell from 47.75% to 46.08% (trim bench, typical 47.61%, fast_hot 47.15%). The gate's output stage rises through an hvt pfet, so at slow_cold gclk's rise lags its fall and the high phase shrinks.
-We gave clkbuf's new input inverter a 1.6 um pull-down and a minimum pull-up, so the following taper starts the high phase earlier. The trim bench then gives 48.04% at slow_cold, 48.88% at typical and 47.99% at fast_hot.
+We gave clkbuf's new input inverter a 1.6 um pull-down and a minimum pull-up, so the following taper starts the high phase earlier. The trim bench then gave 48.04% at slow_cold, 48.88% at typical and 47.99% at fast_hot. With nap_ctrl's other clock pins on clk_ls as 10.2 fF, the `.ci/run` of the README gives 47.82%, 49.01% and 48.10%.
 
 ## Ready count cannot serve both ends of the start-up settings
 
