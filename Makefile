@@ -1,5 +1,7 @@
 PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+MAIN := signoff/nap_ring.toml
+SIDE := $(filter-out $(MAIN),$(CONFIGS))
 CORES ?= $(shell nproc)
 
 .PHONY: all test unit layout signoff taps settled sweeps logic flow nap_ctrl plots datasheet-plots review clean
@@ -15,11 +17,18 @@ test: unit layout signoff
 unit:
 	$(PYTHON) -m pytest -q tests
 
+# The short configurations run beside the long one, two runs at a time, and print after it.
 signoff:
-	@for config in $(CONFIGS); do \
+	@mkdir -p build
+	@( for config in $(SIDE); do \
 		echo "== signoff run $$config"; \
-		signoff run $$config -j $(CORES) || exit 1; \
-	done
+		signoff run $$config -j 2 || exit 1; \
+	done ) > build/signoff-side.log 2>&1 & side=$$!; \
+	echo "== signoff run $(MAIN)"; \
+	signoff run $(MAIN) -j $(CORES); main=$$?; \
+	wait $$side; side_status=$$?; \
+	cat build/signoff-side.log; \
+	[ $$main -eq 0 ] && [ $$side_status -eq 0 ]
 	@echo "== pending"; cat signoff/pending
 
 # GENERATED FILES

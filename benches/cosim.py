@@ -1,5 +1,6 @@
 import argparse
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
@@ -36,10 +37,15 @@ def main():
     else:
         steps = cosim.until_ready(half)
 
-    # co-simulated first, the all-transistor reference after
+    # Both runs go side by side, because this bench starts late among CI's runs and the
+    # all-transistor one is the longest.
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        runs = {name: pool.submit(cosim.simulate, corner, deck, name, steps, cosim=on)
+                for name, on in (("cosim", True), ("transistors", False))}
+        results = {name: future.result()[0] for name, future in runs.items()}
+
     ready = {}
-    for name, on in (("cosim", True), ("transistors", False)):
-        waves, _ = cosim.simulate(corner, deck, name, steps, cosim=on)
+    for name, waves in results.items():
         time = waves["time"]
         rises = measure.crossings(time, waves["v(ready)"], half, "rise")
         if len(rises) != 1:

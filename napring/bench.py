@@ -1,6 +1,7 @@
 import csv
 import os
 import resource
+import threading
 from dataclasses import dataclass, replace
 from pathlib import Path
 
@@ -352,8 +353,11 @@ def open_bench(name, code=8, save=SAVE, table=None):
 
 
 def spiceinit(folder):
-    Path(folder, ".spiceinit").write_text(
-        "set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\nset norefvalue\n")
+    # written aside and moved in, so that a run starting beside it never reads half a file
+    path = Path(folder, ".spiceinit")
+    part = path.with_name(f".spiceinit.{os.getpid()}.{threading.get_ident()}")
+    part.write_text("set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\nset norefvalue\n")
+    os.replace(part, path)
 
 
 def figure(name, value):

@@ -1,8 +1,9 @@
 import os
 import re
-import resource
 import shutil
 import subprocess
+import threading
+import time
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -136,7 +137,9 @@ def subcircuit(corner, vvp, logic=LOGIC, ctrl=CTRL):
               f"alogic [{' '.join(net + '_d' for net in inputs)}] "
               f"[{' '.join(net + '_d' for net in logic_outputs)} {FLAG}] nap_ctrl_logic",
               "* the kit's flop models give 0.1 ns from clock to output, gates none",
-              f'.model nap_ctrl_logic d_cosim(simulation="ivlng" sim_args=["{vvp}"] delay=1p)']
+              "* named from the run folder, because ngspice lost the module's ports with some",
+              "* lengths of an absolute path (66 to 68 characters here)",
+              f'.model nap_ctrl_logic d_cosim(simulation="ivlng" sim_args=["{Path(vvp).name}"] delay=1p)']
 
     # out of Icarus, each edge that of the driving cell into its transistor loads
     lines += ["", "* OUT OF ICARUS"]
@@ -199,28 +202,57 @@ _ERRORS = re.compile(r"\berror\b|cannot recover|fatal|aborted|undefined paramete
 _REVERSAL = re.compile(r"Error: time reversal \(([-+0-9.eE]+)->([-+0-9.eE]+)\) in Icarus Shim VPI!")
 
 
+# ngspice's warning when the logic has no ports, so that such a run stops at once
+_NO_PORTS = re.compile(r"mismatched XSPICE/co-simulator (input|output) counts")
+POLL_S = 0.5
+
+
+def _read(stream, parts):
+    for line in stream:
+        parts.append(line)
+
+
 def run(deck_path, log_path, step):
     """Runs one deck in ngspice batch mode in its folder; returns its output and CPU seconds.
 
     Co-simulated decks run in a process of their own, because Icarus cannot be started
-    twice in one.
+    twice in one. The CPU time is the child's own, so runs may go side by side. A run
+    whose logic has no ports is ended as soon as ngspice says so, and fails.
     """
     deck_path = Path(deck_path)
-    before = resource.getrusage(resource.RUSAGE_CHILDREN)
-    try:
-        result = subprocess.run(["ngspice", "-b", deck_path.name], cwd=deck_path.parent,
-                                capture_output=True, text=True, timeout=TIMEOUT_S)
-    except subprocess.TimeoutExpired as error:
-        raise BenchError(f"{deck_path.name} did not finish in {TIMEOUT_S} s") from error
-    after = resource.getrusage(resource.RUSAGE_CHILDREN)
-    cpu = (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
-    output = result.stdout + result.stderr
+    process = subprocess.Popen(["ngspice", "-b", deck_path.name], cwd=deck_path.parent,
+                               stdout=subprocess.PIPE, stderr=subprocess.PIPE, text=True,
+                               errors="replace")
+    out, err = [], []
+    readers = [threading.Thread(target=_read, args=(stream, parts), daemon=True)
+               for stream, parts in ((process.stdout, out), (process.stderr, err))]
+    for reader in readers:
+        reader.start()
+    started, unconnected = time.monotonic(), False
+    while True:
+        pid, status, usage = os.wait4(process.pid, os.WNOHANG)
+        if pid:
+            break
+        if not unconnected and _NO_PORTS.search("".join(out[:200])):
+            unconnected = True
+            process.kill()
+        elif time.monotonic() - started > TIMEOUT_S:
+            process.kill()
+            os.wait4(process.pid, 0)
+            raise BenchError(f"{deck_path.name} did not finish in {TIMEOUT_S} s")
+        time.sleep(POLL_S)
+    process.returncode = os.waitstatus_to_exitcode(status)
+    for reader in readers:
+        reader.join(timeout=10)
+    output = "".join(out) + "".join(err)
     Path(log_path).write_text(output)
-    if result.returncode != 0:
-        raise BenchError(f"ngspice exited with {result.returncode} on {deck_path.name}: "
+    if unconnected or _NO_PORTS.search(output):
+        raise BenchError(f"{deck_path.name}: the logic in Icarus has no ports")
+    if process.returncode != 0:
+        raise BenchError(f"ngspice exited with {process.returncode} on {deck_path.name}: "
                          + " | ".join(output.splitlines()[-4:]))
     check_output(output, step, deck_path.name)
-    return output, cpu
+    return output, usage.ru_utime + usage.ru_stime
 
 
 def check_output(output, step, name="the deck"):

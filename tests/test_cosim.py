@@ -1,6 +1,7 @@
 import importlib.util
 import os
 import sys
+import time
 
 import numpy as np
 import pytest
@@ -206,6 +207,35 @@ def test_ramp_deck_loads_the_trim_before_release(tmp_path):
     assert ".ic v(xr.xcore.xls_lb)=0.3" in text
     with pytest.raises(bench.BenchError, match="trim"):
         bench.deck(corner(tmp_path), tap=3, ramp_ns=1000, por_ns=1200)
+
+
+def fake_ngspice(tmp_path, monkeypatch):
+    """An ngspice on PATH that says its logic has no ports, then runs on."""
+    folder = tmp_path / "bin"
+    folder.mkdir()
+    script = folder / "ngspice"
+    script.write_text("#!/bin/sh\n"
+                      "echo 'Instance: a.xr.xctrl.alogic   Message: Warning: mismatched "
+                      "XSPICE/co-simulator input counts: 10/0.'\n"
+                      "exec sleep 30\n")
+    script.chmod(0o755)
+    monkeypatch.setenv("PATH", f"{folder}{os.pathsep}{os.environ['PATH']}")
+    deck = tmp_path / "run.sp"
+    deck.write_text("* stand-in\n")
+    return deck
+
+
+def test_run_without_ports_stops_and_fails(tmp_path, monkeypatch):
+    deck = fake_ngspice(tmp_path, monkeypatch)
+    started = time.monotonic()
+    with pytest.raises(bench.BenchError, match="no ports"):
+        cosim.run(deck, tmp_path / "run.log", 50e-12)
+    assert time.monotonic() - started < 10
+
+
+def test_logic_is_named_from_the_run_folder(tmp_path):
+    text = cosim.subcircuit(corner(tmp_path), tmp_path / "deep" / "folder" / "nap_ctrl_logic.vvp")
+    assert 'sim_args=["nap_ctrl_logic.vvp"]' in text
 
 
 # POWER-UP

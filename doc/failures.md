@@ -92,3 +92,8 @@ clkbuf's third stage is now a NAND with por_n. Under reset its pull-down has an 
 
 The drift bench ran every temperature for 350 ns from the rail, pass gate and Miller node it had kept at 27 C, and measured the last 20 periods. At 85 C and typical the pass gate has to rise by 136 mV, so the rail first overshoots by about 94 mV, then dips 2 mV below its final value, and in the window it still sat about 1 mV low. The 85 C frequency read 0.12% slow and the drift row 0.639%, where the same run carried on to 1 us gives 0.514% (20 ps steps). The mismatch bench had the same fault at code 0, which it ran for 300 ns from a guessed pass gate 234 mV off. It read 0.24 to 0.27% fast (sample 1 gave 211.34 MHz, and 210.84 MHz once carried on to 800 ns).
 Every settled run now starts from the settled state of its own supply, temperature, code and mismatch sample (trim/settled.csv, written by `make settled`), and runs on until the two halves of its 20-period window agree within 0.01% and the rail moves less than 50 uV between them. A table that no longer fits the circuit costs time but never a figure. At 40 ps steps the drift at typical is now 0.528%, and code 0 of the slowest sample 204.25 MHz against 204.76 MHz before.
+
+## Co-simulated runs whose logic had no ports
+
+Every co-simulated run in some run folders printed ngspice's warning of mismatched co-simulator port counts (10 inputs against 0) and ran with the logic unconnected. The cosim bench then failed on the logic's known flag, and a power-up run went on to its 4 us limit before its measure failed. The same deck passed in other folders. The cause was the length of the vvp file's absolute path in the d_cosim model: 66, 67 and 68 characters failed every time, while 18, 26, 61, 69, 70, 74 and 78 worked, so CI would have passed or failed by where the clone lies.
+The model now names the vvp file relative to the run folder, where ngspice runs, so its length is fixed. cosim.run ends a run at once when ngspice warns of missing ports, and fails it.
