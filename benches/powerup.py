@@ -8,10 +8,10 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from napring import bench, cosim, measure  # noqa: E402
 
-RAMP_NS = 1000
+RAMP_NS = 500
 # tap and code come from the fuses after the ramp and before the release
-TRIM_NS = 1100
-POR_NS = 1200
+TRIM_NS = 550
+POR_NS = 600
 # The wake states other than the first end here, and only their clk edges before the
 # release are read. At typical a 250 ps maximum step counted the same edges as 50 ps, with
 # reg_en taking por_n or not, in a fifth to a half of the time.
@@ -79,8 +79,8 @@ def main():
     later period at clk lies within 1% of the final frequency (the last 20 periods),
     and min_phase_pct, clk's shortest high or low phase after the release in percent
     of the final period. The run fails if ready rises before por_n or reg_en is low
-    after it. The 1 us ramp is far faster than a real supply, which changes nothing
-    for the flops: por_n holds them cleared until it rises.
+    after it. The 0.5 us ramp is far faster than a real supply, which changes no
+    figure: por_n holds the flops cleared and the regulator off until it rises.
     """
     corner = bench.Corner.from_env()
     tap = bench.read_tap(corner.process)

@@ -275,6 +275,9 @@ GUESS_MARGIN = 1.05    # on the guessed period, scaled from the nearest run
 # offset. At typical it moves the model's code 8 frequency 0.025% from 20 ps and the fit's
 # worst residual by 0.002 points.
 STEP_PS = 40
+# Slower points take a hundredth of their period, so that they cost no more time points
+# than the 4 ns ones and their edges, slower in proportion, keep the same resolution.
+STEPS_PER_PERIOD = 100
 
 # a corner's own fit: 48 runs, about 45 s of CPU at typical
 FIT_RAILS = (1.00, 1.15, 1.25, 1.35)
@@ -343,13 +346,15 @@ class BlockSweep:
         return prior(point) * self.measured[nearest] / prior(nearest)
 
     def frequency(self, rail, temp, code, attempts=4):
-        stop = (SETTLE_PERIODS + PERIODS + FIRST_RISE) * GUESS_MARGIN * self._guess(rail, temp, code)
+        guess = self._guess(rail, temp, code)
+        stop = (SETTLE_PERIODS + PERIODS + FIRST_RISE) * GUESS_MARGIN * guess
+        step_ps = max(STEP_PS, round(1e12 * guess / STEPS_PER_PERIOD))
         self.session.command(f"alter vrail dc={rail:.6f}")
         for bit in range(4):
             self.session.command(f"alter vc{bit} dc={self.vdd * (code >> bit & 1)}")
         self.session.command(f"option temp={temp}")
         for _ in range(attempts):
-            self.session.command(f"tran {STEP_PS}p {stop * 1e9:.3f}n")
+            self.session.command(f"tran {step_ps}p {stop * 1e9:.3f}n")
             time = self.session.vector("time")
             node = self.session.vector("xc.n0")
             rises = measure.crossings(time, node, rail / 2, "rise")

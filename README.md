@@ -2,7 +2,7 @@
 
 nap-ring is a crystal-free 200 MHz clock IP for an industrial microcontroller on SKY130. A five-stage inverter ring runs from its own regulated rail, and the rail is held at the supply where the ring's frequency does not move with temperature. A 4-bit bank of MIM capacitor pairs on every ring node trims the frequency at 27 C, so the rail never has to leave that point. A cross-coupled level shifter restores 1.8 V swing. An enable controller (nap_ctrl) starts the regulator, waits for the ring to settle and passes the clock through the kit's glitch-free clock gate, and an inverter buffer drives the clk pin.
 
-Every block is hand-written SPICE on the kit's 1.8 V devices. The core (ring, banks and level shifter) is drawn in Magic from the kit's device generators, and every row simulates its capacitance-only extraction. The regulator, tap decoder and clock buffer are simulated as schematics with estimated wire loads. nap_ctrl is synthesisable SystemVerilog (rtl/nap_ctrl.sv) taken through the kit's stock OpenROAD flow, and its routed netlist of kit cells runs in the start-up, power-up and current benches. A Python model of the ring (napring/model.py) is fitted to block runs at each corner and checked against the whole circuit. The datasheet is doc/datasheet.md.
+Every block is hand-written SPICE on the kit's 1.8 V devices. The core (ring, banks and level shifter) is drawn in Magic from the kit's device generators, and every row simulates its capacitance-only extraction. The regulator, tap decoder and clock buffer are simulated as schematics with estimated wire loads. nap_ctrl is synthesisable SystemVerilog (rtl/nap_ctrl.sv) taken through the kit's stock OpenROAD flow. Its routed netlist runs in the start-up, power-up and current benches, with the ten cells on its outputs and on clk_ls as kit transistors and the other 71 co-simulated in Icarus. A Python model of the ring (napring/model.py) is fitted to block runs at each corner and checked against the whole circuit. The datasheet is doc/datasheet.md.
 
 ## Block diagram
 
@@ -139,7 +139,11 @@ napring/model.py gives f = 1/(2 N tp), with N = 5 and an alpha-power stage delay
 
 ## Benches
 
-Every bench runs the whole circuit with the 100 fF load on clk. The reference arrives through 10 kOhm and 1 pF, the bias from a current source with 10 MOhm and 1 pF, and en and por_n each through a kit inverter driven by a 100 ps edge. Frequency and duty are measured at clk over the last 20 periods. The frequency benches start from the settled rail, pass gate, Miller node and ring nodes with nap_ctrl idle after ready. There only its clock gate switches, so those decks keep that kit cell, drive reg_en and ready from en through kit buffers and put nap_ctrl's other clock pins on clk_ls as 10.2 fF (napring/bench.py). The startup, powerup and current benches run the routed nap_ctrl.
+Every bench runs the whole circuit with the 100 fF load on clk. The reference arrives through 10 kOhm and 1 pF, the bias from a current source with 10 MOhm and 1 pF, and en and por_n each through a kit inverter driven by a 100 ps edge. Frequency and duty are measured at clk over the last 20 periods.
+
+The frequency benches run with nap_ctrl idle after ready. There only its clock gate switches, so those decks keep that kit cell, drive reg_en and ready from en through kit buffers and put nap_ctrl's other clock pins on clk_ls as 18.4 fF (napring/bench.py). Each run starts from the rail, pass gate and Miller node that trim/settled.csv gives for its corner, tap, supply, temperature, code and mismatch sample, and from alternate ring nodes. Its window of 20 periods must have halves that agree within 0.01% and a rail that moves less than 50 uV between them. A window that misses this runs on in 100 ns steps, and the bench fails after 600 ns, so a stale table costs time and never a figure. These runs take 40 ps steps, which put code 8 at typical 0.02% below its 20 ps frequency. The code search starts at the code whose tabulated frequency lies nearest 200 MHz and steps until two neighbouring codes bracket it, then keeps the nearer by measured frequency.
+
+The startup, powerup and current benches run the routed nap_ctrl from enable or power-up. spice/make_nap_ctrl.py writes two views of the same routed netlist: spice/nap_ctrl.spice with every cell as kit transistors, and spice/nap_ctrl_logic.v, the gate-level Verilog of the cells that neither drive an output port nor take clk_ls. napring/cosim.py keeps the other ten cells (the clock gates, the flops and the latch on clk_ls, which also drive gclk, ready and reg_en) as kit transistors and runs the 71 cells of the Verilog in Icarus through ngspice's d_cosim, with the kit's cell models. Bridges switch at half of vdd with an inv_1 delay, and each output into a transistor cell takes the Liberty edge of its driving cell into its real load, at the corner. The cosim bench checks the co-simulated ready time against the all-transistor netlist.
 
 | Bench | Kind | Figures | What it runs |
 |---|---|---|---|
@@ -149,16 +153,18 @@ Every bench runs the whole circuit with the 100 fF load on clk. The reference ar
 | drift | command | drift_pct | the code search at 27 C, then the largest \|f(T)/f(27 C) - 1\| at -40, -15, 10, 35, 60 and 85 C |
 | supply | command | shift_pct | code 8 at 1.62 and 1.98 V, at -40, 27 and 85 C |
 | mismatch | command | f_code0_mhz, f_code15_mhz, swing_pct | codes 0 and 15 at slow_cold for each of 40 seeds, swing of n0 over the rail and of clk over vdd |
-| startup | deck | settle_us, min_phase_pct | the circuit with the routed nap_ctrl from por_n and en rising at code 8, taps 0 and 7, until every period lies within 1% of the final one, and on to en falling at 2.0 us. It fails if clk rises before ready or runs on after reg_en falls |
-| powerup | command | settle_us, min_phase_pct | vdd, references and pins ramping from 0 in 1 us with en tied high, por_n released at 1.2 us, table tap and code 8, times from the release |
+| cosim | command | ready_diff_periods | typical only: the start-up from en at the table tap and code 8, once co-simulated and once with the whole routed nap_ctrl as transistors, both up to ready, side by side |
+| startup | command | settle_us, min_phase_pct, stop_pulse_ns | the circuit with the co-simulated nap_ctrl from por_n and en rising at code 8, taps 0 and 7, until 40 clk periods after ready, then en falling and on to the stop. It fails if clk rises before ready or runs on after reg_en falls |
+| powerup | command | clk_before_por, settle_us, min_phase_pct | vdd and references ramping from 0 in 0.5 us with en tied high, tap and code loaded at 0.55 us, por_n released at 0.6 us, table tap and code 8, co-simulated nap_ctrl. Four runs start the level shifter's latch and the clock gate's latch in each of their states (.ic), and count clk edges through half of the instantaneous vdd before the release. One of them runs on for the times from the release |
 | loop | deck | pm_deg | a running copy gives the ring's average current and capacitance, a second regulator carries them in an .ac loop with the signal injected at vref |
-| current | command | idd_ua | the code search, then 1.5 us from en rising with the routed nap_ctrl, mean vdd current over the last 200 ns, after ready |
+| current | command | idd_ua | the code search, then the co-simulated start-up from en at the kept code, mean vdd current over 200 ns from 50 ns after ready |
 | logic | command, no corners | failures, reset_unknowns | nap_ctrl's self-checking testbench around a behavioural ring and its reset test, both in Icarus on the RTL (doc/nap_ctrl.md) |
 | flow | command, no corners | route_violations, setup_slack_ns, hold_slack_ns | nap_ctrl through the kit's stock OpenROAD flow, timed one corner at a time at slow and fast with a 5% derate, and a check that spice/nap_ctrl.spice matches the routed netlist |
 | jitter | command | period_jitter_ps, rail_ps, stage_ps | an estimate from .noise of the regulated rail (ring as its averaged load) and of n0 of the extracted core held at its switching point, with edge slopes and df/dV from nap_core on a bench rail (doc/jitter.md) |
 | range, op, cpu, tuning | command, deck | review and plot figures | no row; run by `make review` and `make plots` |
+| settled | command | no row | the settled states of trim/settled.csv at the three corners and for the 40 mismatch samples, run by `make settled` |
 | fastest, ctrl_idle, edges | command | review figures | no row; run by `make review`: code 0 at the table tap and tap 7 at clk_ls with the reg_en lead that the clear needs, the routed nap_ctrl alone at 200 MHz after ready, and clk_ls from en rising at the trimmed setting and the start-up row's taps (doc/nap_ctrl.md) |
-| core | command, in signoff/nap_core.toml | f_code0_mhz, f_code15_mhz, range_ratio, swing_pct | nap_core alone on a bench rail at the table tap (1 Ohm and 10 pF), codes 0 and 15, with nap_ctrl's clock pins and wire as 19.4 fF on clk_ls |
+| core | command, in signoff/nap_core.toml | f_code0_mhz, f_code15_mhz, range_ratio, swing_pct | nap_core alone on a bench rail at the table tap (1 Ohm and 10 pF), codes 0 and 15, with nap_ctrl's clock pins and wire as 27.6 fF on clk_ls |
 
 benches/crossings/crossings.toml adds the crossings of the corner ranges to the same benches. CI never runs it. Its runs, made before nap_ctrl was put in, are in doc/crossings.md.
 
@@ -167,13 +173,14 @@ benches/crossings/crossings.toml adds the crossings of the corner ranges to the 
 | Command | What it does |
 |---|---|
 | `make` | the main job: the whole circuit at typical, trimmed by the code search, printing the trimmed frequency, error and duty at clk, then the supply current from enable |
-| `make test` | the unit tests, the layout, then `signoff run` on every configuration in signoff/ and the pending list |
+| `make test` | the unit tests, the layout, then `signoff run` on every configuration in signoff/ (nap_core's beside nap_ring's, two runs at a time) and the pending list |
 | `make layout` | draws nap_core into build/layout/nap_core.gds |
 | `make taps` | rewrites trim/taps.csv from the ring model, fitted to block runs of the extracted nap_core at each process |
 | `make sweeps` | the long temperature sweeps and the Monte Carlo on the model, recorded in doc/sweeps.md |
 | `make logic` | nap_ctrl's testbench and reset test in Icarus |
 | `make flow` | nap_ctrl through the stock flow, its slacks and the check of its SPICE view |
-| `make nap_ctrl` | routes nap_ctrl afresh and rewrites spice/nap_ctrl.spice from the routed netlist |
+| `make nap_ctrl` | routes nap_ctrl afresh and rewrites spice/nap_ctrl.spice and spice/nap_ctrl_logic.v from the routed netlist |
+| `make settled` | rewrites trim/settled.csv from the settled bench |
 | `make plots` | the tuning curves and the layout picture in doc/plots |
 | `make datasheet-plots` | the drift and start-up curves of the datasheet, after `make sweeps` and `make signoff` |
 | `make review` | the design review's runs (phase margin at slow_cold, current, code range, operating point, CPU time, the fastest clk_ls, nap_ctrl's idle current and the start-up edge table) |
@@ -195,7 +202,7 @@ trim/taps.csv gives the rail tap of each process corner that the kit models. `ma
 |---|---|---|---|
 | tt | 4 | 1.20 | 1.1776 |
 | ss | 5 | 1.25 | 1.2678 |
-| ff | 2 | 1.10 | 1.0988 |
+| ff | 2 | 1.10 | 1.0991 |
 | sf | 7 | 1.35 | 1.3363 |
 | fs | 2 | 1.10 | 1.0947 |
 

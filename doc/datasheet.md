@@ -14,7 +14,7 @@ Every figure below names where it comes from. "Extracted" means the whole circui
 | drift, -40 to 85 C, every 5 C | after trim, five processes at their table taps | 0.25 to 0.61% | 2% | model |
 | supply shift, 1.62 to 1.98 V | code 8, -40, 27 and 85 C at each corner | 0.30% or less | 0.5% | extracted, supply bench |
 | start-up, en to clk within 1% | code 8, taps 0 and 7, every corner | 0.59 to 1.65 us | 2 us | extracted, startup bench |
-| start-up, por_n release to clk within 1% | en tied high through a 1 us ramp, table tap, code 8 | 0.36 to 0.55 us | 2 us | extracted, powerup bench |
+| start-up, por_n release to clk within 1% | en tied high through a 0.5 us ramp, table tap, code 8 | 0.36 to 0.55 us | 2 us | extracted, powerup bench |
 | shortest clk phase | through en rising and falling, taps 0 and 7 | 46.8% of the period or more | 45% | extracted, startup bench |
 | supply current | typical, trimmed, after ready, 100 fF on clk | 343.3 uA | 400 uA | extracted, current bench |
 | regulator phase margin | ring as its averaged load, taps 0 and 7 | 64.1 to 79.1 deg | 50 deg | extracted, loop bench |
@@ -95,7 +95,7 @@ The drift bench runs this search at 27 C and then holds the code from -40 to 85 
 |---|---|---|---|
 | tt | 4 | 1.20 | 1.1776 |
 | ss | 5 | 1.25 | 1.2678 |
-| ff | 2 | 1.10 | 1.0988 |
+| ff | 2 | 1.10 | 1.0991 |
 | sf | 7 | 1.35 | 1.3363 |
 | fs | 2 | 1.10 | 1.0947 |
 
