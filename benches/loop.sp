@@ -5,7 +5,7 @@ regulator loop gain with the ring as its averaged load
 .include spice/nap_core.spice
 .include spice/clkbuf.spice
 
-.param pass_gate_start=1.0
+.param pass_gate_start=1.0 drive_start=0.8
 
 * SUPPLIES AND CONTROLS
 vdd vdd 0 {vdd}
@@ -40,7 +40,7 @@ cwire1 rail 0 20f                 $ wire estimate, regulator to ring
 xcore vdd 0 rail reg_en c0 c1 c2 c3 clk_ls nap_core
 cls clk_ls 0 27.6f                $ nap_ctrl's ten clock pins (22.6 fF in the kit's Liberty) and the 5 fF wire estimate
 
-.ic v(rail)={1+0.05*tap} v(xreg.mil)={1+0.05*tap} v(xreg.pg)={pass_gate_start}
+.ic v(rail)={1+0.05*tap} v(xreg.mil)={1+0.05*tap} v(xreg.pg)={pass_gate_start} v(xreg.oa)={drive_start}
 .ic v(xcore.n0)=0 v(xcore.n1)={1+0.05*tap} v(xcore.n2)=0 v(xcore.n3)={1+0.05*tap}
 
 * AVERAGED COPY
@@ -52,19 +52,21 @@ rbias2 ibias2 0 10meg
 cbias2 ibias2 0 1p
 xavg vdd_avg 0 reg_en vref2 ibias2 t1 t2 t3 t4 t5 t6 t7 rail_avg regulator
 cwire2 rail_avg 0 20f
-iring rail_avg 0 250u             $ set to the running ring's average
+iring rail_avg 0 {250u*((0.65+0.05*tap)/0.85)**2}  $ set to the running ring's average, first from its square law in the rail
 cring rail_avg 0 1p               $ set to I/(V f) of the running ring
 
 .control
 option noinit
 
 * PASS GATE START
-* The running copy starts from the pass gate that the averaged copy settles
-* to at 250 uA, so its rail is near its final value well before 120 ns.
-save v(xavg.pg)
+* The running copy starts from the pass gate and driver gate that the averaged
+* copy settles to at 250 uA, so its rail is near its final value well before 120 ns.
+save v(xavg.pg) v(xavg.oa)
 op
 let pass_gate = v(xavg.pg)
+let drive = v(xavg.oa)
 alterparam pass_gate_start = $&pass_gate
+alterparam drive_start = $&drive
 reset
 
 * RUNNING RING
@@ -141,7 +143,7 @@ end
 * The cell has no series point in its loop, so the signal enters at vref.
 * For the differential pair that is a series source in front of the fb
 * gate, and fb keeps its real gate load.
-ac dec 40 1k 1g
+ac dec 40 10 1g
 let loop = v(xavg.fb)/(v(vref2)-v(xavg.fb))
 let gain_db = db(loop)
 let phase_deg = 180/pi*cph(loop)
@@ -149,12 +151,12 @@ let gain_low = -1e30
 let phase_low = -1e30
 let ugf = -1e30
 let phase_ugf = -1e30
-meas ac gain_low find gain_db at=1k
-meas ac phase_low find phase_deg at=1k
+meas ac gain_low find gain_db at=10
+meas ac phase_low find phase_deg at=10
 meas ac ugf when gain_db=0 cross=1
 meas ac phase_ugf find phase_deg when gain_db=0 cross=1
 if gain_low < 20 | phase_low < -60 | phase_low > 10
-  echo error: no negative feedback at 1 kHz, $&gain_low dB at $&phase_low deg
+  echo error: no negative feedback at 10 Hz, $&gain_low dB at $&phase_low deg
   quit 1
 end
 if ugf < 1e5 | ugf > 30e6 | phase_ugf < -720

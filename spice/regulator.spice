@@ -1,4 +1,4 @@
-.include ota5t.spice
+.include otasym.spice
 .include divider.spice
 
 .subckt regulator vdd vss reg_en vref ibias t1 t2 t3 t4 t5 t6 t7 rail
@@ -8,21 +8,44 @@ xb1 ibias ibias bfoot vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.5
 xb2 bfoot vdd vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ copy of the tail's enable switch
 
 * ENABLE
-xei en_b reg_en vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, drives one gate
+xei en_b reg_en vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, drives four gates
 xep en_b reg_en vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ twice the nfet
 
+* SOFT START
+* The reference reaches the amplifier through 25 kOhm and 2 pF, emptied while
+* disabled, so the rail rises with it and the loop never slews.
+xrs vref vs vss sky130_fd_pr__res_high_po_0p35 l=24.2 $ 25 kOhm, 50 ns with css, kT/C of 45 uV at the rail
+xcs1 vs vss sky130_fd_pr__cap_mim_m3_1 w=22.3 l=22.3 $ 1.0 pF
+xcs2 vs vss sky130_fd_pr__cap_mim_m3_1 w=22.3 l=22.3 $ 1.0 pF
+xsd vs en_b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ empties css in under 20 ns
+
 * ERROR AMPLIFIER AND DIVIDER
-xota vdd vss fb vref pg ibias reg_en ota5t
+xota vdd vss vs fb oa ibias reg_en nm otasym
 xdiv rail fb vss t1 t2 t3 t4 t5 t6 t7 divider
 
+* PASS GATE DRIVE
+* The pass gate sits on a pfet diode to vdd, so it follows vdd at every
+* frequency. An nfet driver referred to vss sets the diode current, and the
+* pass device mirrors it 20:1.
+xdrv pg oa vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 15 uA at 250 uA of rail current, Vgs near 0.8 V
+xmin pg ibias mfoot vss sky130_fd_pr__nfet_01v8 w=0.8 l=2 ad=0.232 as=0.232 pd=2.18 ps=2.18 $ 1 uA floor, keeps the diode out of cut-off at light load
+xmen mfoot reg_en vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ enable
+xdia pg pg vdd vdd sky130_fd_pr__pfet_01v8 w=30 l=0.5 nf=6 ad=4.35 as=5.1 pd=37.74 ps=44.58 $ one twentieth of the pass device, same fingers
+
 * PASS DEVICE
-* The pfet_01v8 threshold is near 1.0 V at slow_cold, so the width is set by
-* the OTA's lowest output (about 0.55 V) rather than by dropout.
-xpass rail pg vdd vdd sky130_fd_pr__pfet_01v8 w=200 l=0.15 nf=40 ad=58 as=58 pd=223.2 ps=233.2 $ 600 uA at pg 0.56 V, Vdsat 0.12 V against 0.27 V at slow_cold
+* L = 0.5 gives the pass device four times the output resistance of L = 0.15.
+* At slow_cold and tap 7 it carries 400 uA with 0.27 V across it.
+xpass rail pg vdd vdd sky130_fd_pr__pfet_01v8 w=600 l=0.5 nf=120 ad=87 as=87.725 pd=722.9 ps=724.35 $ 5 um fingers, Vsg 0.9 V at 250 uA
 
 * COMPENSATION
-xcc pg mil sky130_fd_pr__cap_mim_m3_1 w=22.3 l=22.3 $ 1.0 pF, crossover 2.9 to 4.2 MHz, below the fb pole of the large input pair
-xrz mil rail vss sky130_fd_pr__res_high_po_0p35 l=7.07 $ 8 kOhm, Miller zero near 20 MHz in the left half plane
+* The rail's current enters at nm, so the driver gate oa is not tied to the
+* rail. coa with its series resistor damps the peak that the pass gate's diode
+* pole and the rail pole give near 12 MHz, where 1 pF alone left 1.4 dB of gain margin.
+xcc nm mil sky130_fd_pr__cap_mim_m3_1 w=22.3 l=22.3 $ 1.0 pF, crossover 1.3 to 2 MHz
+xrz mil rail vss sky130_fd_pr__res_high_po_0p35 l=3.05 $ 4 kOhm, limits the current into nm at high frequency
+xca1 oa oad sky130_fd_pr__cap_mim_m3_1 w=22.3 l=22.3 $ 1.0 pF
+xca2 oa oad sky130_fd_pr__cap_mim_m3_1 w=22.3 l=22.3 $ 1.0 pF
+xra oad vss vss sky130_fd_pr__res_high_po_0p35 l=9.08 $ 10 kOhm, zero near 8 MHz, lifts the worst rejection from -11 to -16 dB
 
 * DECOUPLING
 xd1 rail vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ largest drawn unit, 1.8 pF
@@ -33,7 +56,8 @@ xd5 rail vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 xd6 rail vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 
 * SHUTDOWN
-xoff pg reg_en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ holds the pass gate at vdd, small to keep pg light
+xoff oa en_b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ holds the driver off
+xofg pg reg_en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ holds the pass gate at vdd
 xgnd rail en_b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ empties the decoupling in under 100 ns
 
 .ends regulator

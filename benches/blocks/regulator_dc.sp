@@ -40,7 +40,7 @@ while k < 8
   op
   let vdsat = @m.xreg.xpass.msky130_fd_pr__pfet_01v8[vdsat]
   let iown = -i(vdd) - @iload[dc]
-  echo tap $&k rail $&v(rail) fb $&v(xreg.fb) pg $&v(xreg.pg) tail $&v(xreg.xota.tail) dio $&v(xreg.xota.dio) vdsat $&vdsat iown $&iown
+  echo tap $&k rail $&v(rail) fb $&v(xreg.fb) pg $&v(xreg.pg) tail $&v(xreg.xota.tail) da $&v(xreg.xota.da) oa $&v(xreg.oa) vdsat $&vdsat iown $&iown
   let k = k + 1
 end
 
