@@ -97,3 +97,15 @@ Every settled run now starts from the settled state of its own supply, temperatu
 
 Every co-simulated run in some run folders printed ngspice's warning of mismatched co-simulator port counts (10 inputs against 0) and ran with the logic unconnected. The cosim bench then failed on the logic's known flag, and a power-up run went on to its 4 us limit before its measure failed. The same deck passed in other folders. The cause was the length of the vvp file's absolute path in the d_cosim model: 66, 67 and 68 characters failed every time, while 18, 26, 61, 69, 70, 74 and 78 worked, so CI would have passed or failed by where the clone lies.
 The model now names the vvp file relative to the run folder, where ngspice runs, so its length is fixed. cosim.run ends a run at once when ngspice warns of missing ports, and fails it.
+
+## Rail that followed the supply through the Miller capacitor
+
+The first regulator drove the pass gate straight from a five-transistor OTA, with the Miller capacitor from the pass gate to the rail. Above the dominant pole that capacitor holds the pass gate to the rail instead of to vdd, so every change of vdd reaches the pass device's Vsg. Its rejection with the ring's load line was -31 dB at 100 kHz, -11 dB at 1 MHz and -0.7 dB at 10 MHz (block deck at typical, tap 4). A 1 us ramp of vdd from 1.62 to 1.98 V held the rail 15 mV high, and a 100 mV step in 10 ns moved it 77 to 81 mV. A capacitor from vdd to the pass gate, a larger decoupling capacitor, more OTA current and other Miller and zero values each left a hump between 0 and -8 dB from 3 to 30 MHz.
+We tried three pass-gate drives before the one we kept, each at the three corners and taps 0 and 7 in the block decks of build/design (not committed):
+
+- An nfet driver into a pfet diode that the pass device mirrors, behind the same OTA. The rejection stayed under -27 dB at every frequency, but the OTA's output follows vdd at DC while the nfet driver is referred to vss, so the DC rejection was only -42 dB (0.8 mV of rail for 100 mV of vdd, 0.5% over the supply range). With a symmetrical OTA, whose output is referred to vss, the DC rejection reached -79 dB. In both the Miller capacitor closes a positive loop, because oa to rail does not invert through the driver and the diode, and a start from enable latched into a 500 ns relaxation between 0.5 and 1.8 V.
+- A pfet driver from vdd into an nfet mirror, so that oa to rail inverts. The Miller loop was stable, but the driver's gate is then held to the rail while its source is vdd, and the rejection rose to +1 dB at 6 MHz.
+- A pfet driver from the rail, so that its Vsg is quiet at every frequency. It cannot start, because the driver has no headroom while the rail is low, and at slow_cold the rail stayed at 0.27 V.
+
+The regulator now feeds its compensation current into the symmetrical OTA's nfet mirror (nm), which is referred to vss like the nfet driver, so the driver gate is not tied to the rail. A 2 pF capacitor with 10 kOhm from oa to vss damps the peak that the pass gate's diode pole and the rail pole give near 12 MHz. In the block decks the worst rejection is -13 dB near 10 to 15 MHz and -46 dB at 100 kHz. The ramp moves the rail 1 to 2 mV and the step 6 to 12 mV, against 15 and 81 mV before.
+The price is a slower loop (crossover 1.3 to 2 MHz against 2.5 to 4.2 MHz), 32 uA more supply current, and a rail offset sigma of 3.6 mV against 1.5 mV over 30 regulator samples at slow_cold and tap 0, from the larger currents in the nfet mirror and its bias. x7, x8 and the bias sources grew to 256 and 64 um2 to bring it there from 5.4 mV.
