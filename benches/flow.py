@@ -26,7 +26,13 @@ read_spef {results}/6_final.spef
 report_worst_slack -max -digits 4
 report_worst_slack -min -digits 4
 report_check_types -violators
+puts "== into {latch}"
+report_checks -path_delay max -to [get_pins {latch}/D] -digits 4
+puts "== from {latch}"
+report_checks -path_delay max -from [get_cells {latch}] -digits 4
 """
+# reg_en's latch, open while clk_ls is low, which may borrow time from the low phase
+LATCH = "enable_latch"
 
 
 def fail(message):
@@ -52,6 +58,25 @@ def metric(path, key):
         fail(f"no {key} in {path}")
 
 
+def latch_paths(output, latch=LATCH):
+    """Time borrowed by the latch and the setup slack of the path that starts at it, from
+    the two reports of an STA session.
+    """
+    parts = re.split(rf"^== (into|from) {latch}$", output, flags=re.MULTILINE)
+    reports = dict(zip(parts[1::2], parts[2::2]))
+    if set(reports) != {"into", "from"}:
+        raise ValueError(f"no reports into and from {latch}")
+    into, after = reports["into"], reports["from"]
+    if not re.search(rf"^Endpoint: {latch} ", into, re.MULTILINE) \
+            or not re.search(rf"^Startpoint: {latch} ", after, re.MULTILINE):
+        raise ValueError(f"the reports do not end and start at {latch}")
+    borrow = re.findall(r"^actual time borrow\s+(-?[\d.]+)$", into, re.MULTILINE)
+    slack = re.findall(r"^\s*(-?[\d.]+)\s+slack \((?:MET|VIOLATED)\)$", after, re.MULTILINE)
+    if len(borrow) != 1 or len(slack) != 1:
+        raise ValueError(f"{len(borrow)} borrow and {len(slack)} slack lines for {latch}")
+    return float(borrow[0]), float(slack[0])
+
+
 def main():
     for tool in ("make", "openroad", "yosys", "ngspice"):
         if shutil.which(tool) is None:
@@ -74,16 +99,21 @@ def main():
     print(f"# detailed route: {drc} DRC errors, {antenna} nets over the antenna rule")
 
     # TIMING
-    setup, hold = {}, {}
+    setup, hold, borrow, after = {}, {}, {}, {}
     for corner, view in CORNERS.items():
         script = WORK / f"sta_{corner}.tcl"
-        script.write_text(STA.format(library=pdk / LIBRARY.format(view), results=RESULTS, sdc=SDC))
+        script.write_text(STA.format(library=pdk / LIBRARY.format(view), results=RESULTS, sdc=SDC, latch=LATCH))
         output = run(["openroad", "-no_init", "-no_splash", "-exit", str(script)], WORK / f"sta_{corner}.log", cwd=ROOT)
         found = dict(re.findall(r"^worst slack (max|min) (-?[\d.]+)$", output, re.MULTILINE))
         if set(found) != {"max", "min"}:
             fail(f"no worst slack in {WORK / f'sta_{corner}.log'}")
         setup[corner], hold[corner] = float(found["max"]), float(found["min"])
-        print(f"# {corner} ({view}): setup {setup[corner]:.3f} ns, hold {hold[corner]:.3f} ns")
+        try:
+            borrow[corner], after[corner] = latch_paths(output)
+        except ValueError as error:
+            fail(f"{error} in {WORK / f'sta_{corner}.log'}")
+        print(f"# {corner} ({view}): setup {setup[corner]:.3f} ns, hold {hold[corner]:.3f} ns, "
+              f"{LATCH} borrows {borrow[corner]:.3f} ns, path after it {after[corner]:.3f} ns")
 
     # SPICE AND LOGIC VIEWS
     run([sys.executable, str(ROOT / "spice" / "make_nap_ctrl.py"), "--results", str(RESULTS), "--check"],
@@ -96,6 +126,8 @@ def main():
     print(f"route_violations = {drc + antenna}")
     print(f"setup_slack_ns = {min(setup.values()):.4g}")
     print(f"hold_slack_ns = {min(hold.values()):.4g}")
+    print(f"latch_borrow_ns = {max(borrow.values()):.4g}")
+    print(f"after_latch_slack_ns = {min(after.values()):.4g}")
 
 
 if __name__ == "__main__":

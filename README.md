@@ -159,7 +159,7 @@ The startup, powerup and current benches run the routed nap_ctrl from enable or 
 | loop | deck | pm_deg | a running copy gives the ring's average current and capacitance, a second regulator carries them in an .ac loop with the signal injected at vref |
 | current | command | idd_ua | the code search, then the co-simulated start-up from en at the kept code, mean vdd current over 200 ns from 50 ns after ready |
 | logic | command, no corners | failures, reset_unknowns | nap_ctrl's self-checking testbench around a behavioural ring and its reset test, both in Icarus on the RTL (doc/nap_ctrl.md) |
-| flow | command, no corners | route_violations, setup_slack_ns, hold_slack_ns | nap_ctrl through the kit's stock OpenROAD flow, timed one corner at a time at slow and fast with a 5% derate, and a check that spice/nap_ctrl.spice matches the routed netlist |
+| flow | command, no corners | route_violations, setup_slack_ns, hold_slack_ns, latch_borrow_ns, after_latch_slack_ns | nap_ctrl through the kit's stock OpenROAD flow, timed one corner at a time at slow and fast with a 5% derate, with the time that reg_en's latch borrows and the slack of the path after it (no row), and a check that spice/nap_ctrl.spice matches the routed netlist |
 | jitter | command | period_jitter_ps, rail_ps, stage_ps | an estimate from .noise of the regulated rail (ring as its averaged load) and of n0 of the extracted core held at its switching point, with edge slopes and df/dV from nap_core on a bench rail (doc/jitter.md) |
 | range, op, cpu, tuning | command, deck | review and plot figures | no row; run by `make review` and `make plots` |
 | settled | command | no row | the settled states of trim/settled.csv at the three corners and for the 40 mismatch samples, run by `make settled` |

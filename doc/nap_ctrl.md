@@ -112,7 +112,14 @@ flow/config.mk takes the RTL through the kit's stock OpenROAD flow on sky130hd. 
 
 The fastest clk_ls comes from the fastest bench at fast_hot (ff, 1.98 V, 85 C, res and cap low): 443.9 MHz at tap 7 and code 0, with a 1.022 ns high phase, against 313.0 MHz at the table's tap 2. The SDC keeps that high phase, because the latch opens on the falling edge.
 
-The timing figures come from an OpenSTA session of our own on the routed block, one corner at a time, with the committed SDC and the flow's extraction, so they do not depend on how the flow rewrites the SDC between its steps. The flow's own final report mixes the two corners on the generated count clock (at the fast corner it takes the count gate's delay with the slow corner's clock edge) and lists hold violations there that one corner at a time does not show. At the slow corner the worst setup slack reads 0, because the path from running through the latch borrows 0.19 ns of the low phase. That path ends at the reg_en pin with 0.045 ns to spare.
+The timing figures come from an OpenSTA session of our own on the routed block, one corner at a time, with the committed SDC and the flow's extraction, so they do not depend on how the flow rewrites the SDC between its steps. The flow's own final report mixes the two corners on the generated count clock (at the fast corner it takes the count gate's delay with the slow corner's clock edge) and lists hold violations there that one corner at a time does not show. At the slow corner the worst setup slack reads 0, because enable_latch borrows time. The path from running reaches the latch's D pin after the latch has opened on the falling edge of clk_ls, and OpenSTA then reports a slack of exactly 0 into the latch and moves the rest of the check to the path that starts at the latch and ends at the reg_en pin. The flow bench reports both from the same sessions (one corner at a time, committed SDC, the flow's extraction):
+
+| Figure | slow | fast |
+|---|---|---|
+| flow.latch_borrow_ns, time borrowed by enable_latch | 0.287 | 0 |
+| flow.after_latch_slack_ns, setup slack from enable_latch to reg_en | 0.045 | 0.590 |
+
+The borrowed time is OpenSTA's actual time borrow, measured from the opening edge less the 0.1 ns clock uncertainty, so 0.187 ns of it lies past the nominal falling edge. The bench prints the largest borrow and the smallest slack after the latch over the two corners. The path after the latch carries the 0.3 ns that reg_en's fall must lead the next rising edge (The stop pulse), so its slack, and not the 0 of the worst setup slack, is the margin of the stop at the fastest clk_ls.
 
 The counter ran at full rate before. At 2.25 ns its Gray increment missed setup by 1.9 ns at the slow corner, and the paths from the count gate's delayed clock to the other flops by more than 1 ns. Counting at half rate, a registered run, busy and the latch's input written as small kit gates, and synthesis with the slow view (the typical view led it to four-input ORs that take 1.2 to 1.9 ns at slow) closed it.
 
@@ -129,9 +136,9 @@ benches/logic.py runs both testbenches in Icarus on the RTL, with the kit's Veri
 - rtl/tb/nap_ctrl_tb.sv places nap_ctrl in rtl/tb/ring_model.sv, a behavioural ring that starts 150 ns after reg_en rises, settles from a 12 ns to a 5 ns period over 40 cycles, and keeps running for 20 ns after reg_en falls. It counts failures of reg_en following en within 0.5 ns, reg_en low while por_n is low, reg_en falling only in a low phase of clk_ls, no gclk pulse while ready or reg_en is low, no gclk pulse shorter than the clk_ls high phase, the gate blocking an edge before reg_en falls, reg_en falling with en before any edge and within seven edges of en otherwise, ready after exactly 82 edges on a clean start and after 81 or more on a restart, and every clk_ls pulse passed while ready. The cases are a start and stop in a high and a low phase, en falling before any edge and after one edge, en falling during the count, en low across one edge while counting and while ready, a short low pulse on en, en rising during the stop, por_n while running and while stopped with en high, runts while the rail ramps, and a fast ring at 47% duty and a slow one at 49%.
 - rtl/tb/nap_ctrl_reset_tb.sv starts four copies with every flop unknown and por_n low, with en low or high and the ring stopped or already running. It counts each output that is unknown at any time from 10 ns after por_n falls, which leaves time for a low phase to clear the gate latches, through a start and a stop. That is logic.reset_unknowns. It also counts each copy whose reg_en is not low while por_n is low, which adds to logic.failures.
 
-benches/flow.py prints flow.route_violations (detailed routing DRC errors and antenna violations), flow.setup_slack_ns and flow.hold_slack_ns (the worst over slow and fast). It fails when the committed spice/nap_ctrl.spice differs from what the generator writes from the routed netlist.
+benches/flow.py prints flow.route_violations (detailed routing DRC errors and antenna violations), flow.setup_slack_ns and flow.hold_slack_ns (the worst over slow and fast), flow.latch_borrow_ns and flow.after_latch_slack_ns. It fails when the committed spice/nap_ctrl.spice differs from what the generator writes from the routed netlist, or when a session's reports into and out of enable_latch cannot be read.
 
-The figures below come from `make logic` and `make flow` of the RTL committed here.
+The figures below come from `make logic` and `make flow` of the RTL committed here. The two latch rows come from `signoff sim signoff/nap_ring.toml flow` of the same RTL, whose other figures matched.
 
 | Figure | Value |
 |---|---|
@@ -140,5 +147,7 @@ The figures below come from `make logic` and `make flow` of the RTL committed he
 | flow.route_violations | 0 |
 | flow.setup_slack_ns | 0 (slow, the latch's borrowing), 0.382 (fast) |
 | flow.hold_slack_ns | 0.082 (fast), 0.464 (slow) |
+| flow.latch_borrow_ns | 0.287 (slow), 0 (fast) |
+| flow.after_latch_slack_ns | 0.045 (slow), 0.590 (fast) |
 | kit cells | 81 (13 flops, 1 latch, 2 clock gates), 932 transistors, 880 um2 placed with the tap cells |
 | die | 61.2 x 61.2 um |
