@@ -1,4 +1,5 @@
 import os
+import re
 import sys
 from pathlib import Path
 
@@ -22,6 +23,16 @@ RUN_PERIODS = 25
 LIMIT_NS = 4000
 SAVE = ("vdd", "clk", "por_n", "ready", "xr.reg_en")
 LONG_SAVE = SAVE + ("xr.clk_ls",)
+
+# POR_N PULSE WHILE CLK RUNS
+# The first run then pulls por_n low inside a clk high phase, placed from that run's own clk
+# edges, and runs on until ready is back and a few periods after it.
+PULSE_NS = 3
+# Early in the phase, because the cut phase is the pulse's start plus por_n's delay to clk.
+PULSE_AT = 0.1          # share of the measured clk high phase before the pulse starts
+AFTER_PERIODS = 5
+RESTART_EDGES = 82      # a clean start sets ready at clk_ls edge 82
+FIGURES_END = "ctl_figures"  # until_ready's last time point, up to which the earlier figures are taken
 
 # A latch node at 0.3 V while vdd is still 0 sets the side that the latch takes as vdd rises.
 WAKE_V = 0.3
@@ -68,6 +79,107 @@ def edges_before(time, clk, vdd, release):
     return int(np.sum(np.interp(rises, time, vdd) >= 0.1))
 
 
+def figures_end(log, time):
+    """Index of the time point at which the run ended before the pulse was added, which
+    the control block prints in full.
+    """
+    found = re.findall(rf"^{FIGURES_END} = ([-+0-9.eE]+)$", Path(log).read_text(), re.MULTILINE)
+    if len(found) != 1:
+        raise bench.BenchError(f"{log} prints {FIGURES_END} {len(found)} times, not once")
+    end = float(found[0])
+    index = int(np.argmin(np.abs(time - end)))
+    if abs(time[index] - end) > 1e-9 * abs(end):
+        raise bench.BenchError(f"no time point at {FIGURES_END} = {end:.15g} s in the waves")
+    return index
+
+
+def pulse_source(deck):
+    """The deck with a series source in por_n's driver, which a control block can raise."""
+    lines = deck.splitlines()
+    found = [k for k, line in enumerate(lines) if line.startswith("vpor_n por_n_src 0 ")]
+    if len(found) != 1:
+        raise bench.BenchError("the deck has no por_n source to pulse")
+    source = lines[found[0]].split(" ", 3)[3]
+    lines[found[0]:found[0] + 1] = [f"vpor_n por_n_pwl 0 {source}", "vpor_pulse por_n_src por_n_pwl 0"]
+    return "\n".join(lines) + "\n"
+
+
+def pulse_steps(half, supply):
+    """Control lines that pull por_n low for PULSE_NS inside the next whole clk high phase,
+    then run until ready is back and AFTER_PERIODS clk periods on.
+
+    The driver inverts, so raising the series source pulls por_n low.
+    """
+    def until(condition):
+        return ["delete all", f"stop when {condition}", "resume"]
+
+    last = "time[length(time) - 1]"
+    return (until(f"v(clk) < {half:.4g}") + until(f"v(clk) > {half:.4g}") + [f"let ctl_rise = {last}"]
+            + until(f"v(clk) < {half:.4g}") + [f"let ctl_high = {last} - ctl_rise"]
+            + until(f"v(clk) > {half:.4g}")
+            + [f"let ctl_period = {last} - ctl_rise", f"let ctl_pulse = {last} + {PULSE_AT} * ctl_high"]
+            + until("time > $&ctl_pulse")
+            + [f"alter vpor_pulse dc = {supply:.4g}", f"let ctl_back = {last} + {PULSE_NS}n"]
+            + until("time > $&ctl_back")
+            + ["alter vpor_pulse dc = 0"]
+            + until(f"v(ready) > {half:.4g}")
+            + [f"let ctl_end = {last} + {AFTER_PERIODS} * ctl_period"]
+            + until("time > $&ctl_end"))
+
+
+def por_pulse(time, clk, por_n, ready, clk_ls, half, period):
+    """Checks of the por_n pulse while clk runs; returns the shortest clk phase from the
+    pulse to the end in percent of period, the clk_ls edges from por_n's return to ready
+    and the delay from por_n falling to clk falling.
+
+    The pulse must start in a clk high phase. clk must fall before por_n returns and stay
+    low until ready rises again, ready must fall while por_n is low and rise once more,
+    after RESTART_EDGES or more clk_ls edges.
+    """
+    low = measure.crossings(time, por_n, half, "fall")
+    back = measure.crossings(time, por_n, half, "rise")
+    back = back[back > low[0]] if low.size else back
+    if low.size != 1 or back.size != 1:
+        raise bench.BenchError(f"por_n fell {low.size} times and rose {back.size} times after it, "
+                               "not once each")
+    low, back = low[0], back[0]
+
+    # the pulse starts in a high phase
+    rises = measure.crossings(time, clk, half, "rise")
+    falls = measure.crossings(time, clk, half, "fall")
+    before = rises[rises < low]
+    if not before.size or np.any((falls > before[-1]) & (falls < low)):
+        raise bench.BenchError("por_n fell in a low phase of clk")
+    cut = falls[falls > low]
+    if not cut.size or cut[0] > back:
+        raise bench.BenchError("clk did not fall while por_n was low")
+
+    # ready drops, and clk waits for it
+    ready_falls = measure.crossings(time, ready, half, "fall")
+    ready_rises = measure.crossings(time, ready, half, "rise")
+    if not np.any((ready_falls > low) & (ready_falls < back)):
+        raise bench.BenchError("ready did not fall while por_n was low")
+    again = ready_rises[ready_rises > low]
+    if again.size != 1:
+        raise bench.BenchError(f"ready rose {again.size} times after the pulse, not once")
+    again = again[0]
+    if np.any((rises > low) & (rises < again)):
+        raise bench.BenchError("clk rose after the pulse before ready was back")
+    if np.any((ready_falls > back) & (ready_falls < again)):
+        raise bench.BenchError("ready fell again after por_n returned")
+
+    # the count runs in full
+    ls_rises = measure.crossings(time, clk_ls, half, "rise")
+    edges = int(np.sum((ls_rises > back) & (ls_rises < again)))
+    if edges < RESTART_EDGES:
+        raise bench.BenchError(f"ready came back {edges} clk_ls edges after por_n, "
+                               f"under the count's {RESTART_EDGES}")
+
+    start = max(int(np.searchsorted(time, before[-1])) - 1, 0)
+    shortest = measure.shortest_phase(time[start:], clk[start:], half)
+    return 100 * shortest / period, edges, float(cut[0] - low)
+
+
 def main():
     """Power-up bench: vdd ramps with en tied high, the trim pins are loaded, then por_n
     is released.
@@ -81,6 +193,11 @@ def main():
     of the final period. The run fails if ready rises before por_n or reg_en is low
     after it. The 0.5 us ramp is far faster than a real supply, which changes no
     figure: por_n holds the flops cleared and the regulator off until it rises.
+
+    The first state then takes a por_n pulse inside a clk high phase (por_pulse), and the
+    figures above come from its waves up to the end that the run had before the pulse was
+    added. por_cut_phase_pct is the shortest clk phase from the pulse to the end, in
+    percent of the final period.
     """
     corner = bench.Corner.from_env()
     tap = bench.read_tap(corner.process)
@@ -100,8 +217,23 @@ def main():
         deck = bench.deck(corner, tap, code=8, save=LONG_SAVE if first else SAVE, step_ps=step_ps,
                           stop_ns=LIMIT_NS if first else SHORT_NS, ramp_ns=RAMP_NS, trim_ns=TRIM_NS,
                           por_ns=POR_NS, ic=ic, title=f"nap_ring power-up with en tied high, {name}")
-        steps = cosim.until_ready(half, RUN_PERIODS) if first else ["run"]
-        waves, _ = cosim.simulate(corner, deck, f"powerup_{name}", steps, step_ps=step_ps)
+        if first:
+            deck = pulse_source(deck)
+            steps = cosim.until_ready(half, RUN_PERIODS)  + [f"let {FIGURES_END} = time[length(time) - 1]", "set numdgt=15",
+                                                           f"print {FIGURES_END}"] + pulse_steps(half, corner.vdd)
+        else:
+            steps = ["run"]
+        waves, _ = cosim.simulate(corner, deck, f"powerup_{name}", steps, step_ps=step_ps,
+                                  releases=2 if first else 1)
+        whole = waves
+
+        # the figures before the pulse come from the run up to the end that it had without it
+        if first:
+            end = figures_end(corner.workdir / f"powerup_{name}.log", waves["time"])
+            por_falls = measure.crossings(waves["time"], waves["v(por_n)"], half, "fall")
+            if np.any(por_falls[por_falls > POR_NS * 1e-9] <= waves["time"][end]):
+                raise bench.BenchError(f"{name}: por_n fell before the figures' end")
+            waves = {key: wave[:end + 1] for key, wave in waves.items()}
         time = waves["time"]
         vdd, clk, por_n, ready, reg_en = (waves[f"v({node})"] for node in
                                           ("vdd", "clk", "por_n", "ready", "xr.reg_en"))
@@ -132,9 +264,17 @@ def main():
               "after por_n")
         settle_us, phase_pct = settled * 1e6, 100 * shortest * final
 
+        # por_n pulse while clk runs
+        cut_pct, edges, delay = por_pulse(whole["time"], whole["v(clk)"], whole["v(por_n)"], whole["v(ready)"],
+                                          whole["v(xr.clk_ls)"], half, 1 / final)
+        print(f"# por_n pulse of {PULSE_NS} ns in a clk high phase: clk fell {delay * 1e9:.3f} ns after por_n, "
+              f"shortest clk phase {cut_pct:.2f}% of the period, ready back {edges} clk_ls edges after por_n",
+              flush=True)
+
     bench.figure("clk_before_por", max(counts.values()))
     bench.figure("settle_us", settle_us)
     bench.figure("min_phase_pct", phase_pct)
+    bench.figure("por_cut_phase_pct", cut_pct)
 
 
 if __name__ == "__main__":

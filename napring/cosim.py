@@ -356,13 +356,13 @@ def unknown_after(output, node, release):
 
 _compiled = set()  # run folders whose vvp file this process built
 
-def simulate(corner, deck, name, steps=("run",), step_ps=50, cosim=True):
+def simulate(corner, deck, name, steps=("run",), step_ps=50, cosim=True, releases=1):
     """Runs a deck of bench.deck() in its own ngspice process, with nap_ctrl co-simulated
     unless cosim is false.
 
-    The deck must save por_n. Returns the saved waves by lower-case name and the run's
-    CPU seconds. A co-simulated run fails if an output of the logic is x or z after
-    por_n rises.
+    The deck must save por_n, which must rise exactly releases times. Returns the saved
+    waves by lower-case name and the run's CPU seconds. A co-simulated run fails if an
+    output of the logic is x or z after por_n first rises.
     """
     folder = Path(corner.workdir)
     spiceinit(folder)
@@ -385,8 +385,8 @@ def simulate(corner, deck, name, steps=("run",), step_ps=50, cosim=True):
     if "v(por_n)" not in waves:
         raise BenchError(f"{name}: por_n is not saved")
     release = measure.crossings(waves["time"], waves["v(por_n)"], corner.vdd / 2, "rise")
-    if len(release) != 1:
-        raise BenchError(f"{name}: por_n rose {len(release)} times")
+    if len(release) != releases:
+        raise BenchError(f"{name}: por_n rose {len(release)} times, not {releases}")
     if cosim:
         unknown = unknown_after(output, f"xr.xctrl.{FLAG}", release[0])
         if unknown > 0:

@@ -248,3 +248,84 @@ def test_clk_edges_follow_the_supply():
     clk = np.where((time > 0.2e-6) & (time < 0.3e-6), vdd, 0.0) + 1e-6 * (time < 1e-8)
     assert powerup.edges_before(time, clk, vdd, 0.9e-6) == 1
     assert powerup.edges_before(time, clk, vdd, 0.1e-6) == 0
+
+
+# POR_N PULSE WHILE CLK RUNS
+
+def square(time, start, stop, period=5e-9, high=2.5e-9):
+    return np.where((time >= start) & (time < stop) & (np.mod(time - start, period) < high), 1.8, 0.0)
+
+
+def pulse_waves(pulse=1001e-9, cut=1001.2e-9, ready_edges=82, clk_stops=True):
+    """clk running from 200 ns, a 3 ns por_n pulse, and a restart that sets ready at a clk_ls edge."""
+    time = np.arange(0, 1.5e-6, 10e-12)
+    restart = 1010e-9
+    por_n = np.where((time > 100e-9) & ~((time >= pulse) & (time < pulse + 3e-9)), 1.8, 0.0)
+    again = restart + (ready_edges - 1) * 5e-9 + 1e-9
+    ready = np.where(((time >= 700e-9) & (time < pulse + 0.5e-9)) | (time >= again), 1.8, 0.0)
+    clk_ls = square(time, 200e-9, cut) + square(time, restart, 2e-6)
+    clk = square(time, 200e-9, cut if clk_stops else 2e-6) + square(time, restart + ready_edges * 5e-9, 2e-6)
+    return time, np.minimum(clk, 1.8), por_n, ready, clk_ls
+
+
+def powerup_bench():
+    sys.path.insert(0, str(ROOT / "benches"))
+    return load(ROOT / "benches" / "powerup.py", "powerup")
+
+
+def test_por_pulse_cuts_the_high_phase_and_restarts_through_the_count():
+    powerup = powerup_bench()
+    cut_pct, edges, delay = powerup.por_pulse(*pulse_waves(), 0.9, 5e-9)
+    assert cut_pct == pytest.approx(24.0, abs=0.5)
+    assert edges == 82
+    assert delay == pytest.approx(0.2e-9, abs=20e-12)
+
+
+def test_por_pulse_in_a_low_phase_fails():
+    powerup = powerup_bench()
+    with pytest.raises(bench.BenchError, match="low phase"):
+        powerup.por_pulse(*pulse_waves(pulse=1003e-9, cut=1003.2e-9), 0.9, 5e-9)
+
+
+def test_clk_running_through_the_pulse_fails():
+    powerup = powerup_bench()
+    with pytest.raises(bench.BenchError, match="clk"):
+        powerup.por_pulse(*pulse_waves(clk_stops=False), 0.9, 5e-9)
+
+
+def test_ready_before_the_count_fails():
+    powerup = powerup_bench()
+    with pytest.raises(bench.BenchError, match="40 clk_ls edges"):
+        powerup.por_pulse(*pulse_waves(ready_edges=40), 0.9, 5e-9)
+
+
+def test_por_n_gets_a_series_source_for_the_pulse(tmp_path):
+    powerup = powerup_bench()
+    deck = bench.deck(corner(tmp_path), 4, ramp_ns=500, trim_ns=550, por_ns=600, save=("clk", "por_n"))
+    lines = powerup.pulse_source(deck).splitlines()
+    assert "vpor_pulse por_n_src por_n_pwl 0" in lines
+    assert any(line.startswith("vpor_n por_n_pwl 0 pwl(") for line in lines)
+    with pytest.raises(bench.BenchError, match="no por_n source"):
+        powerup.pulse_source(deck.replace("vpor_n ", "vother "))
+
+
+def test_pulse_steps_pull_por_n_low_and_back():
+    powerup = powerup_bench()
+    steps = powerup.pulse_steps(0.9, 1.8)
+    high, low = steps.index("alter vpor_pulse dc = 1.8"), steps.index("alter vpor_pulse dc = 0")
+    assert high < low < steps.index("stop when v(ready) > 0.9")
+    assert steps[-1] == "resume"
+
+
+def test_figures_end_is_the_printed_time_point(tmp_path):
+    powerup = powerup_bench()
+    time = np.array([0.0, 1e-9, 1.503960123456789e-06, 1.6e-06])
+    log = tmp_path / "run.log"
+    log.write_text("ngspice output\nctl_figures = 1.503960123456789e-06\nmore\n")
+    assert powerup.figures_end(log, time) == 2
+    log.write_text("ctl_figures = 1.2e-06\n")
+    with pytest.raises(bench.BenchError, match="no time point"):
+        powerup.figures_end(log, time)
+    log.write_text("nothing printed\n")
+    with pytest.raises(bench.BenchError, match="0 times"):
+        powerup.figures_end(log, time)

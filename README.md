@@ -40,7 +40,7 @@ Every block is hand-written SPICE on the kit's 1.8 V devices. The core (ring, ba
 |---|---|---|
 | vdd, vss | supply | 1.62 to 1.98 V |
 | en | input | high, with por_n high, starts the regulator at once and opens the clock gate once the rail has settled. Low closes the gate in a low phase of clk, then grounds the rail |
-| por_n | input | low clears every flop of nap_ctrl asynchronously and holds the regulator off, so clk stays low. Released once vdd is up and tap and code are set, so en may be tied high |
+| por_n | input | low clears every flop of nap_ctrl asynchronously and holds the regulator off, so clk stays low. Released once vdd is up and tap and code are set, so en may be tied high. A pulse while clk runs stops clk at once and may cut its high phase short, so it must also reset the logic that clk drives. en stops the clock cleanly |
 | tap[2:0] | input | rail = 1.00 V + 50 mV x tap, set per process corner from the trim table, loaded before por_n is released or while en is low |
 | code[3:0] | input | capacitor steps added on every ring node, 0 is the fastest, loaded before por_n is released or while en is low |
 | vref | analog input | 0.9 V reference, a gate input only |
@@ -155,7 +155,7 @@ The startup, powerup and current benches run the routed nap_ctrl from enable or 
 | mismatch | command | f_code0_mhz, f_code15_mhz, swing_pct | codes 0 and 15 at slow_cold for each of 40 seeds, swing of n0 over the rail and of clk over vdd |
 | cosim | command | ready_diff_periods | typical only: the start-up from en at the table tap and code 8, once co-simulated and once with the whole routed nap_ctrl as transistors, both up to ready, side by side |
 | startup | command | settle_us, min_phase_pct, stop_pulse_ns | the circuit with the co-simulated nap_ctrl from por_n and en rising at code 8, taps 0 and 7, until 40 clk periods after ready, then en falling and on to the stop. It fails if clk rises before ready or runs on after reg_en falls |
-| powerup | command | clk_before_por, settle_us, min_phase_pct | vdd and references ramping from 0 in 0.5 us with en tied high, tap and code loaded at 0.55 us, por_n released at 0.6 us, table tap and code 8, co-simulated nap_ctrl. Four runs start the level shifter's latch and the clock gate's latch in each of their states (.ic), and count clk edges through half of the instantaneous vdd before the release. One of them runs on for the times from the release |
+| powerup | command | clk_before_por, settle_us, min_phase_pct, por_cut_phase_pct | vdd and references ramping from 0 in 0.5 us with en tied high, tap and code loaded at 0.55 us, por_n released at 0.6 us, table tap and code 8, co-simulated nap_ctrl. Four runs start the level shifter's latch and the clock gate's latch in each of their states (.ic), and count clk edges through half of the instantaneous vdd before the release. One of them runs on for the times from the release, then takes a 3 ns por_n pulse inside a settled clk high phase and runs until ready is back (por_cut_phase_pct, no row) |
 | loop | deck | pm_deg | a running copy gives the ring's average current and capacitance, a second regulator carries them in an .ac loop with the signal injected at vref |
 | current | command | idd_ua | the code search, then the co-simulated start-up from en at the kept code, mean vdd current over 200 ns from 50 ns after ready |
 | logic | command, no corners | failures, reset_unknowns | nap_ctrl's self-checking testbench around a behavioural ring and its reset test, both in Icarus on the RTL (doc/nap_ctrl.md) |

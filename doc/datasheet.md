@@ -55,7 +55,7 @@ Every figure below names where it comes from. "Extracted" means the whole circui
 |---|---|---|
 | vdd, vss | supply | 1.62 to 1.98 V |
 | en | input | high, with por_n high, starts the regulator at once and opens the clock gate once the ring has settled. Low closes the gate in a low phase of clk, then turns the regulator off |
-| por_n | input | low clears every flop of nap_ctrl asynchronously and holds the regulator off, so clk stays low. Release it once vdd is up and tap and code are set. en may be tied high |
+| por_n | input | low clears every flop of nap_ctrl asynchronously and holds the regulator off, so clk stays low. Release it once vdd is up and tap and code are set. en may be tied high. por_n stops clk at once and may cut its high phase short, so a pulse while clk runs must also reset the logic that clk drives. It is a reset, not a way to stop the clock. en stops the clock cleanly |
 | tap[2:0] | input | rail = 1.00 V + 50 mV x tap, from the trim table's row for the die's process. Load before por_n is released or while en is low |
 | code[3:0] | input | capacitor steps on every ring node, 0 is the fastest, trimmed at 27 C. Load before por_n is released or while en is low |
 | vref | analog input | 0.9 V reference, a gate input only |
@@ -141,6 +141,7 @@ The period jitter is an estimate from .noise, because ngspice has no periodic no
 - Sink 5 uA through ibias. The bench uses a current source with 10 MOhm and 1 pF.
 - clk drives 100 fF. A larger load skews the duty cycle.
 - Hold por_n low until vdd is within its range and tap and code are loaded.
+- Stop the clock with en. A por_n pulse while clk runs cuts the clk high phase in progress, so it must reach the logic that clk drives as a reset too.
 - Settle tap and code before en rises.
 
 ## Limits and open items

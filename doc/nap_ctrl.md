@@ -7,7 +7,7 @@ nap_ctrl sits between the pins and the analog blocks. It turns the regulator on 
 | Port | Direction | Function |
 |---|---|---|
 | en | input | pin, asynchronous, high starts the clock |
-| por_n | input | power-on reset, low clears every flop and latch asynchronously and holds reg_en low |
+| por_n | input | power-on reset, low clears every flop and latch asynchronously and holds reg_en low. It stops clk at once and may cut its high phase short, so it must also reset the logic that clk drives. It is a reset, not a way to stop the clock, which en does cleanly |
 | clk_ls | input | ring clock from the level shifter, about 200 MHz, up to 444 MHz at the fastest setting |
 | reg_en | output | enables the regulator and the level shifter, high while por_n and en are high and until the flops are clear, falls only in a low phase of clk_ls |
 | gclk | output | gated clk_ls into clkbuf |
@@ -59,8 +59,24 @@ The ring therefore stops with every flop at its reset value and with each flop's
 - en falls after exactly one edge. If en falls in the high phase, reg_en falls in the low phase that follows. en_meta may stay set, and the next start then sets ready one edge early (edge 81), but the count still runs from zero. If an edge reaches nap_ctrl before the clear holds clk_ls low and sets en_sync, it sets running too, reg_en rises again in the next low phase and the ring runs until the flops are clear.
 - en falls while the count runs. The gate never opened. reg_en stays high until the count has been cleared, so a later start counts from zero.
 - en rises again during the stop, or drops for a cycle or more while the clock runs. reg_en never falls while en is high. ready drops once en_sync has seen en low, and the count restarts from zero. ready then comes 82 to 84 edges after en rises again, later when the clearing edge is still to come.
-- por_n falls. reg_en falls at once, every flop and the latch clear, and ready falls. The clear takes clk_ls low, so a high phase in progress, and with it a pulse on gclk, is cut short. por_n is a power-on reset, so we accept this.
+- por_n falls. reg_en falls at once, every flop and the latch clear, and ready falls. clkbuf's third stage is a NAND with por_n, so clk falls at once, and the clear takes clk_ls low as well. A clk high phase in progress is therefore cut short. We keep this, because por_n is a reset. Any logic that clk drives must take por_n as its reset too, and a system that only wants to stop the clock pulls en low, which closes the gate in a low phase (see por_n while clk runs).
 - por_n rises. clk_ls is held low, because reg_en was low, so no flop sees a clock edge near the release. reg_en rises with en after the release, so en may be tied high through the supply ramp, and the count runs from the ring's first edge after the release.
+
+## por_n while clk runs
+
+The power-up bench checks a por_n pulse while clk runs. Its first run, with the level shifter's latch and the clock gate's latch waking high, runs on from the release until clk has run 25 periods past ready, as before, and its figures are taken up to that point. The control block then measures the next clk high phase from the run's own edges and pulls por_n low for 3 ns, starting a tenth of the way into the high phase that follows. The pulse is placed early in the phase because the phase that remains is the pulse's start plus the delay from por_n to clk. The bench fails unless por_n falls inside a clk high phase, clk falls before por_n returns and stays low until ready is back, ready falls while por_n is low, and ready rises once more only after 82 or more clk_ls edges from the return of por_n, which is a clean count from reset. It prints por_cut_phase_pct, the shortest clk phase from the pulse to the end of the run, five clk periods after ready, in percent of the settled period. The figure has no limit.
+
+The figures below come from one `signoff sim signoff/nap_ring.toml powerup --corner typical` of the circuit committed here, with the extracted nap_core, the regulator, tapdec and clkbuf as schematics and the routed nap_ctrl co-simulated.
+
+| Figure at typical | Value |
+|---|---|
+| por_n falling to clk falling | 0.848 ns |
+| powerup.por_cut_phase_pct, the cut clk high phase | 24.28% of the 5.10 ns period, 1.24 ns |
+| clk_ls edges from the return of por_n to ready | 82 |
+| time simulated in the first run | 1973 ns, against 1504 ns without the pulse |
+| CPU time of the whole bench | 568 s, against 357 s without the pulse |
+
+An earlier run of the same bench started the pulse 40% into the high phase and left 38.98% (1.99 ns), so the figure follows the pulse's place in the phase, and a pulse just after a rising edge leaves about the 0.85 ns delay alone. The CPU times come from a machine shared with other runs, and the same bench took 454 s in that earlier run. Most of the added time is the count of 82 edges after the pulse, which the check needs. The figures before the pulse (settle_us 0.774326 us, min_phase_pct 49.065%) agree with a run of the bench without the pulse (0.774325 us, 49.073%) within 0.6 ps of edge time, because the pulse's series source changes ngspice's time steps.
 
 ## The stop pulse
 
