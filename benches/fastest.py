@@ -12,6 +12,13 @@ SAVE = bench.SAVE + ("xr.clk_ls", "xr.xcore.n0", "xr.reg_en")
 STOP_NS = 200
 TARGET_NS = 25                                  # the clk_ls edge that the sweep tries to stop
 LEADS_NS = [round(0.1 * k, 1) for k in range(-5, 13)]  # reg_en falling before that edge
+STEP_PS = 20
+
+# START FROM ENABLE
+ENABLE_NS = 20
+START_STOPS_NS = (1000, 2500)   # the longer only when the shorter has not settled
+TAIL_PERIODS = 20
+TAIL_LIMIT = 0.005              # the tail's frequency against the settled run's
 
 
 def vectors(trimmer, *names):
@@ -82,15 +89,78 @@ def stop_sweep(trimmer, supply):
     return found[min(clean)][0], found
 
 
+def start_peak(time, clock, level, enable):
+    """Fastest rise-to-rise period of a clock from enable on, as a frequency, with the time
+    of that period's first rise and the mean frequency of the last TAIL_PERIODS periods.
+    """
+    rises = measure.crossings(time, clock, level, "rise")
+    rises = rises[rises > enable]
+    if rises.size < TAIL_PERIODS + 2:
+        raise measure.MeasureError(f"clk_ls rose {rises.size} times after en, "
+                                   f"{TAIL_PERIODS + 2} needed")
+    periods = np.diff(rises)
+    fastest = int(np.argmin(periods))
+    tail = TAIL_PERIODS / (rises[-1] - rises[-TAIL_PERIODS - 1])
+    return 1 / float(periods[fastest]), float(rises[fastest]), float(tail)
+
+
+def start_phases(time, clock, level, enable):
+    """Shortest whole high and low phases of a clock from enable on."""
+    rises = measure.crossings(time, clock, level, "rise")
+    rises = rises[rises > enable]
+    falls = measure.crossings(time, clock, level, "fall")
+    falls = falls[falls > rises[0]] if rises.size else falls
+    count = min(rises.size, falls.size)
+    if count < 2:
+        raise measure.MeasureError("fewer than two whole periods after en")
+    high = falls[:count] - rises[:count]
+    low = rises[1:count] - falls[:count - 1]
+    return float(high.min()), float(low.min())
+
+
+def start_run(trimmer, corner, settled_hz):
+    """clk_ls from en rising at the top tap and code 0, with nap_ctrl as its idle stand-in.
+
+    Returns the fastest period of the start as a frequency, when it came after en, and the
+    rail's peak. The tail must agree with the settled run, so that the whole start is in.
+    """
+    level = corner.vdd / 2
+    for stop_ns in START_STOPS_NS:
+        text = bench.deck(corner, TOP_TAP, code=0, save=("xr.clk_ls", "xr.rail"), stop_ns=stop_ns,
+                          step_ps=STEP_PS, enable_ns=ENABLE_NS, title="nap_ring fastest bench, start")
+        text = text.replace(bench.top_subckt(idle=False), bench.top_subckt(idle=True))
+        path = corner.workdir / "fastest_start.sp"
+        path.write_text(text)
+        trimmer.session.load(str(path))
+        trimmer.session.command("run")
+        time, clock, rail = vectors(trimmer, "xr.clk_ls", "xr.rail")
+        try:
+            peak, at, tail = start_peak(time, clock, level, ENABLE_NS * 1e-9)
+        except measure.MeasureError as error:
+            print(f"# start to {stop_ns} ns: {error}", flush=True)
+            continue
+        print(f"# start to {stop_ns} ns: tail {tail / 1e6:.2f} MHz against {settled_hz / 1e6:.2f} MHz settled",
+              flush=True)
+        if abs(tail / settled_hz - 1) <= TAIL_LIMIT:
+            high, low = start_phases(time, clock, level, ENABLE_NS * 1e-9)
+            print(f"# shortest clk_ls phases from en: high {high * 1e9:.3f} ns, low {low * 1e9:.3f} ns", flush=True)
+            return peak, at - ENABLE_NS * 1e-9, float(rail.max())
+    raise bench.BenchError(f"clk_ls at tap {TOP_TAP}, code 0 did not settle within "
+                           f"{100 * TAIL_LIMIT:g}% of the settled run in {START_STOPS_NS[-1]} ns from en")
+
+
 def main():
     """Code 0, the fastest code, at the table tap and at the top tap, measured at clk_ls.
 
-    Prints f_ls_mhz, high_ns and low_ns at the top tap, the fastest clock that nap_ctrl sees,
-    with the level shifter's delay from n0, and stop_lead_ns, how long before a rising edge of
-    clk_ls reg_en must fall for the level shifter's clear to hold that edge away.
+    Prints f_ls_mhz, high_ns and low_ns at the top tap, the fastest settled clock that nap_ctrl
+    sees, with the level shifter's delay from n0, and stop_lead_ns, how long before a rising
+    edge of clk_ls reg_en must fall for the level shifter's clear to hold that edge away.
+    start_peak_mhz is the fastest rise-to-rise period of clk_ls from en rising at the top tap
+    and code 0, as a frequency, and start_peak_over_pct how far it lies above f_ls_mhz.
     """
     corner = bench.Corner.from_env()
     tap = bench.read_tap(corner.process)
+    table = bench.SettledTable.read()
 
     # en through a parameter, so that the last run can switch it off
     text = bench.deck(corner, tap, code=0, save=SAVE, stop_ns=STOP_NS, title="nap_ring fastest bench")
@@ -99,18 +169,26 @@ def main():
     path = corner.workdir / "fastest.sp"
     path.write_text(text)
     bench.spiceinit(corner.workdir)
-    trimmer = bench.Trimmer(bench.Session(corner.workdir), path, corner.vdd)
+    session = bench.Session(corner.workdir)
 
     found = {}
     for setting in dict.fromkeys((tap, TOP_TAP)):
-        trimmer.set(tapval=setting, rail0=f"{bench.rail_of(setting):.3f}")
-        trimmer.settle()
-        trimmer.run(0, stop_ns=STOP_NS)
+        trimmer = bench.Trimmer(session, path, corner, setting, table, code=0, step_ps=STEP_PS)
+        trimmer.set(tapval=setting)
+        trimmer.run(0)
         found[setting] = clock_ls(trimmer, corner.vdd)
         freq, high, low, delay = found[setting]
         print(f"# tap {setting}, code 0: clk_ls {freq / 1e6:.2f} MHz, high {high * 1e9:.3f} ns, "
               f"low {low * 1e9:.3f} ns, n0 to clk_ls {delay * 1e9:.3f} ns")
+
+    # the sweep starts every run from the top tap's settled window
+    state = trimmer.states[(trimmer.supply, trimmer.temperature, 0)]
+    trimmer.set(rail0=f"{state.rail:.6f}", pg0=f"{state.pg:.6f}", mil0=f"{state.mil:.6f}")
     lead, _ = stop_sweep(trimmer, corner.vdd)
+
+    peak, peak_at, rail_peak = start_run(trimmer, corner, found[TOP_TAP][0])
+    print(f"# start at tap {TOP_TAP}, code 0: fastest period {1e9 / peak:.4f} ns, {peak_at * 1e9:.1f} ns "
+          f"after en, rail peak {rail_peak:.4f} V against {state.rail:.4f} V settled", flush=True)
 
     freq, high, low, delay = found[TOP_TAP]
     bench.figure("f_table_mhz", found[tap][0] / 1e6)
@@ -120,6 +198,8 @@ def main():
     bench.figure("low_ns", low * 1e9)
     bench.figure("shifter_ns", delay * 1e9)
     bench.figure("stop_lead_ns", lead * 1e9)
+    bench.figure("start_peak_mhz", peak / 1e6)
+    bench.figure("start_peak_over_pct", 100 * (peak / freq - 1))
 
 
 if __name__ == "__main__":

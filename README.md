@@ -163,7 +163,7 @@ The startup, powerup and current benches run the routed nap_ctrl from enable or 
 | jitter | command | period_jitter_ps, rail_ps, stage_ps | an estimate from .noise of the regulated rail (ring as its averaged load) and of n0 of the extracted core held at its switching point, with edge slopes and df/dV from nap_core on a bench rail (doc/jitter.md) |
 | range, op, cpu, tuning | command, deck | review and plot figures | no row; run by `make review` and `make plots` |
 | settled | command | no row | the settled states of trim/settled.csv at the three corners and for the 40 mismatch samples, run by `make settled` |
-| fastest, ctrl_idle, edges | command | review figures | no row; run by `make review`: code 0 at the table tap and tap 7 at clk_ls with the reg_en lead that the clear needs, the routed nap_ctrl alone at 200 MHz after ready, and clk_ls from en rising at the trimmed setting and the start-up row's taps (doc/nap_ctrl.md) |
+| fastest, ctrl_idle, edges | command | review figures | no row; run by `make review`: code 0 at the table tap and tap 7 at clk_ls with the reg_en lead that the clear needs and the fastest period from en rising at tap 7, the routed nap_ctrl alone at 200 MHz after ready, and clk_ls from en rising at the trimmed setting and the start-up row's taps (doc/nap_ctrl.md) |
 | core | command, in signoff/nap_core.toml | f_code0_mhz, f_code15_mhz, range_ratio, swing_pct | nap_core alone on a bench rail at the table tap (1 Ohm and 10 pF), codes 0 and 15, with nap_ctrl's clock pins and wire as 27.6 fF on clk_ls |
 
 benches/crossings/crossings.toml adds the crossings of the corner ranges to the same benches. CI never runs it. Its runs, made before nap_ctrl was put in, are in doc/crossings.md.

@@ -149,7 +149,7 @@ The period jitter is an estimate from .noise, because ngspice has no periodic no
 - Trim step: the first code step exceeds the 2% row's room at slow_cold and fast_hot, so a die midway between two low codes trims to about 2.6%. A fifth bit, which changes the pins, would close it.
 - The regulator, tap decoder and clock buffer are not drawn. Their figures rest on schematics with estimated wire loads.
 - nap_ctrl draws 20.4 uA at typical after ready (17.6 to 24.7 uA at the three corners, ctrl_idle bench of `make review`), against the plan's 3 uA, because its synchroniser, the control flops of its half-rate count, its enable latch and its clock gates stay clocked.
-- nap_ctrl is timed for clk_ls up to 444 MHz, which covers every tap and code at fast_hot. An ff die at -40 C runs tap 7 at code 0 at 491.5 MHz (fastest bench), beyond it. The trim table gives ff dies tap 2, where code 0 runs at 318.0 MHz at -40 C.
+- nap_ctrl is timed for clk_ls up to 444 MHz, which covers every tap and code at fast_hot once the rail has settled. While the rail overshoots at the start, tap 7 and code 0 reach 476.7 MHz at fast_hot (fastest bench), which the timing does not yet cover. An ff die at -40 C runs tap 7 at code 0 at 491.5 MHz (fastest bench), beyond it. The trim table gives ff dies tap 2, where code 0 runs at 318.0 MHz at -40 C.
 - The jitter figure is an estimate, and its stage part is low (see Jitter).
 - A second ring on the shared regulator (two-ring mode) is not built.
 - Mismatch was run at slow_cold only, 40 fixed-seed samples, on the whole circuit.
