@@ -55,7 +55,7 @@ Every figure below names where it comes from. "Extracted" means the whole circui
 |---|---|---|
 | vdd, vss | supply | 1.62 to 1.98 V |
 | en | input | high, with por_n high, starts the regulator at once and opens the clock gate once the ring has settled. Low closes the gate in a low phase of clk, then turns the regulator off |
-| por_n | input | low clears every flop of nap_ctrl asynchronously and holds the regulator off, so clk stays low. Release it once vdd is up and tap and code are set. en may be tied high |
+| por_n | input | low clears every flop of nap_ctrl asynchronously and holds the regulator off, so clk stays low. Release it once vdd is up and tap and code are set. en may be tied high. por_n stops clk at once and may cut its high phase short, so a pulse while clk runs must also reset the logic that clk drives. It is a reset, not a way to stop the clock. en stops the clock cleanly |
 | tap[2:0] | input | rail = 1.00 V + 50 mV x tap, from the trim table's row for the die's process. Load before por_n is released or while en is low |
 | code[3:0] | input | capacitor steps on every ring node, 0 is the fastest, trimmed at 27 C. Load before por_n is released or while en is low |
 | vref | analog input | 0.9 V reference, a gate input only |
@@ -141,6 +141,7 @@ The period jitter is an estimate from .noise, because ngspice has no periodic no
 - Sink 5 uA through ibias. The bench uses a current source with 10 MOhm and 1 pF.
 - clk drives 100 fF. A larger load skews the duty cycle.
 - Hold por_n low until vdd is within its range and tap and code are loaded.
+- Stop the clock with en. A por_n pulse while clk runs cuts the clk high phase in progress, so it must reach the logic that clk drives as a reset too.
 - Settle tap and code before en rises.
 
 ## Limits and open items
@@ -148,7 +149,7 @@ The period jitter is an estimate from .noise, because ngspice has no periodic no
 - Trim step: the first code step exceeds the 2% row's room at slow_cold and fast_hot, so a die midway between two low codes trims to about 2.6%. A fifth bit, which changes the pins, would close it.
 - The regulator, tap decoder and clock buffer are not drawn. Their figures rest on schematics with estimated wire loads.
 - nap_ctrl draws 20.4 uA at typical after ready (17.6 to 24.7 uA at the three corners, ctrl_idle bench of `make review`), against the plan's 3 uA, because its synchroniser, the control flops of its half-rate count, its enable latch and its clock gates stay clocked.
-- nap_ctrl is timed for clk_ls up to 444 MHz, which covers every tap and code at fast_hot. An ff die at -40 C runs tap 7 at code 0 at 491.5 MHz (fastest bench), beyond it. The trim table gives ff dies tap 2, where code 0 runs at 318.0 MHz at -40 C.
+- nap_ctrl is timed for clk_ls up to 444 MHz, which covers every tap and code at fast_hot once the rail has settled. While the rail overshoots at the start, tap 7 and code 0 reach 476.7 MHz at fast_hot (fastest bench), which the timing does not yet cover. An ff die at -40 C runs tap 7 at code 0 at 491.5 MHz (fastest bench), beyond it. The trim table gives ff dies tap 2, where code 0 runs at 318.0 MHz at -40 C.
 - The jitter figure is an estimate, and its stage part is low (see Jitter).
 - A second ring on the shared regulator (two-ring mode) is not built.
 - Mismatch was run at slow_cold only, 40 fixed-seed samples, on the whole circuit.

@@ -7,7 +7,7 @@ nap_ctrl sits between the pins and the analog blocks. It turns the regulator on 
 | Port | Direction | Function |
 |---|---|---|
 | en | input | pin, asynchronous, high starts the clock |
-| por_n | input | power-on reset, low clears every flop and latch asynchronously and holds reg_en low |
+| por_n | input | power-on reset, low clears every flop and latch asynchronously and holds reg_en low. It stops clk at once and may cut its high phase short, so it must also reset the logic that clk drives. It is a reset, not a way to stop the clock, which en does cleanly |
 | clk_ls | input | ring clock from the level shifter, about 200 MHz, up to 444 MHz at the fastest setting |
 | reg_en | output | enables the regulator and the level shifter, high while por_n and en are high and until the flops are clear, falls only in a low phase of clk_ls |
 | gclk | output | gated clk_ls into clkbuf |
@@ -59,8 +59,24 @@ The ring therefore stops with every flop at its reset value and with each flop's
 - en falls after exactly one edge. If en falls in the high phase, reg_en falls in the low phase that follows. en_meta may stay set, and the next start then sets ready one edge early (edge 81), but the count still runs from zero. If an edge reaches nap_ctrl before the clear holds clk_ls low and sets en_sync, it sets running too, reg_en rises again in the next low phase and the ring runs until the flops are clear.
 - en falls while the count runs. The gate never opened. reg_en stays high until the count has been cleared, so a later start counts from zero.
 - en rises again during the stop, or drops for a cycle or more while the clock runs. reg_en never falls while en is high. ready drops once en_sync has seen en low, and the count restarts from zero. ready then comes 82 to 84 edges after en rises again, later when the clearing edge is still to come.
-- por_n falls. reg_en falls at once, every flop and the latch clear, and ready falls. The clear takes clk_ls low, so a high phase in progress, and with it a pulse on gclk, is cut short. por_n is a power-on reset, so we accept this.
+- por_n falls. reg_en falls at once, every flop and the latch clear, and ready falls. clkbuf's third stage is a NAND with por_n, so clk falls at once, and the clear takes clk_ls low as well. A clk high phase in progress is therefore cut short. We keep this, because por_n is a reset. Any logic that clk drives must take por_n as its reset too, and a system that only wants to stop the clock pulls en low, which closes the gate in a low phase (see por_n while clk runs).
 - por_n rises. clk_ls is held low, because reg_en was low, so no flop sees a clock edge near the release. reg_en rises with en after the release, so en may be tied high through the supply ramp, and the count runs from the ring's first edge after the release.
+
+## por_n while clk runs
+
+The power-up bench checks a por_n pulse while clk runs. Its first run, with the level shifter's latch and the clock gate's latch waking high, runs on from the release until clk has run 25 periods past ready, as before, and its figures are taken up to that point. The control block then measures the next clk high phase from the run's own edges and pulls por_n low for 3 ns, starting a tenth of the way into the high phase that follows. The pulse is placed early in the phase because the phase that remains is the pulse's start plus the delay from por_n to clk. The bench fails unless por_n falls inside a clk high phase, clk falls before por_n returns and stays low until ready is back, ready falls while por_n is low, and ready rises once more only after 82 or more clk_ls edges from the return of por_n, which is a clean count from reset. It prints por_cut_phase_pct, the shortest clk phase from the pulse to the end of the run, five clk periods after ready, in percent of the settled period. The figure has no limit.
+
+The figures below come from one `signoff sim signoff/nap_ring.toml powerup --corner typical` of the circuit committed here, with the extracted nap_core, the regulator, tapdec and clkbuf as schematics and the routed nap_ctrl co-simulated.
+
+| Figure at typical | Value |
+|---|---|
+| por_n falling to clk falling | 0.848 ns |
+| powerup.por_cut_phase_pct, the cut clk high phase | 24.28% of the 5.10 ns period, 1.24 ns |
+| clk_ls edges from the return of por_n to ready | 82 |
+| time simulated in the first run | 1973 ns, against 1504 ns without the pulse |
+| CPU time of the whole bench | 568 s, against 357 s without the pulse |
+
+An earlier run of the same bench started the pulse 40% into the high phase and left 38.98% (1.99 ns), so the figure follows the pulse's place in the phase, and a pulse just after a rising edge leaves about the 0.85 ns delay alone. The CPU times come from a machine shared with other runs, and the same bench took 454 s in that earlier run. Most of the added time is the count of 82 edges after the pulse, which the check needs. The figures before the pulse (settle_us 0.774326 us, min_phase_pct 49.065%) agree with a run of the bench without the pulse (0.774325 us, 49.073%) within 0.6 ps of edge time, because the pulse's series source changes ngspice's time steps.
 
 ## The stop pulse
 
@@ -110,17 +126,39 @@ flow/config.mk takes the RTL through the kit's stock OpenROAD flow on sky130hd. 
 | clock tree | none, the level shifter and the count gate drive the clock pins directly |
 | ports | not buffered, since they face other blocks of nap_ring and a buffer on gclk would skew its duty |
 
-The fastest clk_ls comes from the fastest bench at fast_hot (ff, 1.98 V, 85 C, res and cap low): 443.9 MHz at tap 7 and code 0, with a 1.022 ns high phase, against 313.0 MHz at the table's tap 2. The SDC keeps that high phase, because the latch opens on the falling edge.
+The fastest clk_ls comes from the fastest bench at fast_hot (ff, 1.98 V, 85 C, res and cap low): 443.9 MHz at tap 7 and code 0, with a 1.022 ns high phase, against 313.0 MHz at the table's tap 2. The SDC keeps that high phase, because the latch opens on the falling edge. That is the settled clock, and the ring runs faster while the rail overshoots at its start (see The fastest clk_ls during the start).
 
-The timing figures come from an OpenSTA session of our own on the routed block, one corner at a time, with the committed SDC and the flow's extraction, so they do not depend on how the flow rewrites the SDC between its steps. The flow's own final report mixes the two corners on the generated count clock (at the fast corner it takes the count gate's delay with the slow corner's clock edge) and lists hold violations there that one corner at a time does not show. At the slow corner the worst setup slack reads 0, because the path from running through the latch borrows 0.19 ns of the low phase. That path ends at the reg_en pin with 0.045 ns to spare.
+The timing figures come from an OpenSTA session of our own on the routed block, one corner at a time, with the committed SDC and the flow's extraction, so they do not depend on how the flow rewrites the SDC between its steps. The flow's own final report mixes the two corners on the generated count clock (at the fast corner it takes the count gate's delay with the slow corner's clock edge) and lists hold violations there that one corner at a time does not show. At the slow corner the worst setup slack reads 0, because enable_latch borrows time. The path from running reaches the latch's D pin after the latch has opened on the falling edge of clk_ls, and OpenSTA then reports a slack of exactly 0 into the latch and moves the rest of the check to the path that starts at the latch and ends at the reg_en pin. The flow bench reports both from the same sessions (one corner at a time, committed SDC, the flow's extraction):
+
+| Figure | slow | fast |
+|---|---|---|
+| flow.latch_borrow_ns, time borrowed by enable_latch | 0.287 | 0 |
+| flow.after_latch_slack_ns, setup slack from enable_latch to reg_en | 0.045 | 0.590 |
+
+The borrowed time is OpenSTA's actual time borrow, measured from the opening edge less the 0.1 ns clock uncertainty, so 0.187 ns of it lies past the nominal falling edge. The bench prints the largest borrow and the smallest slack after the latch over the two corners. The path after the latch carries the 0.3 ns that reg_en's fall must lead the next rising edge (The stop pulse), so its slack, and not the 0 of the worst setup slack, is the margin of the stop at the fastest clk_ls.
 
 The counter ran at full rate before. At 2.25 ns its Gray increment missed setup by 1.9 ns at the slow corner, and the paths from the count gate's delayed clock to the other flops by more than 1 ns. Counting at half rate, a registered run, busy and the latch's input written as small kit gates, and synthesis with the slow view (the typical view led it to four-input ORs that take 1.2 to 1.9 ns at slow) closed it.
 
 spice/make_nap_ctrl.py writes spice/nap_ctrl.spice from the routed Verilog, with vdd on VPWR and VPB and vss on VGND and VNB. Fill and tap cells hold no devices and are left out, after a check against the routed DEF that nothing else is. The frequency benches start the whole circuit with the rail up and the gate open, where only the clock gate switches, so they replace nap_ctrl by that gate cell, drive reg_en and ready from en through kit buffers and put the other clock pins on clk_ls as a capacitor. The startup, powerup and current benches run the routed netlist.
 
+### The fastest clk_ls during the start
+
+The rail overshoots at its own start, so the ring runs faster for a while before it settles. The fastest bench therefore also starts the circuit from en at tap 7 and code 0, with nap_ctrl as its idle stand-in (reg_en from en), and runs until the mean of the last 20 periods of clk_ls lies within 0.5% of the settled run. It prints start_peak_mhz, the shortest rise-to-rise period of clk_ls from en on as a frequency, and start_peak_over_pct, its excess over f_ls_mhz. The figures below come from `signoff sim signoff/nap_ring.toml fastest` at each corner, with the extracted nap_core and the regulator, tapdec and clkbuf as schematics, on the regulator committed here.
+
+| Figure, tap 7 and code 0 | fast_hot | typical |
+|---|---|---|
+| fastest.f_ls_mhz, settled | 444.0 MHz (2.252 ns) | 342.2 MHz (2.922 ns) |
+| fastest.start_peak_mhz | 476.7 MHz (2.098 ns) | 376.7 MHz (2.655 ns) |
+| fastest.start_peak_over_pct | 7.37% | 10.07% |
+| time of the fastest period after en | 464 ns | 570 ns |
+| rail peak against the settled rail | 1.4145 V against 1.3489 V | 1.4229 V against 1.3484 V |
+| shortest clk_ls high phase from en | 0.947 ns | 1.165 ns |
+
+The clock constraint must hold for every clk_ls period that nap_ctrl sees while en is high, and the start is part of that. The constraint is therefore set by start_peak_mhz at fast_hot, with the shortest high phase of the same run, and not by f_ls_mhz. The settled periods are part of the start, so start_peak_mhz never lies below f_ls_mhz. A regulator without the overshoot brings the two together. With the regulator committed here the peak lies 7.4% above the 2.25 ns of the SDC, which was taken from the settled figure, and its high phase of 0.947 ns is shorter than the SDC's 1.02 ns, so the constraint does not yet cover the start at tap 7 and code 0. That high phase still exceeds the flops' minimum at the slow library (The stop pulse).
+
 ### Settings the logic serves
 
-The logic is timed for clk_ls up to 444 MHz with a high phase of 1.02 ns or more. That covers every tap and code at fast_hot and every trimmed setting. Colder, an ff die runs faster at the upper taps: at 1.98 V and -40 C, tap 7 and code 0 give 491.5 MHz (fastest bench with `--at temp=-40`, run once), while the table's tap 2 gives 318.0 MHz. The trim table never sets tap 7 on an ff die, but such a die at -40 C must not be run at tap 7 and the lowest codes.
+The logic is timed for clk_ls up to 444 MHz with a high phase of 1.02 ns or more. That covers every tap and code at fast_hot once the rail has settled, and every trimmed setting. It does not cover the start at tap 7 and code 0 (see The fastest clk_ls during the start). Colder, an ff die runs faster at the upper taps: at 1.98 V and -40 C, tap 7 and code 0 give 491.5 MHz (fastest bench with `--at temp=-40`, run once), while the table's tap 2 gives 318.0 MHz. The trim table never sets tap 7 on an ff die, but such a die at -40 C must not be run at tap 7 and the lowest codes.
 
 ## What the benches check
 
@@ -129,9 +167,9 @@ benches/logic.py runs both testbenches in Icarus on the RTL, with the kit's Veri
 - rtl/tb/nap_ctrl_tb.sv places nap_ctrl in rtl/tb/ring_model.sv, a behavioural ring that starts 150 ns after reg_en rises, settles from a 12 ns to a 5 ns period over 40 cycles, and keeps running for 20 ns after reg_en falls. It counts failures of reg_en following en within 0.5 ns, reg_en low while por_n is low, reg_en falling only in a low phase of clk_ls, no gclk pulse while ready or reg_en is low, no gclk pulse shorter than the clk_ls high phase, the gate blocking an edge before reg_en falls, reg_en falling with en before any edge and within seven edges of en otherwise, ready after exactly 82 edges on a clean start and after 81 or more on a restart, and every clk_ls pulse passed while ready. The cases are a start and stop in a high and a low phase, en falling before any edge and after one edge, en falling during the count, en low across one edge while counting and while ready, a short low pulse on en, en rising during the stop, por_n while running and while stopped with en high, runts while the rail ramps, and a fast ring at 47% duty and a slow one at 49%.
 - rtl/tb/nap_ctrl_reset_tb.sv starts four copies with every flop unknown and por_n low, with en low or high and the ring stopped or already running. It counts each output that is unknown at any time from 10 ns after por_n falls, which leaves time for a low phase to clear the gate latches, through a start and a stop. That is logic.reset_unknowns. It also counts each copy whose reg_en is not low while por_n is low, which adds to logic.failures.
 
-benches/flow.py prints flow.route_violations (detailed routing DRC errors and antenna violations), flow.setup_slack_ns and flow.hold_slack_ns (the worst over slow and fast). It fails when the committed spice/nap_ctrl.spice differs from what the generator writes from the routed netlist.
+benches/flow.py prints flow.route_violations (detailed routing DRC errors and antenna violations), flow.setup_slack_ns and flow.hold_slack_ns (the worst over slow and fast), flow.latch_borrow_ns and flow.after_latch_slack_ns. It fails when the committed spice/nap_ctrl.spice differs from what the generator writes from the routed netlist, or when a session's reports into and out of enable_latch cannot be read.
 
-The figures below come from `make logic` and `make flow` of the RTL committed here.
+The figures below come from `make logic` and `make flow` of the RTL committed here. The two latch rows come from `signoff sim signoff/nap_ring.toml flow` of the same RTL, whose other figures matched.
 
 | Figure | Value |
 |---|---|
@@ -140,5 +178,7 @@ The figures below come from `make logic` and `make flow` of the RTL committed he
 | flow.route_violations | 0 |
 | flow.setup_slack_ns | 0 (slow, the latch's borrowing), 0.382 (fast) |
 | flow.hold_slack_ns | 0.082 (fast), 0.464 (slow) |
+| flow.latch_borrow_ns | 0.287 (slow), 0 (fast) |
+| flow.after_latch_slack_ns | 0.045 (slow), 0.590 (fast) |
 | kit cells | 81 (13 flops, 1 latch, 2 clock gates), 932 transistors, 880 um2 placed with the tap cells |
 | die | 61.2 x 61.2 um |
