@@ -6,6 +6,8 @@ regulator loop gain with the ring as its averaged load
 .include spice/clkbuf.spice
 
 .param pass_gate_start=1.0 drive_start=0.8
+* first guess of the ring's current, square law in the rail, 250 uA at 1.2 V
+.param iring0={250u*((0.65+0.05*tap)/0.85)**2}
 
 * SUPPLIES AND CONTROLS
 vdd vdd 0 {vdd}
@@ -52,7 +54,7 @@ rbias2 ibias2 0 10meg
 cbias2 ibias2 0 1p
 xavg vdd_avg 0 reg_en vref2 ibias2 t1 t2 t3 t4 t5 t6 t7 rail_avg regulator
 cwire2 rail_avg 0 20f
-iring rail_avg 0 {250u*((0.65+0.05*tap)/0.85)**2}  $ set to the running ring's average, first from its square law in the rail
+iring rail_avg 0 {iring0}         $ set to the running ring's average
 cring rail_avg 0 1p               $ set to I/(V f) of the running ring
 
 .control
@@ -60,7 +62,7 @@ option noinit
 
 * PASS GATE START
 * The running copy starts from the pass gate and driver gate that the averaged
-* copy settles to at 250 uA, so its rail is near its final value well before 120 ns.
+* copy settles to at its first guess of the ring's current, so its rail is near its final value well before 120 ns.
 save v(xavg.pg) v(xavg.oa)
 op
 let pass_gate = v(xavg.pg)
@@ -114,8 +116,8 @@ let ring_hz = periods/(t_last - t_first)
 
 * Both copies sit at the same rail, so their divider and tail currents are
 * equal, and the difference of their supply currents is the ring's current
-* less the 250 uA already on the averaged copy.
-let ring_a = 250u + supply_avg - supply_run
+* less the first guess already on the averaged copy.
+let ring_a = @iring[dc] + supply_avg - supply_run
 let ring_f = ring_a/(rail_late*ring_hz)
 if ring_hz < 50e6 | ring_hz > 1e9 | ring_a < 20u | ring_a > 2m
   echo error: ring frequency or current out of range
