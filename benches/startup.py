@@ -2,6 +2,8 @@ import os
 import sys
 from pathlib import Path
 
+import numpy as np
+
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from napring import bench, cosim, measure  # noqa: E402
@@ -26,7 +28,8 @@ def main():
     from the first rise to the last fall, in percent of the final period. The run
     fails if clk rises before ready, runs on after reg_en falls, or ends high.
     stop_pulse_ns is the shortest high phase of clk_ls from en falling to the end,
-    where the level shifter's clear cuts the last one.
+    where the level shifter's clear cuts the last one. after_ready_pct is the largest
+    deviation of any clk period after ready from the final period, in percent.
     """
     corner = bench.Corner.from_env()
     if not os.environ.get("SIGNOFF_TAP"):
@@ -66,6 +69,8 @@ def analyse(waves, half):
     running = time < disable[0]
     final = measure.frequency(time[running], clk[running], half, periods=20)
     settled = measure.settle_time(time[running], clk[running], half, final, tol=0.01, start=enable[0])
+    _, deviation = measure.period_deviation(time[running], clk[running], half, 1 / final, start=ready_at[0])
+    after_ready = np.abs(deviation).max()
 
     # gate sequence
     rises = measure.crossings(time, clk, half, "rise")
@@ -89,7 +94,8 @@ def analyse(waves, half):
     print(f"# final {final / 1e6:.3f} MHz, ready {(ready_at[0] - enable[0]) * 1e6:.3f} us after en")
     print(f"# last clk fall {(falls[-1] - disable[0]) * 1e9:.2f} ns and reg_en fall "
           f"{(stop[0] - disable[0]) * 1e9:.2f} ns after en fell")
-    return {"settle_us": settled * 1e6, "min_phase_pct": 100 * shortest * final, "stop_pulse_ns": stop_pulse * 1e9}
+    return {"settle_us": settled * 1e6, "min_phase_pct": 100 * shortest * final,
+            "stop_pulse_ns": stop_pulse * 1e9, "after_ready_pct": 100 * after_ready}
 
 
 if __name__ == "__main__":

@@ -7,7 +7,7 @@ import numpy as np
 
 __all__ = [
     "MeasureError", "crossings", "frequency", "period", "duty", "swing_pct",
-    "settle_time", "worst",
+    "settle_time", "period_deviation", "worst",
 ]
 
 SETTLED_PERIODS = 10  # periods needed after settling
@@ -180,6 +180,29 @@ def settle_time(t, v, level, final_hz, tol: float = 0.01, start: float = 0.0) ->
         raise MeasureError(
             f"record ends {settled} periods after settling, {SETTLED_PERIODS} needed")
     return float(rises[first] - start)
+
+
+def period_deviation(t, v, level, reference: float, start: float = 0.0) -> tuple[np.ndarray, np.ndarray]:
+    """Every rise-to-rise period that ends after `start`, relative to `reference`.
+
+    `level` is a number or a wave on t, such as half of a moving supply. Returns the
+    end of each period and its deviation, period / reference - 1.
+    """
+    t, v = _waveform(t, v)
+    reference = _finite("reference", reference)
+    start = _finite("start", start)
+    if reference <= 0:
+        raise MeasureError(f"reference must be positive, got {reference:g}")
+    level = np.broadcast_to(np.asarray(level, dtype=float), t.shape)
+    if not np.all(np.isfinite(level)):
+        raise MeasureError("level holds NaN or infinite samples")
+
+    rises = crossings(t, v - level, 0.0, "rise")
+    ends = rises[1:]
+    after = ends > start
+    if not after.any():
+        raise MeasureError(f"no whole period ends after {start:g} s")
+    return ends[after], np.diff(rises)[after] / reference - 1.0
 
 
 def shortest_phase(t, v, level) -> float:

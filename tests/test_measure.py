@@ -3,8 +3,8 @@ import math
 import numpy as np
 import pytest
 
-from napring.measure import (MeasureError, crossings, duty, frequency, period, settle_time,
-                             shortest_phase, swing_pct, worst)
+from napring.measure import (MeasureError, crossings, duty, frequency, period, period_deviation,
+                             settle_time, shortest_phase, swing_pct, worst)
 
 FREQUENCY = 200e6
 PERIOD = 1 / FREQUENCY
@@ -188,6 +188,36 @@ def test_settle_time_raises_when_clock_stops():
     stopped = np.where(t > 140e-9, 0.0, v)
     with pytest.raises(MeasureError, match="not settled"):
         settle_time(t, stopped, MID, FREQUENCY)
+
+
+# PERIOD DEVIATION
+
+def test_period_deviation_of_a_steady_clock(square):
+    t, v = square
+    ends, deviation = period_deviation(t, v, MID, PERIOD, start=50e-9)
+    assert ends[0] > 50e-9 and ends[0] - PERIOD < 50e-9
+    assert np.abs(deviation).max() < 1e-9
+    _, slow = period_deviation(t, v, MID, 1.02 * PERIOD)
+    assert slow == pytest.approx(1 / 1.02 - 1, abs=1e-9)
+
+
+def test_period_deviation_through_a_moving_supply():
+    # the high level ramps from 1.62 to 1.98 V, and each edge crosses half of it midway
+    t = uneven_time(130e-9)
+    supply = 1.62 + 0.36 * t / t[-1]
+    v = trapezoid(t) / 1.8 * supply
+    _, exact = period_deviation(t, v, supply / 2, PERIOD)
+    assert np.abs(exact).max() < 1e-6
+    _, fixed = period_deviation(t, v, 0.9, PERIOD)
+    assert np.abs(fixed).max() > np.abs(exact).max()
+
+
+def test_period_deviation_needs_a_period_after_start(square):
+    t, v = square
+    with pytest.raises(MeasureError, match="no whole period"):
+        period_deviation(t, v, MID, PERIOD, start=t[-1])
+    with pytest.raises(MeasureError, match="level"):
+        period_deviation(t, v, np.full(t.size, np.nan), PERIOD)
 
 
 # WORST CORNER
