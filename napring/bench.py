@@ -406,6 +406,7 @@ class Trimmer:
         self.states = {}       # (supply, temp, code) -> State of its last run
         self.offsets = {}      # (supply, temp) -> found state minus the table's
         self.simulated_ns = 0.0
+        self.tail_ns = 0.0     # room left in the transient after its window, for a later disturbance
         session.load(str(deck_path))
 
     @property
@@ -427,7 +428,7 @@ class Trimmer:
         if self.temp is not None:
             self.session.command(f"option temp={self.temp}")
         self.session.command(f"stop when time > {stop_ns:.3f}n")
-        self.session.command(f"tran {step_ps}p {stop_ns + EXTENSIONS * EXTEND_NS:.3f}n")
+        self.session.command(f"tran {step_ps}p {stop_ns + EXTENSIONS * EXTEND_NS + self.tail_ns:.3f}n")
 
     def _extend(self, stop_ns):
         self.session.command("delete all")
@@ -545,3 +546,87 @@ class Trimmer:
             if start is not None:
                 break
         return search_code(self.run, target_hz=target_hz, start=start)
+
+
+# SUPPLY DISTURBANCES
+RECOVERED_PERIODS = 10    # at the end of a disturbed run, each within RECOVERED_LIMIT
+RECOVERED_LIMIT = 0.01
+
+
+def move_supply(trimmer, points, stop_ns):
+    """Runs the transient that the trimmer left paused on to stop_ns, vdd following points.
+
+    points are (ns, V) after the pause, as an ngspice PWL on vdd and on the bench supply,
+    which stands for the system's own logic on vdd. Returns the whole run's time, clk,
+    vdd and rail.
+    """
+    session = trimmer.session
+    paused_ns = float(session.vector("time")[-1]) * 1e9
+    times = [time for time, _ in points]
+    if times[0] <= paused_ns or any(later <= earlier for earlier, later in zip(times, times[1:])):
+        raise BenchError(f"supply points {points} do not follow the pause at {paused_ns:.1f} ns")
+    if stop_ns <= times[-1]:
+        raise BenchError(f"the run stops at {stop_ns:.1f} ns, before the last supply point")
+
+    # vdd is a plain source in the deck, and alter gives it a PWL from here on
+    pwl = " ".join([f"0 {trimmer.supply:.4f}"] + [f"{time:.3f}n {volts:.4f}" for time, volts in points])
+    for source in ("vdd", "vbench"):
+        session.command(f"alter @{source}[pwl] = [ {pwl} ]")
+    session.command(f"stop when time > {stop_ns:.3f}n")
+    session.command("resume")
+    session.command("delete all")
+
+    time = session.vector("time")
+    if time[-1] * 1e9 < stop_ns - 1:
+        raise BenchError(f"the transient ended at {time[-1] * 1e9:.1f} ns, before {stop_ns:.1f} ns")
+    trimmer.simulated_ns += time[-1] * 1e9 - paused_ns
+    waves = {"time": time, "clk": session.vector("clk"), "vdd": session.vector("vdd"),
+             "rail": session.vector("xr.rail")}
+    if abs(np.interp(paused_ns * 1e-9, time, waves["vdd"]) - trimmer.supply) > 1e-6:
+        raise BenchError(f"vdd is not at {trimmer.supply:g} V when the disturbance starts")
+    return waves
+
+
+def supply_response(waves, settled_hz, settled_rail, start):
+    """Every clk period that ends after start against the settled period, and the rail.
+
+    Periods run rise to rise through half of the instantaneous vdd. Returns a dict of
+    arrays (end of each period, its deviation and its vdd and rail means) and the worst
+    of each. The clock must end within RECOVERED_LIMIT over its last RECOVERED_PERIODS.
+    """
+    time, vdd, rail = waves["time"], waves["vdd"], waves["rail"]
+    try:
+        ends, deviation = measure.period_deviation(time, waves["clk"], vdd / 2, 1 / settled_hz, start)
+    except measure.MeasureError as error:
+        raise BenchError(str(error)) from error
+    if ends.size < RECOVERED_PERIODS + 1:
+        raise BenchError(f"only {ends.size} clk periods after the disturbance started")
+    starts = np.concatenate([[ends[0] - (1 + deviation[0]) / settled_hz], ends[:-1]])
+    rail_mean = np.array([mean_between(time, rail, first, last) for first, last in zip(starts, ends)])
+    vdd_mean = np.array([mean_between(time, vdd, first, last) for first, last in zip(starts, ends)])
+    excursion = rail_mean - settled_rail
+
+    tail = deviation[-RECOVERED_PERIODS:]
+    if np.abs(tail).max() > RECOVERED_LIMIT:
+        raise BenchError(f"clk is not back within {100 * RECOVERED_LIMIT:g}% at the end of the run: "
+                         f"its last {RECOVERED_PERIODS} periods deviate up to "
+                         f"{100 * tail[np.abs(tail).argmax()]:+.3f}%")
+    worst = int(np.abs(deviation).argmax())
+    moved = int(np.abs(excursion).argmax())
+    return {"end": ends, "deviation": deviation, "vdd": vdd_mean, "rail": excursion,
+            "worst_pct": 100 * deviation[worst], "worst_at": ends[worst],
+            "rail_mv": 1e3 * excursion[moved], "rail_at": ends[moved]}
+
+
+def write_response(path, response, start, case=""):
+    """Appends a response's periods to a small CSV in the run folder, for the plots."""
+    path = Path(path)
+    new = not path.is_file()
+    with open(path, "a", newline="") as handle:
+        writer = csv.writer(handle)
+        if new:
+            writer.writerow(["case", "time_ns", "vdd_v", "rail_mv", "deviation_pct"])
+        for end, vdd, rail, deviation in zip(response["end"], response["vdd"], response["rail"],
+                                             response["deviation"]):
+            writer.writerow([case, f"{(end - start) * 1e9:.4f}", f"{vdd:.5f}", f"{1e3 * rail:.4f}",
+                             f"{100 * deviation:.5f}"])

@@ -237,3 +237,53 @@ def test_sample_starts_from_the_nominal_state_then_its_own_offset(tmp_path):
     assert len(session.runs) == runs + 1
     assert session.runs[runs]["rail0"] == pytest.approx(1.203, abs=1e-4)
     assert trimmer.simulated_ns - simulated < 150
+
+
+# SUPPLY DISTURBANCES
+
+def disturbed(slow_by, recovered=True):
+    """clk at 200 MHz on a 1.8 V supply, with periods 20 to 29 slowed, and the rail moving with them."""
+    periods = np.full(80, 5e-9)
+    periods[20:30] *= 1 + slow_by
+    if not recovered:
+        periods[-5:] *= 1 + slow_by
+    rises = np.concatenate([[1e-9], 1e-9 + np.cumsum(periods)])
+    time = np.arange(0, rises[-1] + 2e-9, 10e-12)
+    phase = np.interp(time, rises, np.arange(rises.size))
+    clk = 1.8 * (np.mod(phase, 1) < 0.5)
+    rail = 1.2 + 0.01 * ((phase >= 20) & (phase < 30))
+    return {"time": time, "clk": clk, "vdd": np.full(time.size, 1.8), "rail": rail}
+
+
+def test_supply_response_finds_the_worst_period_and_rail():
+    response = bench.supply_response(disturbed(0.03), 200e6, 1.2, 40e-9)
+    assert response["worst_pct"] == pytest.approx(3, rel=1e-3)
+    assert response["rail_mv"] == pytest.approx(10, rel=1e-3)
+    assert response["end"][0] > 40e-9
+    assert 1e-9 + 20 * 5e-9 < response["worst_at"] < 1e-9 + 30 * 5.15e-9
+
+
+def test_supply_response_fails_unless_the_clock_recovers():
+    with pytest.raises(bench.BenchError, match="not back within 1%"):
+        bench.supply_response(disturbed(0.03, recovered=False), 200e6, 1.2, 40e-9)
+
+
+def test_supply_response_table(tmp_path):
+    response = bench.supply_response(disturbed(-0.02), 200e6, 1.2, 40e-9)
+    path = tmp_path / "step.csv"
+    bench.write_response(path, response, 40e-9, "up")
+    bench.write_response(path, response, 40e-9, "down")
+    lines = path.read_text().splitlines()
+    assert lines[0] == "case,time_ns,vdd_v,rail_mv,deviation_pct"
+    assert len(lines) == 1 + 2 * response["end"].size
+
+
+def test_supply_points_must_follow_the_pause(tmp_path):
+    session = RingSession()
+    trimmer = trimmer_on(session, one_state(1.2), tmp_path)
+    trimmer.run(8)
+    with pytest.raises(bench.BenchError, match="do not follow"):
+        bench.move_supply(trimmer, [(10, 1.8), (20, 1.9)], 400)
+    paused = session.vectors["time"][-1] * 1e9
+    with pytest.raises(bench.BenchError, match="before the last supply point"):
+        bench.move_supply(trimmer, [(paused + 10, 1.8), (paused + 20, 1.9)], paused + 15)

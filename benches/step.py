@@ -1,0 +1,65 @@
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+
+from napring import bench  # noqa: E402
+
+CODE = 8
+STEP_V = 0.1
+EDGE_NS = 10
+HELD_NS = 400      # from the first step to the return step
+LEAD_NS = 20       # settled clock ahead of the step
+# the clock was back within 1% 107 ns after the return step, and the bench fails unless
+# its last ten periods are
+RUN_ON_NS = 200
+# twice the settled runs' step, because the figures are ratios within one run
+STEP_PS = 80
+CASES = (("up from 1.62 V", 1.62, STEP_V), ("down from 1.98 V", 1.98, -STEP_V),
+         ("up from 1.8 V", 1.8, STEP_V), ("down from 1.8 V", 1.8, -STEP_V))
+SAVE = bench.SAVE + ("vdd",)
+
+
+def main():
+    """Step bench: table tap and code 8, vdd stepping by 100 mV in 10 ns and back 400 ns
+    later, each case from its own settled state.
+
+    Prints step_pct, the magnitude of the largest deviation of any clk period from its
+    case's settled period, over all four cases, in percent. Periods run rise to rise
+    through half of the instantaneous vdd. nap_ctrl stands as its idle state after
+    ready, because from then on only its clock gate switches, and the co-simulator's
+    bridges would hold output levels that do not follow vdd.
+    """
+    corner, tap, trimmer = bench.open_bench("step", code=CODE, save=SAVE)
+    trimmer.step_ps = STEP_PS
+    trimmer.tail_ns = LEAD_NS + HELD_NS + EDGE_NS + RUN_ON_NS + 1
+    table = corner.workdir / "step.csv"
+    table.unlink(missing_ok=True)
+    worst = 0.0
+    for case, supply, step in CASES:
+        trimmer.supply = supply
+        settled_hz = trimmer.run(CODE)
+        settled_rail = trimmer.states[(supply, trimmer.temperature, CODE)].rail
+
+        # step, hold, step back, run on
+        start = float(trimmer.session.vector("time")[-1]) * 1e9 + LEAD_NS
+        back = start + HELD_NS
+        points = [(start, supply), (start + EDGE_NS, supply + step), (back, supply + step),
+                  (back + EDGE_NS, supply)]
+        waves = bench.move_supply(trimmer, points, back + EDGE_NS + RUN_ON_NS)
+        response = bench.supply_response(waves, settled_hz, settled_rail, start * 1e-9)
+        bench.write_response(table, response, start * 1e-9, case)
+
+        print(f"# {case}: {abs(response['worst_pct']):.4f}% ({response['worst_pct']:+.4f}% ending "
+              f"{response['worst_at'] * 1e9 - start:.1f} ns after the step), settled "
+              f"{settled_hz / 1e6:.4f} MHz, rail {response['rail_mv']:+.3f} mV "
+              f"{response['rail_at'] * 1e9 - start:.1f} ns after the step", flush=True)
+        worst = max(worst, abs(response["worst_pct"]))
+
+    print(f"# {trimmer.simulated_ns:.0f} ns simulated")
+    bench.cpu_note()
+    bench.figure("step_pct", worst)
+
+
+if __name__ == "__main__":
+    main()
