@@ -10,7 +10,7 @@ regulator loop gain with the ring as its averaged load
 * SUPPLIES AND CONTROLS
 vdd vdd 0 {vdd}
 vdd_reg vdd_reg 0 {vdd}           $ each regulator copy on its own supply
-vdd_avg vdd_avg 0 {vdd}
+vdd_avg vdd_avg 0 dc {vdd} ac 0    $ ac 1 for the supply rejection
 ven en_src 0 {vdd}
 ren en_src reg_en 1k
 vcode code_high 0 {vdd}
@@ -165,6 +165,42 @@ let ugf_mhz = ugf/1e6
 let pm = 180 + phase_ugf
 echo ugf_mhz = $&ugf_mhz
 echo pm_deg = $&pm
+
+* SUPPLY REJECTION
+* The averaged copy again, driven at its own supply alone, rail over vdd.
+alter @vref2[acmag] = 0
+alter @vdd_avg[acmag] = 1
+ac dec 40 1k 1g
+let psr = db(v(rail_avg))
+let psr_1m = -1e30
+let psr_10m = -1e30
+let psr_100m = -1e30
+meas ac psr_1m find psr at=1meg
+meas ac psr_10m find psr at=10meg
+meas ac psr_100m find psr at=100meg
+if psr_1m < -1e29 | psr_10m < -1e29 | psr_100m < -1e29
+  echo error: a supply rejection measure failed
+  quit 1
+end
+* worst over 100 kHz to 300 MHz, with the points outside pushed 1000 dB down
+let outside = (real(frequency) lt 100k) or (real(frequency) gt 300meg)
+let band = psr - 1000*outside
+let psr_worst_db = vecmax(band)
+let worst_index = 0
+let index = 0
+while index < length(band)
+  if band[index] >= psr_worst_db
+    let worst_index = index
+  end
+  let index = index + 1
+end
+let psr_worst_mhz = real(frequency[worst_index])/1e6
+echo psr_1m_db = $&psr_1m
+echo psr_10m_db = $&psr_10m
+echo psr_100m_db = $&psr_100m
+echo psr_worst_db = $&psr_worst_db
+echo psr_worst_mhz = $&psr_worst_mhz
+wrdata rejection.txt psr
 .endc
 
 .end
