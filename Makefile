@@ -73,6 +73,8 @@ plots:
 datasheet-plots:
 	$(PYTHON) doc/plots/drift.py build/sweeps/temperature.csv
 	$(PYTHON) doc/plots/startup.py build/signoff/nap_ring
+	$(PYTHON) doc/plots/supply_response.py build/signoff/nap_ring
+	$(PYTHON) doc/plots/rejection.py build/signoff/nap_ring
 
 # LAYOUT
 layout:
