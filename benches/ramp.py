@@ -9,8 +9,7 @@ CODE = 8
 LOW, HIGH = 1.62, 1.98
 LEAD_NS = 20       # settled clock ahead of the ramp
 RAMP_NS = 1000
-# the clock was back within 0.2% 100 ns after each ramp ended
-HOLD_NS = 150
+HOLD_NS = 150      # clk came back within 0.2% 100 ns after each ramp at typical
 # twice the settled runs' step, because the figures are ratios within one run
 STEP_PS = 80
 SAVE = bench.SAVE + ("vdd",)
