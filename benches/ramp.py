@@ -39,7 +39,9 @@ def main():
               (start + 2 * RAMP_NS + HOLD_NS, LOW)]
     waves = bench.move_supply(trimmer, points, start + 2 * (RAMP_NS + HOLD_NS))
     response = bench.supply_response(waves, settled_hz, settled_rail, start * 1e-9)
-    bench.write_response(corner.workdir / "ramp.csv", response, start * 1e-9, "ramp")
+    table = corner.workdir / "ramp.csv"
+    table.unlink(missing_ok=True)
+    bench.write_response(table, response, start * 1e-9, "ramp")
 
     print(f"# worst period {response['worst_pct']:+.4f}%, ending "
           f"{response['worst_at'] * 1e9 - start:.1f} ns after the ramp started")
