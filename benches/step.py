@@ -32,6 +32,11 @@ def main():
     """
     corner, tap, trimmer = bench.open_bench("step", code=CODE, save=SAVE)
     trimmer.step_ps = STEP_PS
+
+    # the table holds 1.8 V only at typical, and a start between 1.62 and 1.98 V is far nearer than a guess
+    for _, supply, _ in CASES:
+        if trimmer.table.between_supplies(corner.name, tap, supply, trimmer.temperature, 1.62, 1.98, corner.seed):
+            print(f"# starting at {supply} V from the table's states at 1.62 and 1.98 V")
     trimmer.tail_ns = LEAD_NS + HELD_NS + EDGE_NS + RUN_ON_NS + 1
     table = corner.workdir / "step.csv"
     table.unlink(missing_ok=True)

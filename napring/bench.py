@@ -325,6 +325,24 @@ class SettledTable:
         return State(between(low.rail, high.rail), between(low.pg, high.pg),
                      between(low.mil, high.mil), 1 / period)
 
+    def between_supplies(self, corner, tap, vdd, temp, low, high, seed=""):
+        """Adds the states at vdd, linear between those at two other supplies, where the table
+        has none at vdd. Returns the codes added."""
+        if self.group(corner, tap, vdd, temp, seed):
+            return []
+        below = self.group(corner, tap, low, temp, seed)
+        above = self.group(corner, tap, high, temp, seed)
+        weight = (vdd - low) / (high - low)
+        added = {}
+        for code in sorted(set(below) & set(above)):
+            first, second = below[code], above[code]
+            period = 1 / first.f_hz + weight * (1 / second.f_hz - 1 / first.f_hz)
+            added[code] = State(*(a + weight * (b - a) for a, b in zip(
+                (first.rail, first.pg, first.mil), (second.rail, second.pg, second.mil))), 1 / period)
+        if added:
+            self.groups[_condition(corner, tap, vdd, temp, seed)] = added
+        return sorted(added)
+
     def nearest_code(self, corner, tap, vdd, temp, target_hz, codes=16, seed=""):
         """The code whose tabulated frequency lies nearest the target, a start for the search."""
         if not self.group(corner, tap, vdd, temp, seed):

@@ -107,6 +107,20 @@ def test_table_state_between_codes():
     assert table.state("typical", 4, 1.8, 27, 15).f_hz == pytest.approx(150e6)
 
 
+def test_states_between_supplies():
+    rows = [{"corner": "fast_hot", "tap": 2, "vdd": vdd, "temp": 85, "seed": "", "code": 8,
+             "rail": 1.1, "pg": pg, "mil": 1.1, "f_mhz": mhz}
+            for vdd, pg, mhz in ((1.62, 1.08, 232.8), (1.98, 1.50, 232.7))]
+    table = bench.SettledTable(rows)
+    assert table.between_supplies("fast_hot", 2, 1.8, 85, 1.62, 1.98) == [8]
+    state = table.state("fast_hot", 2, 1.8, 85, 8)
+    assert state.pg == pytest.approx(1.29)
+    assert 232.7e6 < state.f_hz < 232.8e6
+    # a supply already tabulated stays as it is
+    assert table.between_supplies("fast_hot", 2, 1.62, 85, 1.62, 1.98) == []
+    assert table.between_supplies("typical", 4, 1.8, 27, 1.62, 1.98) == []
+
+
 def test_table_keys_need_every_field():
     table = bench.SettledTable.read(CASES / "settled_two.csv")
     assert table.state("typical", 3, 1.8, 27, 0) is None
