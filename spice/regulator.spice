@@ -45,7 +45,7 @@ xcc nm mil sky130_fd_pr__cap_mim_m3_1 w=22.3 l=22.3 $ 1.0 pF, crossover 1.3 to 2
 xrz mil rail vss sky130_fd_pr__res_high_po_0p35 l=3.05 $ 4 kOhm, limits the current into nm at high frequency
 xca1 oa oad sky130_fd_pr__cap_mim_m3_1 w=22.3 l=22.3 $ 1.0 pF
 xca2 oa oad sky130_fd_pr__cap_mim_m3_1 w=22.3 l=22.3 $ 1.0 pF
-xra oad vss vss sky130_fd_pr__res_high_po_0p35 l=9.08 $ 10 kOhm, zero near 8 MHz, lifts the worst rejection from -11 to -16 dB
+xra oad vss vss sky130_fd_pr__res_high_po_0p35 l=9.08 $ 10 kOhm, zero near 8 MHz, lifts the worst rejection from -7 to -14 dB
 
 * DECOUPLING
 xd1 rail vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ largest drawn unit, 1.8 pF
