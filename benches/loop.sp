@@ -62,7 +62,8 @@ option noinit
 
 * PASS GATE START
 * The running copy starts from the pass gate and driver gate that the averaged
-* copy settles to at its first guess of the ring's current, so its rail is near its final value well before 120 ns.
+* copy settles to at its first guess of the ring's current, so its rail is near
+* its final value well before 320 ns.
 save v(xavg.pg) v(xavg.oa)
 op
 let pass_gate = v(xavg.pg)
@@ -73,9 +74,9 @@ reset
 
 * RUNNING RING
 * The ring's current and frequency only size the averaged load, so 40 ps steps and
-* 120 ns of settling do for them.
+* 320 ns of settling do for them.
 save v(vdd) v(rail) v(clk_ls) i(vdd_reg) i(vdd_avg)
-tran 40p 320n
+tran 40p 520n
 let half = 0.5*mean(v(vdd))
 let rail_early = -1e30
 let rail_late = -1e30
@@ -86,15 +87,15 @@ let t_second = -1e30
 let t_last = -1e30
 let clk_low = -1e30
 let clk_high = -1e30
-meas tran rail_early avg v(rail) from=120n to=220n
-meas tran rail_late avg v(rail) from=220n to=320n
-meas tran supply_run avg i(vdd_reg) from=120n to=320n
-meas tran supply_avg avg i(vdd_avg) from=120n to=320n
-meas tran t_first when v(clk_ls)=$&half rise=1 td=120n
-meas tran t_second when v(clk_ls)=$&half rise=2 td=120n
-meas tran t_last when v(clk_ls)=$&half rise=last td=120n
-meas tran clk_low min v(clk_ls) from=120n to=320n
-meas tran clk_high max v(clk_ls) from=120n to=320n
+meas tran rail_early avg v(rail) from=320n to=420n
+meas tran rail_late avg v(rail) from=420n to=520n
+meas tran supply_run avg i(vdd_reg) from=320n to=520n
+meas tran supply_avg avg i(vdd_avg) from=320n to=520n
+meas tran t_first when v(clk_ls)=$&half rise=1 td=320n
+meas tran t_second when v(clk_ls)=$&half rise=2 td=320n
+meas tran t_last when v(clk_ls)=$&half rise=last td=320n
+meas tran clk_low min v(clk_ls) from=320n to=520n
+meas tran clk_high max v(clk_ls) from=320n to=520n
 if rail_early < 0 | rail_late < 0 | supply_run < -1 | supply_avg < -1 | t_first < 0 | t_second < 0 | t_last < 0 | clk_low < -1 | clk_high < -1
   echo error: a transient measure failed
   quit 1
@@ -109,7 +110,7 @@ if clk_high - clk_low < 1.8*half
 end
 let periods = floor((t_last - t_first)/(t_second - t_first) + 0.5)
 if periods < 10
-  echo error: only $&periods ring periods after 120 ns
+  echo error: only $&periods ring periods after 320 ns
   quit 1
 end
 let ring_hz = periods/(t_last - t_first)
