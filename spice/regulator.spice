@@ -41,11 +41,11 @@ xpass rail pg vdd vdd sky130_fd_pr__pfet_01v8 w=600 l=0.5 nf=120 ad=87 as=87.725
 * The rail's current enters at nm, so the driver gate oa is not tied to the
 * rail. coa with its series resistor damps the peak that the pass gate's diode
 * pole and the rail pole give near 12 MHz, where 1 pF alone left 1.4 dB of gain margin.
-xcc nm mil sky130_fd_pr__cap_mim_m3_1 w=22.3 l=22.3 $ 1.0 pF, crossover 1.3 to 2 MHz
+xcc nm mil sky130_fd_pr__cap_mim_m3_1 w=27.3 l=27.3 $ 1.5 pF, crossover 1.1 to 2 MHz, 1.0 pF left 52 deg at tap 0 with the gate decoupling
 xrz mil rail vss sky130_fd_pr__res_high_po_0p35 l=3.05 $ 4 kOhm, limits the current into nm at high frequency
 xca1 oa oad sky130_fd_pr__cap_mim_m3_1 w=22.3 l=22.3 $ 1.0 pF
 xca2 oa oad sky130_fd_pr__cap_mim_m3_1 w=22.3 l=22.3 $ 1.0 pF
-xra oad vss vss sky130_fd_pr__res_high_po_0p35 l=9.08 $ 10 kOhm, zero near 8 MHz, lifts the worst rejection from -7 to -14 dB
+xra oad vss vss sky130_fd_pr__res_high_po_0p35 l=19.1 $ 20 kOhm, zero near 4 MHz, lifts the worst rejection from -6 to -16 dB
 
 * DECOUPLING
 * The MIM units and the nfet gates hold the rail through the first 20 ns of a
