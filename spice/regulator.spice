@@ -41,7 +41,7 @@ xpass rail pg vdd vdd sky130_fd_pr__pfet_01v8 w=600 l=0.5 nf=120 ad=87 as=87.725
 * The rail's current enters at nm, so the driver gate oa is not tied to the
 * rail. coa with its series resistor damps the peak that the pass gate's diode
 * pole and the rail pole give near 12 MHz, where 1 pF alone left 1.4 dB of gain margin.
-xcc nm mil sky130_fd_pr__cap_mim_m3_1 w=27.3 l=27.3 $ 1.5 pF, crossover 1.1 to 2 MHz, 1.0 pF left 52 deg at tap 0 with the gate decoupling
+xcc nm mil sky130_fd_pr__cap_mim_m3_1 w=24.4 l=24.4 $ 1.2 pF, crossover 1.3 to 2 MHz. 1.0 pF left 52 deg at tap 0, 1.5 pF slowed the start past ready
 xrz mil rail vss sky130_fd_pr__res_high_po_0p35 l=3.05 $ 4 kOhm, limits the current into nm at high frequency
 xca1 oa oad sky130_fd_pr__cap_mim_m3_1 w=22.3 l=22.3 $ 1.0 pF
 xca2 oa oad sky130_fd_pr__cap_mim_m3_1 w=22.3 l=22.3 $ 1.0 pF
@@ -49,14 +49,14 @@ xra oad vss vss sky130_fd_pr__res_high_po_0p35 l=19.1 $ 20 kOhm, zero near 4 MHz
 
 * DECOUPLING
 * The MIM units and the nfet gates hold the rail through the first 20 ns of a
-* supply step, before the loop answers. 31 pF halved the rail's step against 11 pF.
+* supply step, before the loop answers. 26 pF cut the rail's step by a third against 11 pF.
 xd1 rail vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ largest drawn unit, 1.8 pF
 xd2 rail vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ six units give 10.9 pF
 xd3 rail vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 xd4 rail vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 xd5 rail vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 xd6 rail vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-xm1 vss rail vss vss sky130_fd_pr__nfet_01v8 w=20 l=10 m=12 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ 20 pF of gate in inversion above 0.7 V, drawn under the MIM units
+xm1 vss rail vss vss sky130_fd_pr__nfet_01v8 w=20 l=10 m=9 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ 15 pF of gate in inversion above 0.7 V, drawn under the MIM units
 
 * SHUTDOWN
 xoff oa en_b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ holds the driver off
