@@ -4,7 +4,7 @@ MAIN := signoff/nap_ring.toml
 SIDE := $(filter-out $(MAIN),$(CONFIGS))
 CORES ?= $(shell nproc)
 
-.PHONY: all test unit layout signoff taps settled sweeps logic flow nap_ctrl plots datasheet-plots review clean
+.PHONY: all test unit layout signoff taps settled settled-check sweeps logic flow nap_ctrl plots datasheet-plots review clean
 
 # MAIN JOB
 all:
@@ -41,6 +41,10 @@ settled: layout
 	signoff sim signoff/nap_ring.toml settled --corner typical,slow_cold,fast_hot -j 2 --out build/settled/nominal
 	signoff sim signoff/nap_ring.toml settled --corner slow_cold --samples 40 -j 2 --out build/settled/samples
 	$(PYTHON) trim/make_settled.py build/settled/nominal build/settled/samples
+
+# the supply bench from the table and from the table offset, whose figures must agree
+settled-check: layout
+	signoff sim signoff/nap_ring.toml settled_check --corner typical --out build/settled/check
 
 # LONG SWEEPS ON THE MODEL
 sweeps: layout

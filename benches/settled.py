@@ -12,8 +12,8 @@ ROOM = 27
 SUPPLY_TEMPS = (-40, 27, 85)   # the supply row's temperatures
 CODES = range(16)
 
-# a rail check tighter than the benches' own, so that a table start is settled after its lead
-RAIL_LIMIT = 15e-6
+# a settle test tighter than the benches' own, so that a table start is settled after its lead
+STILL_SCALE = 0.3
 KEPT_LEAD_NS = 60             # from the neighbouring code, whose state differs by tens of microvolts
 NEW_CONDITION_LEAD_NS = 200   # from an estimate at another supply or temperature
 
@@ -39,7 +39,8 @@ def seed_condition(trimmer, supply, temp):
     """Starts a new supply and temperature from those already run.
 
     The state is linear in temperature between the two nearest temperatures at this
-    supply. At a new supply the pass gate moves with it.
+    supply. At a new supply each node moves as its guess does (the pass gate with the
+    supply).
     """
     if any(known[:2] == (supply, temp) for known in trimmer.states):
         return False
@@ -52,16 +53,13 @@ def seed_condition(trimmer, supply, temp):
     if len(same) >= 2:
         first, second = (trimmer.states[known] for known in same[:2])
         weight = (temp - same[0][1]) / (same[1][1] - same[0][1])
-        state = bench.State(*(a + weight * (b - a) for a, b in ((first.rail, second.rail),
-                                                                  (first.pg, second.pg),
-                                                                  (first.mil, second.mil))),
-                            first.f_hz)
+        state = bench.State(tuple(a + weight * (b - a) for a, b in zip(first.volts, second.volts)), first.f_hz)
         trimmer.states[(supply, temp, same[0][2])] = state
         return True
     nearest = min(trimmer.states, key=lambda known: (abs(known[0] - supply) * 100 + abs(known[1] - temp)))
     state = trimmer.states[nearest]
-    trimmer.states[(supply, temp, nearest[2])] = bench.State(
-        state.rail, state.pg + supply - nearest[0], state.mil, state.f_hz)
+    shift = bench.guessed_state(trimmer.tap, supply).minus(bench.guessed_state(trimmer.tap, nearest[0]))
+    trimmer.states[(supply, temp, nearest[2])] = state.moved(shift)
     return True
 
 
@@ -74,8 +72,10 @@ def main():
     committed table, where it has a point, is only the start. `make settled` gathers
     the files with trim/make_settled.py.
     """
+    # the circuit as the runs start, so that an edit during them cannot be stamped
+    stamp = bench.circuit_stamp()
     corner, tap, trimmer = bench.open_bench("settled")
-    trimmer.rail_limit = RAIL_LIMIT
+    trimmer.still_scale = STILL_SCALE
 
     rows = []
 
@@ -86,8 +86,8 @@ def main():
         freq = trimmer.run(code)
         state = trimmer.states[(supply, temp, code)]
         rows.append({"corner": corner.name, "tap": tap, "vdd": f"{supply:g}", "temp": f"{temp:g}",
-                     "seed": corner.seed, "code": code, "rail": f"{state.rail:.6f}",
-                     "pg": f"{state.pg:.6f}", "mil": f"{state.mil:.6f}", "f_mhz": f"{freq / 1e6:.4f}"})
+                     "seed": corner.seed, "code": code, "f_mhz": f"{freq / 1e6:.4f}",
+                     **{name: f"{volt:.6f}" for name, volt in zip(bench.STATE_NAMES, state.volts)}})
         print(f"# {supply:g} V, {temp:g} C, code {code}: {freq / 1e6:.4f} MHz, rail {state.rail:.6f} V, "
               f"pass gate {state.pg:.6f} V", flush=True)
         return freq
@@ -104,6 +104,7 @@ def main():
                 run(supply, temp, code)
 
     with open(corner.workdir / "settled.csv", "w", newline="") as handle:
+        handle.write(f"{bench.STAMP_LINE}{stamp}\n")
         writer = csv.DictWriter(handle, fieldnames=bench.SETTLED_FIELDS)
         writer.writeheader()
         writer.writerows(rows)

@@ -1,7 +1,12 @@
 import csv
+import hashlib
+import json
 import os
+import re
 import resource
 import threading
+import tomllib
+from collections import namedtuple
 from dataclasses import dataclass, replace
 from pathlib import Path
 
@@ -15,10 +20,28 @@ ROOT = Path(__file__).resolve().parent.parent
 TOP = ROOT / "spice" / "nap_ring.spice"
 TAPS = ROOT / "trim" / "taps.csv"
 SETTLED = ROOT / "trim" / "settled.csv"
+CONFIG = ROOT / "signoff" / "nap_ring.toml"
+LIMITS = ROOT / "signoff" / "nap_ring.limits.toml"
+CORE_SCRIPT = ROOT / "layout" / "nap_core.tcl"
 
 TARGET_HZ = 200e6
 RAIL_BASE = 1.00
 RAIL_STEP = 0.05
+
+
+# REGULATOR STATE
+# Each node that holds the regulator's state, with its guess from the tap's rail and the
+# supply and the most it may move between the halves of a settled window. The table's
+# columns, the deck's .ic, the saved vectors and the settle test all follow this tuple,
+# and name a node by its last part.
+StateNode = namedtuple("StateNode", "node guess limit")
+STATE = (
+    StateNode("xr.rail", lambda rail, supply: rail, 50e-6),
+    StateNode("xr.xreg.pg", lambda rail, supply: supply - 0.75, 5e-6),   # see still_reasons
+    StateNode("xr.xreg.mil", lambda rail, supply: rail, 50e-6),
+)
+STATE_NODES = tuple(entry.node for entry in STATE)
+STATE_NAMES = tuple(node.rsplit(".", 1)[-1] for node in STATE_NODES)
 
 
 class BenchError(RuntimeError):
@@ -136,8 +159,8 @@ def deck(corner, tap, code=8, vdd=None, stop_ns=200, step_ps=20, save=("clk",),
 
     Code and supply are parameters, so one session can step them. Three starts:
     - settled (default): rail and ring from .ic, nap_ctrl idle with its gate open.
-      settled maps the pass gate, Miller node and rail to their voltages. Without
-      it they start from guesses and the first run settles them.
+      settled maps the names of STATE to their voltages. Without it they start from
+      guesses and the first run settles them.
     - enable_ns: vdd up, everything off, the routed nap_ctrl, por_n released at
       half of enable_ns, en rising at enable_ns and falling at disable_ns if given.
       A control block can also pull en low by raising the source ven_stop.
@@ -146,11 +169,8 @@ def deck(corner, tap, code=8, vdd=None, stop_ns=200, step_ps=20, save=("clk",),
       por_ns. ic maps nodes to their voltages at the start.
     """
     vdd = corner.vdd if vdd is None else vdd
-    rail = rail_of(tap)
-    settled = settled or {}
-    pg = settled.get("pg", vdd - 0.75)
-    mil = settled.get("mil", rail)
-    rail_ic = settled.get("rail", rail)
+    start = dict(zip(STATE_NAMES, guessed_state(tap, vdd).volts))
+    start.update(settled or {})
     idle = enable_ns is None and ramp_ns is None
 
     # supplies, steady or ramped
@@ -185,7 +205,8 @@ def deck(corner, tap, code=8, vdd=None, stop_ns=200, step_ps=20, save=("clk",),
              top_subckt(idle=idle),
              "",
              "* SUPPLY AND REFERENCES",
-             f".param supply={vdd} code={code} tapval={tap} pg0={pg} mil0={mil} rail0={rail_ic}",
+             f".param supply={vdd} code={code} tapval={tap} "
+             + " ".join(f"{name}0={start[name]}" for name in STATE_NAMES),
              f"vdd vdd 0 {supply}",
              "* bench supply for the bias source and the pin drivers, kept out of i(vdd)",
              f"vbench bench 0 {supply}",
@@ -213,7 +234,7 @@ def deck(corner, tap, code=8, vdd=None, stop_ns=200, step_ps=20, save=("clk",),
               ""]
     if idle:
         lines += ["* SETTLED STATE",
-                  ".ic v(xr.rail)={rail0} v(xr.xreg.pg)={pg0} v(xr.xreg.mil)={mil0}",
+                  ".ic " + " ".join(f"v({node})={{{name}0}}" for node, name in zip(STATE_NODES, STATE_NAMES)),
                   ".ic v(xr.xcore.n0)=0 v(xr.xcore.n2)=0 v(xr.xcore.n1)={rail0} v(xr.xcore.n3)={rail0}",
                   ""]
     if ramp_ns is not None and ic:
@@ -224,7 +245,7 @@ def deck(corner, tap, code=8, vdd=None, stop_ns=200, step_ps=20, save=("clk",),
     return "\n".join(lines)
 
 
-SAVE = ("clk", "xr.rail", "xr.xreg.pg", "xr.xreg.mil")
+SAVE = ("clk",) + STATE_NODES
 
 # SETTLED RUNS
 # 40 ps puts code 8 at typical 0.02% below its 20 ps frequency and costs 36% less CPU.
@@ -234,7 +255,6 @@ LEAD_PERIODS = 3          # run before the window from a table start
 WINDOW_PERIODS = 22       # planned after the lead, two more than measured
 EARLIEST_PERIODS = 2      # the window may not start before this
 HALVES_LIMIT = 1e-4       # first and last ten periods of the window, relative
-RAIL_LIMIT = 50e-6        # V, rail change between the halves of the window
 EXTEND_NS = 100           # more after an unsettled window, in the same transient
 EXTENSIONS = 6
 KEPT_LEAD_NS = 100        # from an earlier run at another code
@@ -245,25 +265,81 @@ GUESS_HZ = 150e6          # plans the first window when nothing better is known
 
 @dataclass(frozen=True)
 class State:
-    """Mean rail, pass gate and Miller node over a settled window, and its frequency."""
-    rail: float
-    pg: float
-    mil: float
+    """Mean voltages of the STATE nodes over a settled window, and its frequency.
+
+    A node's voltage reads as an attribute of its name (state.rail, state.pg).
+    """
+    volts: tuple
     f_hz: float
 
+    def __post_init__(self):
+        if len(self.volts) != len(STATE_NODES):
+            raise BenchError(f"a state needs {len(STATE_NODES)} voltages, not {len(self.volts)}")
+
+    def __getattr__(self, name):
+        if name in STATE_NAMES:
+            return self.volts[STATE_NAMES.index(name)]
+        raise AttributeError(name)
+
     def moved(self, offset):
-        return State(self.rail + offset[0], self.pg + offset[1], self.mil + offset[2], self.f_hz)
+        return State(tuple(volt + step for volt, step in zip(self.volts, offset, strict=True)), self.f_hz)
 
     def minus(self, other):
-        return (self.rail - other.rail, self.pg - other.pg, self.mil - other.mil)
+        return tuple(mine - theirs for mine, theirs in zip(self.volts, other.volts, strict=True))
 
 
 def guessed_state(tap, supply):
-    rail = rail_of(tap)
-    return State(rail=rail, pg=supply - 0.75, mil=rail, f_hz=GUESS_HZ)
+    return State(tuple(entry.guess(rail_of(tap), supply) for entry in STATE), GUESS_HZ)
 
 
-SETTLED_FIELDS = ("corner", "tap", "vdd", "temp", "seed", "code", "rail", "pg", "mil", "f_mhz")
+SETTLED_FIELDS = ("corner", "tap", "vdd", "temp", "seed", "code") + STATE_NAMES + ("f_mhz",)
+
+
+# CIRCUIT STAMP
+STAMP_LINE = "# circuit "
+
+
+def included_netlists(path=TOP, found=None):
+    """The netlist and every file it includes, each once, in the order met."""
+    found = [] if found is None else found
+    path = Path(path).resolve()
+    if path in found:
+        return found
+    found.append(path)
+    for line in path.read_text().splitlines():
+        words = line.split()
+        if len(words) >= 2 and words[0].lower() == ".include":
+            included_netlists(path.parent / words[1].strip("\"'"), found)
+    return found
+
+
+def circuit_text(text):
+    """SPICE text without its comments and blank lines."""
+    lines = [re.split(r"\s\$", line, maxsplit=1)[0].rstrip() for line in text.splitlines()]
+    return "\n".join(line for line in lines if line and not line.lstrip().startswith("*"))
+
+
+def circuit_stamp():
+    """A hash of what sets the settled state: the whole circuit's netlists, the core's
+    layout script, the sign-off run's cells, SPICE settings and corners, and the
+    settled deck's own parts (nap_ctrl's idle stand-in, drivers, loads, the .ic nodes).
+    """
+    config = tomllib.loads(CONFIG.read_text())
+    limits = tomllib.loads(LIMITS.read_text())
+    setup = {"library": config.get("library"), "spice": config.get("spice"),
+             "cells": [{key: value for key, value in cell.items() if key not in ("bench", "reason")}
+                       for cell in config.get("cell", [])],
+             "corners": limits.get("corner")}
+    reference = Corner(name="stamp", process="tt", vdd=1.8, temp=27, vref=0.9, ibias=5e-6,
+                       header=Path("header.spice"), netlist=Path("netlist.spice"), workdir=Path("."), seed="")
+    parts = [(path.name, circuit_text(path.read_text())) for path in included_netlists(TOP)]
+    parts += [(str(CORE_SCRIPT.relative_to(ROOT)), CORE_SCRIPT.read_text()),
+              ("setup", json.dumps(setup, sort_keys=True)),
+              ("deck", circuit_text(deck(reference, tap=0)))]
+    digest = hashlib.sha256()
+    for name, text in parts:
+        digest.update(f"{name}\n{len(text)}\n{text}\n".encode())
+    return digest.hexdigest()[:16]
 
 
 def _condition(corner, tap, vdd, temp, seed):
@@ -280,25 +356,45 @@ class SettledTable:
         self.groups = {}
         for row in rows:
             key = _condition(row["corner"], row["tap"], row["vdd"], row["temp"], row["seed"])
-            state = State(float(row["rail"]), float(row["pg"]), float(row["mil"]),
-                          float(row["f_mhz"]) * 1e6)
+            state = State(tuple(float(row[name]) for name in STATE_NAMES), float(row["f_mhz"]) * 1e6)
             self.groups.setdefault(key, {})[int(row["code"])] = state
 
     @classmethod
-    def read(cls, path=SETTLED):
+    def read(cls, path=SETTLED, stamp=None):
+        """The table at path, or an empty one where it was made from another circuit.
+
+        stamp is this circuit's, circuit_stamp() unless given. A table without exactly
+        one stamp line fails, because nothing tells whether it fits.
+        """
         path = Path(path)
         if not path.is_file():
             print(f"# no settled-state table at {path}, every run settles from guessed voltages")
             return cls()
-        with open(path, newline="") as handle:
-            reader = csv.DictReader(line for line in handle if not line.startswith("#"))
-            if tuple(reader.fieldnames or ()) != SETTLED_FIELDS:
-                raise BenchError(f"{path} has columns {reader.fieldnames}, not {list(SETTLED_FIELDS)}")
-            rows = list(reader)
+        lines = path.read_text().splitlines()
+        stamps = [line[len(STAMP_LINE):].strip() for line in lines if line.startswith(STAMP_LINE)]
+        if len(stamps) != 1:
+            raise BenchError(f"{path} has {len(stamps)} circuit stamp lines, not one, so the circuit "
+                             "it was made from is unknown: rewrite it with make settled")
+        stamp = circuit_stamp() if stamp is None else stamp
+        if stamps[0] != stamp:
+            print(f"# {path} was made from another circuit (stamp {stamps[0]}, this one {stamp}), "
+                  "every run settles from guessed voltages", flush=True)
+            return cls()
+        reader = csv.DictReader(line for line in lines if not line.startswith("#"))
+        if tuple(reader.fieldnames or ()) != SETTLED_FIELDS:
+            raise BenchError(f"{path} has columns {reader.fieldnames}, not {list(SETTLED_FIELDS)}")
         try:
-            return cls(rows)
-        except (TypeError, ValueError) as error:
+            return cls(list(reader))
+        except (TypeError, ValueError, KeyError) as error:
             raise BenchError(f"{path}: unreadable row: {error}") from error
+
+    def moved(self, offset, ratio):
+        """A copy with every state moved by offset (V, one a state node) and its frequency scaled."""
+        table = SettledTable()
+        table.groups = {key: {code: replace(state.moved(offset), f_hz=state.f_hz * ratio)
+                              for code, state in states.items()}
+                        for key, states in self.groups.items()}
+        return table
 
     def group(self, corner, tap, vdd, temp, seed=""):
         """code -> State at one condition."""
@@ -322,8 +418,8 @@ class SettledTable:
             return first + weight * (second - first)
 
         period = between(1 / low.f_hz, 1 / high.f_hz)
-        return State(between(low.rail, high.rail), between(low.pg, high.pg),
-                     between(low.mil, high.mil), 1 / period)
+        return State(tuple(between(first, second) for first, second in zip(low.volts, high.volts)),
+                     1 / period)
 
     def nearest_code(self, corner, tap, vdd, temp, target_hz, codes=16, seed=""):
         """The code whose tabulated frequency lies nearest the target, a start for the search."""
@@ -380,6 +476,19 @@ def mean_between(time, wave, start, stop):
     return float(np.trapezoid(wave[inside], time[inside]) / (time[inside][-1] - time[inside][0]))
 
 
+def still_reasons(moves, scale=1.0):
+    """Why a window is not settled, from each state node's move between its halves (V by name).
+
+    The rail alone is not enough. At a turn of the regulator's ringing it stands still
+    while the OTA integrates its error into the pass gate, at about 3.5 mV/us per mV
+    (typical, 1.62 V), so the pass gate's 5 uV over half a window bounds that error to
+    about 30 uV, or 0.006% of frequency. The same window tells this at no extra CPU.
+    """
+    limits = {name: entry.limit * scale for name, entry in zip(STATE_NAMES, STATE)}
+    return [f"{name} moves {1e3 * move:+.4f} mV across it" for name, move in moves.items()
+            if abs(move) > limits[name]]
+
+
 class Trimmer:
     """One ngspice session on a settled-start deck, run code by code.
 
@@ -400,7 +509,7 @@ class Trimmer:
         self.supply = corner.vdd
         self.temp = None
         self.halves_limit = HALVES_LIMIT
-        self.rail_limit = RAIL_LIMIT
+        self.still_scale = 1.0     # of every state node's limit
         self.kept_lead_ns = KEPT_LEAD_NS
         self.results = {}      # code -> (Hz, duty %) of its last run
         self.states = {}       # (supply, temp, code) -> State of its last run
@@ -473,8 +582,8 @@ class Trimmer:
         """Frequency at clk over the last periods of a settled window, with the duty kept beside it."""
         step_ps = step_ps or self.step_ps
         state, lead_ns, source = self._start(code)
-        self.set(code=code, supply=self.supply, rail0=f"{state.rail:.6f}",
-                 pg0=f"{state.pg:.6f}", mil0=f"{state.mil:.6f}")
+        self.set(code=code, supply=self.supply,
+                 **{f"{name}0": f"{volt:.6f}" for name, volt in zip(STATE_NAMES, state.volts)})
         stop_ns = lead_ns + WINDOW_PERIODS / state.f_hz * 1e9
         self._analyse(stop_ns, step_ps)
         for extension in range(EXTENSIONS + 1):
@@ -520,21 +629,16 @@ class Trimmer:
         middle = rises[half]
         first = half / (middle - rises[0])
         second = (self.periods - half) / (rises[-1] - middle)
-        rail = self.session.vector("xr.rail")
-        rail_first = mean_between(time, rail, rises[0], middle)
-        rail_second = mean_between(time, rail, middle, rises[-1])
-        state = State(rail_second,
-                      mean_between(time, self.session.vector("xr.xreg.pg"), middle, rises[-1]),
-                      mean_between(time, self.session.vector("xr.xreg.mil"), middle, rises[-1]),
-                      freq)
+        waves = [self.session.vector(node) for node in STATE_NODES]
+        state = State(tuple(mean_between(time, wave, middle, rises[-1]) for wave in waves), freq)
+        moves = [volt - mean_between(time, wave, rises[0], middle) for wave, volt in zip(waves, state.volts)]
 
         reasons = []
         if rises[0] < EARLIEST_PERIODS / freq:
             reasons.append(f"the window starts {rises[0] * freq:.1f} periods in")
         if abs(second / first - 1) > self.halves_limit:
             reasons.append(f"its halves differ by {100 * (second / first - 1):+.4f}%")
-        if abs(rail_second - rail_first) > self.rail_limit:
-            reasons.append(f"the rail moves {1e3 * (rail_second - rail_first):+.4f} mV across it")
+        reasons += still_reasons(dict(zip(STATE_NAMES, moves)), self.still_scale)
         return Window(freq, duty, state, ", ".join(reasons))
 
     def search(self, target_hz=TARGET_HZ):

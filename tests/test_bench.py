@@ -80,6 +80,16 @@ def test_settled_deck_sets_state_and_enable(tmp_path):
     assert not any(line.lower().startswith(".include") and "nap_core" in line for line in text.splitlines())
 
 
+def test_deck_follows_the_state_nodes(tmp_path, monkeypatch):
+    state = bench.STATE + (bench.StateNode("xr.xreg.oa", lambda rail, supply: supply - 0.7, 5e-6),)
+    monkeypatch.setattr(bench, "STATE", state)
+    monkeypatch.setattr(bench, "STATE_NODES", tuple(entry.node for entry in state))
+    monkeypatch.setattr(bench, "STATE_NAMES", ("rail", "pg", "mil", "oa"))
+    text = bench.deck(corner(tmp_path), tap=3, settled={"oa": 0.95})
+    assert ".ic v(xr.rail)={rail0} v(xr.xreg.pg)={pg0} v(xr.xreg.mil)={mil0} v(xr.xreg.oa)={oa0}" in text
+    assert "pg0=1.05 mil0=1.15 oa0=0.95" in text
+
+
 def test_enable_deck_starts_off(tmp_path):
     text = bench.deck(corner(tmp_path), tap=3, enable_ns=20)
     assert ".ic" not in text
@@ -99,8 +109,10 @@ def test_nan_figure_fails():
 
 # SETTLED-STATE TABLE
 
+STAMP = "0123456789abcdef"   # the stamp line of the table cases
+
 def test_table_state_between_codes():
-    table = bench.SettledTable.read(CASES / "settled_two.csv")
+    table = bench.SettledTable.read(CASES / "settled_two.csv", stamp=STAMP)
     state = table.state("typical", 4, 1.8, 27, 5)
     assert state.pg == pytest.approx(1.0465)
     assert 1 / state.f_hz == pytest.approx((2 / 250e6 + 1 / 150e6) / 3)
@@ -108,7 +120,7 @@ def test_table_state_between_codes():
 
 
 def test_table_keys_need_every_field():
-    table = bench.SettledTable.read(CASES / "settled_two.csv")
+    table = bench.SettledTable.read(CASES / "settled_two.csv", stamp=STAMP)
     assert table.state("typical", 3, 1.8, 27, 0) is None
     assert table.state("typical", 4, 1.62, 27, 0) is None
     assert table.state("slow_cold", 4, 1.8, 27, 0) is None
@@ -117,7 +129,7 @@ def test_table_keys_need_every_field():
 
 
 def test_table_start_for_the_search():
-    table = bench.SettledTable.read(CASES / "settled_two.csv")
+    table = bench.SettledTable.read(CASES / "settled_two.csv", stamp=STAMP)
     # 1/f is linear in the code between 4 ns and 6.667 ns, 5 ns falls at code 5.6
     assert table.nearest_code("typical", 4, 1.8, 27, 200e6) == 6
     assert table.nearest_code("typical", 4, 1.98, 27, 200e6) is None
@@ -131,9 +143,72 @@ def test_missing_table_is_empty(tmp_path, capsys):
 
 def test_table_with_other_columns_fails(tmp_path):
     path = tmp_path / "bad.csv"
-    path.write_text("corner,tap,code\ntypical,4,0\n")
+    path.write_text(f"# circuit {STAMP}\ncorner,tap,code\ntypical,4,0\n")
     with pytest.raises(bench.BenchError, match="columns"):
-        bench.SettledTable.read(path)
+        bench.SettledTable.read(path, stamp=STAMP)
+
+
+def test_table_of_another_circuit_is_ignored(capsys):
+    table = bench.SettledTable.read(CASES / "settled_other_circuit.csv", stamp=STAMP)
+    assert table.state("typical", 4, 1.8, 27, 0) is None
+    notes = [line for line in capsys.readouterr().out.splitlines() if line.startswith("#")]
+    assert len(notes) == 1
+    assert "another circuit" in notes[0] and "guessed voltages" in notes[0]
+
+
+def test_table_without_stamp_fails():
+    # nothing tells whether such a table fits, and a rewrite with make settled mends it
+    with pytest.raises(bench.BenchError, match="stamp"):
+        bench.SettledTable.read(CASES / "settled_no_stamp.csv", stamp=STAMP)
+
+
+def test_committed_table_is_read():
+    bench.SettledTable.read()
+
+
+def test_moved_table():
+    table = bench.SettledTable.read(CASES / "settled_two.csv", stamp=STAMP)
+    moved = table.moved((0.015, -0.03, -0.03), 1.03)
+    state = moved.state("typical", 4, 1.8, 27, 0)
+    assert state.volts == pytest.approx((1.214, 1.016, 1.169))
+    assert state.f_hz == pytest.approx(257.5e6)
+
+
+# CIRCUIT STAMP
+
+def stamp_of(tmp_path, monkeypatch, block=None, top=None):
+    for name in ("top.spice", "block.spice"):
+        (tmp_path / name).write_text((CASES / "stamp" / name).read_text())
+    if block:
+        (tmp_path / "block.spice").write_text(block((tmp_path / "block.spice").read_text()))
+    if top:
+        (tmp_path / "top.spice").write_text(top((tmp_path / "top.spice").read_text()))
+    monkeypatch.setattr(bench, "TOP", tmp_path / "top.spice")
+    return bench.circuit_stamp()
+
+
+def test_stamp_follows_the_included_netlists(tmp_path, monkeypatch):
+    reference = stamp_of(tmp_path, monkeypatch)
+    assert stamp_of(tmp_path, monkeypatch) == reference
+    assert stamp_of(tmp_path, monkeypatch, block=lambda text: text.replace("10k   $", "12k   $")) != reference
+    assert stamp_of(tmp_path, monkeypatch, top=lambda text: text.replace("10f", "20f")) != reference
+
+
+def test_stamp_ignores_comments(tmp_path, monkeypatch):
+    reference = stamp_of(tmp_path, monkeypatch)
+    assert stamp_of(tmp_path, monkeypatch, block=lambda text: text.replace("upper leg", "upper resistor")
+                    .replace("* PULL-UP", "* DIVIDER")) == reference
+
+
+def test_stamp_follows_the_core_script(monkeypatch):
+    reference = bench.circuit_stamp()
+    monkeypatch.setattr(bench, "CORE_SCRIPT", CASES / "stamp" / "block.spice")
+    assert bench.circuit_stamp() != reference
+
+
+def test_missing_netlist_fails(tmp_path, monkeypatch):
+    with pytest.raises(FileNotFoundError):
+        stamp_of(tmp_path, monkeypatch, top=lambda text: text.replace("block.spice", "nokit.spice"))
 
 
 # SETTLED RUNS
@@ -188,6 +263,43 @@ def one_state(rail, hz=200e6):
     return bench.SettledTable([{"corner": "typical", "tap": 4, "vdd": 1.8, "temp": 27, "seed": "",
                                 "code": code, "rail": rail, "pg": 1.05, "mil": rail, "f_mhz": hz / 1e6}
                                for code in (7, 8)])
+
+
+class LoopSession(RingSession):
+    """A window at a turn of the rail's ringing: the rail stands still, the pass gate moves."""
+
+    def __init__(self, dip=0.66e-3, swing=3e-3, ring_ns=500.0, turn_ns=174.0):
+        super().__init__()
+        self.dip, self.swing, self.ring, self.turn = dip, swing, ring_ns * 1e-9, turn_ns * 1e-9
+
+    def _run(self, stop):
+        super()._run(stop)
+        angle = 2 * np.pi * (self.vectors["time"] - self.turn) / self.ring
+        rail = self.rail - self.dip * np.cos(angle)
+        rate = self.hz * (1 + self.per_volt * (rail - self.rail))
+        phase = np.concatenate([[0.0], np.cumsum(rate[1:] * np.diff(self.vectors["time"]))])
+        self.vectors.update({"clk": self.params["supply"] * (0.5 + 0.5 * np.tanh(8 * np.sin(2 * np.pi * phase))),
+                             "xr.rail": rail, "xr.xreg.mil": rail,
+                             "xr.xreg.pg": self.params["pg0"] + self.swing * np.sin(angle)})
+
+
+def window_at(session, tmp_path, stop_ns=224):
+    trimmer = trimmer_on(session, bench.SettledTable(), tmp_path)
+    trimmer.set(supply=1.8, rail0=1.2, pg0=1.05, mil0=1.2)
+    session.command(f"tran 40p {stop_ns}n")
+    return trimmer.window()
+
+
+def test_window_at_a_turn_of_the_rail_is_refused(tmp_path):
+    window = window_at(LoopSession(), tmp_path)
+    assert "pg moves" in window.reason
+    assert "rail moves" not in window.reason and "halves" not in window.reason
+
+
+def test_still_window_is_accepted(tmp_path):
+    window = window_at(LoopSession(dip=0.0, swing=0.0), tmp_path)
+    assert window.reason == ""
+    assert window.state.pg == pytest.approx(1.05)
 
 
 def test_table_start_runs_once(tmp_path):
