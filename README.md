@@ -141,7 +141,7 @@ napring/model.py gives f = 1/(2 N tp), with N = 5 and an alpha-power stage delay
 
 Every bench runs the whole circuit with the 100 fF load on clk. The reference arrives through 10 kOhm and 1 pF, the bias from a current source with 10 MOhm and 1 pF, and en and por_n each through a kit inverter driven by a 100 ps edge. Frequency and duty are measured at clk over the last 20 periods.
 
-The frequency benches run with nap_ctrl idle after ready. There only its clock gate switches, so those decks keep that kit cell, drive reg_en and ready from en through kit buffers and put nap_ctrl's other clock pins on clk_ls as 18.4 fF (napring/bench.py). Each run starts from the rail, pass gate and Miller node that trim/settled.csv gives for its corner, tap, supply, temperature, code and mismatch sample, and from alternate ring nodes. Its window of 20 periods must have halves that agree within 0.01% and a rail that moves less than 50 uV between them. A window that misses this runs on in 100 ns steps, and the bench fails after 600 ns, so a stale table costs time and never a figure. These runs take 40 ps steps, which put code 8 at typical 0.02% below its 20 ps frequency. The code search starts at the code whose tabulated frequency lies nearest 200 MHz and steps until two neighbouring codes bracket it, then keeps the nearer by measured frequency.
+The frequency benches run with nap_ctrl idle after ready. There only its clock gate switches, so those decks keep that kit cell, drive reg_en and ready from en through kit buffers and put nap_ctrl's other clock pins on clk_ls as 18.4 fF (napring/bench.py). Each run starts from the rail, pass gate and Miller node that trim/settled.csv gives for its corner, tap, supply, temperature, code and mismatch sample, and from alternate ring nodes. These regulator state nodes are listed once, in `STATE` in napring/bench.py, which the table's columns, the deck's `.ic` and the settle test follow. Its window of 20 periods must have halves that agree within 0.01%, and between them the rail and the Miller node must move less than 50 uV and the pass gate less than 5 uV. The rail stands still at a turn of the regulator's ringing, but the pass gate, where the OTA integrates the rail's error, moves fastest there. A window that misses this runs on in 100 ns steps, and the bench fails after 600 ns, so a stale table costs time and never a figure. The table carries a stamp of the circuit it was made from, a hash of the netlists that nap_ring includes, layout/nap_core.tcl, the cells, SPICE settings and corners of the sign-off configuration and the settled deck's own parts. A run whose circuit has another stamp ignores the table, says so in one comment line and settles from guessed voltages, and a table without a stamp fails. `make settled-check` runs the supply bench at typical from the table and from the table offset by +15 mV of rail, -30 mV of every other state node and +3% of frequency, and fails when any of its figures differ by more than 0.01% (doc/failures.md). These runs take 40 ps steps, which put code 8 at typical 0.02% below its 20 ps frequency. The code search starts at the code whose tabulated frequency lies nearest 200 MHz and steps until two neighbouring codes bracket it, then keeps the nearer by measured frequency.
 
 The startup, powerup and current benches run the routed nap_ctrl from enable or power-up. spice/make_nap_ctrl.py writes two views of the same routed netlist: spice/nap_ctrl.spice with every cell as kit transistors, and spice/nap_ctrl_logic.v, the gate-level Verilog of the cells that neither drive an output port nor take clk_ls. napring/cosim.py keeps the other ten cells (the clock gates, the flops and the latch on clk_ls, which also drive gclk, ready and reg_en) as kit transistors and runs the 71 cells of the Verilog in Icarus through ngspice's d_cosim, with the kit's cell models. Bridges switch at half of vdd with an inv_1 delay, and each output into a transistor cell takes the Liberty edge of its driving cell into its real load, at the corner. The cosim bench checks the co-simulated ready time against the all-transistor netlist.
 
@@ -163,6 +163,7 @@ The startup, powerup and current benches run the routed nap_ctrl from enable or 
 | jitter | command | period_jitter_ps, rail_ps, stage_ps | an estimate from .noise of the regulated rail (ring as its averaged load) and of n0 of the extracted core held at its switching point, with edge slopes and df/dV from nap_core on a bench rail (doc/jitter.md) |
 | range, op, cpu, tuning | command, deck | review and plot figures | no row; run by `make review` and `make plots` |
 | settled | command | no row | the settled states of trim/settled.csv at the three corners and for the 40 mismatch samples, run by `make settled` |
+| settled_check | command | no row | the supply bench at 1.62 and 1.98 V from the settled table and from the table offset, run by `make settled-check` |
 | fastest, ctrl_idle, edges | command | review figures | no row; run by `make review`: code 0 at the table tap and tap 7 at clk_ls with the reg_en lead that the clear needs, the routed nap_ctrl alone at 200 MHz after ready, and clk_ls from en rising at the trimmed setting and the start-up row's taps (doc/nap_ctrl.md) |
 | core | command, in signoff/nap_core.toml | f_code0_mhz, f_code15_mhz, range_ratio, swing_pct | nap_core alone on a bench rail at the table tap (1 Ohm and 10 pF), codes 0 and 15, with nap_ctrl's clock pins and wire as 27.6 fF on clk_ls |
 
@@ -181,6 +182,7 @@ benches/crossings/crossings.toml adds the crossings of the corner ranges to the 
 | `make flow` | nap_ctrl through the stock flow, its slacks and the check of its SPICE view |
 | `make nap_ctrl` | routes nap_ctrl afresh and rewrites spice/nap_ctrl.spice and spice/nap_ctrl_logic.v from the routed netlist |
 | `make settled` | rewrites trim/settled.csv from the settled bench |
+| `make settled-check` | the supply bench at typical from the settled table and from the table offset, whose figures must agree within 0.01% |
 | `make plots` | the tuning curves and the layout picture in doc/plots |
 | `make datasheet-plots` | the drift and start-up curves of the datasheet, after `make sweeps` and `make signoff` |
 | `make review` | the design review's runs (phase margin at slow_cold, current, code range, operating point, CPU time, the fastest clk_ls, nap_ctrl's idle current and the start-up edge table) |

@@ -155,4 +155,4 @@ The period jitter is an estimate from .noise, because ngspice has no periodic no
 
 ## Source of the figures
 
-The extracted and estimated figures come from `signoff run signoff/nap_ring.toml` in a `.ci/run` on a clean clone of commit 37ea3c9, whose circuits and benches are those of this release (both configurations ended SIGNOFF PASS). The model figures come from `make sweeps` and the model bench. The regulator, tapdec and clkbuf are schematics with estimated wire loads, and nap_ctrl is its routed netlist of kit cells without extracted wiring. nap_ctrl has changed since that run: the regulator is held off under por_n, reg_en falls only in a low phase of clk_ls and the ready count runs at half rate. The start-up, power-up and current rows, which run the routed nap_ctrl, are therefore from the earlier nap_ctrl until the next `.ci/run`, and with the regulator now starting at the por_n release the power-up figure will grow. The nap_ctrl timing row comes from `make flow` of this release. nap_ctrl's current and the enable timing at the trimmed settings come from the ctrl_idle and edges benches of `make review`, recorded in doc/nap_ctrl.md. Mismatch was run only at slow_cold, as the specification asks.
+The extracted and estimated figures come from `signoff run signoff/nap_ring.toml` in a `.ci/run` on a clean clone of commit 37ea3c9, whose circuits and benches are those of this release (both configurations ended SIGNOFF PASS). The model figures come from `make sweeps` and the model bench. Each frequency figure of the trim, drift, supply and mismatch benches is read over 20 periods whose halves agree within 0.01%, and across which the rail and the regulator's Miller node move less than 50 uV and its pass gate less than 5 uV. The regulator, tapdec and clkbuf are schematics with estimated wire loads, and nap_ctrl is its routed netlist of kit cells without extracted wiring. nap_ctrl has changed since that run: the regulator is held off under por_n, reg_en falls only in a low phase of clk_ls and the ready count runs at half rate. The start-up, power-up and current rows, which run the routed nap_ctrl, are therefore from the earlier nap_ctrl until the next `.ci/run`, and with the regulator now starting at the por_n release the power-up figure will grow. The nap_ctrl timing row comes from `make flow` of this release. nap_ctrl's current and the enable timing at the trimmed settings come from the ctrl_idle and edges benches of `make review`, recorded in doc/nap_ctrl.md. Mismatch was run only at slow_cold, as the specification asks.
