@@ -93,7 +93,7 @@ clkbuf's third stage is now a NAND with por_n. Under reset its pull-down has an 
 The drift bench ran every temperature for 350 ns from the rail, pass gate and Miller node it had kept at 27 C, and measured the last 20 periods. At 85 C and typical the pass gate has to rise by 136 mV, so the rail first overshoots by about 94 mV, then dips 2 mV below its final value, and in the window it still sat about 1 mV low. The 85 C frequency read 0.12% slow and the drift row 0.639%, where the same run carried on to 1 us gives 0.514% (20 ps steps). The mismatch bench had the same fault at code 0, which it ran for 300 ns from a guessed pass gate 234 mV off. It read 0.24 to 0.27% fast (sample 1 gave 211.34 MHz, and 210.84 MHz once carried on to 800 ns).
 Every settled run now starts from the settled state of its own supply, temperature, code and mismatch sample (trim/settled.csv, written by `make settled`), and runs on until the two halves of its 20-period window agree within 0.01% and the rail moves less than 50 uV between them. A table that no longer fits the circuit costs time but never a figure. At 40 ps steps the drift at typical is now 0.528%, and code 0 of the slowest sample 204.25 MHz against 204.76 MHz before.
 
-The rail alone could still pass a window taken during the regulator's ringing. In an earlier supply run at typical and 27 C, not repeated here, a start from the table offset by +15 mV of rail, -30 mV of pass gate and Miller node and +3% of frequency took its 1.62 V window at 224 ns, at the bottom of the rail's undershoot (1.198303 V against 1.198965 V settled). It read 195.979 MHz against 196.25 MHz, so shift_pct read 0.007% against 0.132% from the table. Every settled window must now also hold the pass gate within 5 uV and the Miller node within 50 uV between its halves, because the OTA integrates the rail's error into the pass gate, which moves fastest where the rail turns. `make settled-check` runs the supply bench at typical from the table and from the table offset as above (every further state node by -30 mV), and fails when a figure differs by more than 0.01%. Its run on the committed regulator (extracted core, schematic regulator, 40 ps steps), from the table that `make settled` rewrote for this circuit, gave the figures below in 137 s of CPU.
+The rail alone could still pass a window taken during the regulator's ringing. In an earlier supply run at typical and 27 C, not repeated here, a start from the table offset by +15 mV of rail, -30 mV of pass gate and Miller node and +3% of frequency took its 1.62 V window at 224 ns, at the bottom of the rail's undershoot (1.198303 V against 1.198965 V settled). It read 195.979 MHz against 196.25 MHz, so shift_pct read 0.007% against 0.132% from the table. Every settled window must now also hold the pass gate within 5 uV and the Miller node within 50 uV between its halves, because the OTA integrates the rail's error into the pass gate, which moves fastest where the rail turns. `make settled-check` runs the supply bench at typical from the table and from the table offset as above (every further state node by -30 mV), and fails when a figure differs by more than 0.01%. Its run on the committed regulator (extracted core, schematic regulator, 40 ps steps), from the table that `make settled` rewrote for this circuit, gave the figures below in 137 s of CPU. That table holds the nominal states of the three corners. Its 40 mismatch samples were not rerun, so a sample starts from the nominal slow_cold state with its 150 ns lead until the next `make settled`.
 
 | Figure | From the table | From the offset table | Difference |
 |---|---|---|---|
