@@ -183,7 +183,7 @@ def main():
 
     # the sweep starts every run from the top tap's settled window
     state = trimmer.states[(trimmer.supply, trimmer.temperature, 0)]
-    trimmer.set(rail0=f"{state.rail:.6f}", pg0=f"{state.pg:.6f}", mil0=f"{state.mil:.6f}")
+    trimmer.set(**{f"{name}0": f"{volt:.6f}" for name, volt in zip(bench.STATE_NAMES, state.volts)})
     lead, _ = stop_sweep(trimmer, corner.vdd)
 
     peak, peak_at, rail_peak = start_run(trimmer, corner, found[TOP_TAP][0])

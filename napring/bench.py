@@ -37,8 +37,9 @@ RAIL_STEP = 0.05
 StateNode = namedtuple("StateNode", "node guess limit")
 STATE = (
     StateNode("xr.rail", lambda rail, supply: rail, 50e-6),
-    StateNode("xr.xreg.pg", lambda rail, supply: supply - 0.75, 5e-6),   # see still_reasons
+    StateNode("xr.xreg.pg", lambda rail, supply: supply - 1.0, 50e-6),
     StateNode("xr.xreg.mil", lambda rail, supply: rail, 50e-6),
+    StateNode("xr.xreg.oa", lambda rail, supply: 0.8, 5e-6),   # see still_reasons
 )
 STATE_NODES = tuple(entry.node for entry in STATE)
 STATE_NAMES = tuple(node.rsplit(".", 1)[-1] for node in STATE_NODES)
@@ -433,8 +434,8 @@ class SettledTable:
         for code in sorted(set(below) & set(above)):
             first, second = below[code], above[code]
             period = 1 / first.f_hz + weight * (1 / second.f_hz - 1 / first.f_hz)
-            added[code] = State(*(a + weight * (b - a) for a, b in zip(
-                (first.rail, first.pg, first.mil), (second.rail, second.pg, second.mil))), 1 / period)
+            added[code] = State(tuple(a + weight * (b - a) for a, b in zip(first.volts, second.volts)),
+                                1 / period)
         if added:
             self.groups[_condition(corner, tap, vdd, temp, seed)] = added
         return sorted(added)
@@ -498,9 +499,10 @@ def still_reasons(moves, scale=1.0):
     """Why a window is not settled, from each state node's move between its halves (V by name).
 
     The rail alone is not enough. At a turn of the regulator's ringing it stands still
-    while the OTA integrates its error into the pass gate, at about 3.5 mV/us per mV
-    (typical, 1.62 V), so the pass gate's 5 uV over half a window bounds that error to
-    about 30 uV, or 0.006% of frequency. The same window tells this at no extra CPU.
+    while the OTA integrates its error into the driver gate oa. With the first regulator
+    its pass gate, then the integrating node, moved about 3.5 mV/us per mV of rail error
+    (typical, 1.62 V), so 5 uV over half a window bounded that error to about 30 uV, or
+    0.006% of frequency. oa now takes that limit. The same window tells this at no extra CPU.
     """
     limits = {name: entry.limit * scale for name, entry in zip(STATE_NAMES, STATE)}
     return [f"{name} moves {1e3 * move:+.4f} mV across it" for name, move in moves.items()

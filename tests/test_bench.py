@@ -81,13 +81,14 @@ def test_settled_deck_sets_state_and_enable(tmp_path):
 
 
 def test_deck_follows_the_state_nodes(tmp_path, monkeypatch):
-    state = bench.STATE + (bench.StateNode("xr.xreg.oa", lambda rail, supply: supply - 0.7, 5e-6),)
+    state = bench.STATE + (bench.StateNode("xr.xreg.nm", lambda rail, supply: supply - 0.7, 5e-6),)
     monkeypatch.setattr(bench, "STATE", state)
     monkeypatch.setattr(bench, "STATE_NODES", tuple(entry.node for entry in state))
-    monkeypatch.setattr(bench, "STATE_NAMES", ("rail", "pg", "mil", "oa"))
-    text = bench.deck(corner(tmp_path), tap=3, settled={"oa": 0.95})
-    assert ".ic v(xr.rail)={rail0} v(xr.xreg.pg)={pg0} v(xr.xreg.mil)={mil0} v(xr.xreg.oa)={oa0}" in text
-    assert "pg0=1.05 mil0=1.15 oa0=0.95" in text
+    monkeypatch.setattr(bench, "STATE_NAMES", ("rail", "pg", "mil", "oa", "nm"))
+    text = bench.deck(corner(tmp_path), tap=3, settled={"nm": 0.95})
+    assert (".ic v(xr.rail)={rail0} v(xr.xreg.pg)={pg0} v(xr.xreg.mil)={mil0} v(xr.xreg.oa)={oa0} "
+            "v(xr.xreg.nm)={nm0}") in text
+    assert "mil0=1.15 oa0=0.8 nm0=0.95" in text
 
 
 def test_enable_deck_starts_off(tmp_path):
@@ -121,7 +122,7 @@ def test_table_state_between_codes():
 
 def test_states_between_supplies():
     rows = [{"corner": "fast_hot", "tap": 2, "vdd": vdd, "temp": 85, "seed": "", "code": 8,
-             "rail": 1.1, "pg": pg, "mil": 1.1, "f_mhz": mhz}
+             "rail": 1.1, "pg": pg, "mil": 1.1, "oa": 0.8, "f_mhz": mhz}
             for vdd, pg, mhz in ((1.62, 1.08, 232.8), (1.98, 1.50, 232.7))]
     table = bench.SettledTable(rows)
     assert table.between_supplies("fast_hot", 2, 1.8, 85, 1.62, 1.98) == [8]
@@ -182,9 +183,9 @@ def test_committed_table_is_read():
 
 def test_moved_table():
     table = bench.SettledTable.read(CASES / "settled_two.csv", stamp=STAMP)
-    moved = table.moved((0.015, -0.03, -0.03), 1.03)
+    moved = table.moved((0.015, -0.03, -0.03, -0.03), 1.03)
     state = moved.state("typical", 4, 1.8, 27, 0)
-    assert state.volts == pytest.approx((1.214, 1.016, 1.169))
+    assert state.volts == pytest.approx((1.214, 1.016, 1.169, 0.77))
     assert state.f_hz == pytest.approx(257.5e6)
 
 
@@ -263,7 +264,7 @@ class RingSession:
         supply = self.params["supply"]
         self.vectors = {"time": time, "clk": supply * (0.5 + 0.5 * np.tanh(8 * np.sin(2 * np.pi * phase))),
                         "xr.rail": rail, "xr.xreg.pg": np.full(time.size, self.params["pg0"]),
-                        "xr.xreg.mil": rail}
+                        "xr.xreg.mil": rail, "xr.xreg.oa": np.full(time.size, self.params["oa0"])}
 
     def vector(self, name):
         return self.vectors[name]
@@ -275,12 +276,13 @@ def trimmer_on(session, table, tmp_path):
 
 def one_state(rail, hz=200e6):
     return bench.SettledTable([{"corner": "typical", "tap": 4, "vdd": 1.8, "temp": 27, "seed": "",
-                                "code": code, "rail": rail, "pg": 1.05, "mil": rail, "f_mhz": hz / 1e6}
+                                "code": code, "rail": rail, "pg": 1.05, "mil": rail, "oa": 0.8,
+                                "f_mhz": hz / 1e6}
                                for code in (7, 8)])
 
 
 class LoopSession(RingSession):
-    """A window at a turn of the rail's ringing: the rail stands still, the pass gate moves."""
+    """A window at a turn of the rail's ringing: the rail stands still, the driver gate moves."""
 
     def __init__(self, dip=0.66e-3, swing=3e-3, ring_ns=500.0, turn_ns=174.0):
         super().__init__()
@@ -294,26 +296,26 @@ class LoopSession(RingSession):
         phase = np.concatenate([[0.0], np.cumsum(rate[1:] * np.diff(self.vectors["time"]))])
         self.vectors.update({"clk": self.params["supply"] * (0.5 + 0.5 * np.tanh(8 * np.sin(2 * np.pi * phase))),
                              "xr.rail": rail, "xr.xreg.mil": rail,
-                             "xr.xreg.pg": self.params["pg0"] + self.swing * np.sin(angle)})
+                             "xr.xreg.oa": self.params["oa0"] + self.swing * np.sin(angle)})
 
 
 def window_at(session, tmp_path, stop_ns=224):
     trimmer = trimmer_on(session, bench.SettledTable(), tmp_path)
-    trimmer.set(supply=1.8, rail0=1.2, pg0=1.05, mil0=1.2)
+    trimmer.set(supply=1.8, rail0=1.2, pg0=1.05, mil0=1.2, oa0=0.8)
     session.command(f"tran 40p {stop_ns}n")
     return trimmer.window()
 
 
 def test_window_at_a_turn_of_the_rail_is_refused(tmp_path):
     window = window_at(LoopSession(), tmp_path)
-    assert "pg moves" in window.reason
+    assert "oa moves" in window.reason
     assert "rail moves" not in window.reason and "halves" not in window.reason
 
 
 def test_still_window_is_accepted(tmp_path):
     window = window_at(LoopSession(dip=0.0, swing=0.0), tmp_path)
     assert window.reason == ""
-    assert window.state.pg == pytest.approx(1.05)
+    assert window.state.oa == pytest.approx(0.8)
 
 
 def test_table_start_runs_once(tmp_path):
@@ -348,7 +350,7 @@ def test_run_without_table_starts_from_guesses(tmp_path):
     session = RingSession()
     trimmer = trimmer_on(session, bench.SettledTable(), tmp_path)
     trimmer.run(8)
-    assert session.runs[0]["pg0"] == pytest.approx(1.8 - 0.75)
+    assert session.runs[0]["pg0"] == pytest.approx(1.8 - 1.0)
     assert trimmer.simulated_ns >= bench.GUESS_LEAD_NS
 
 
