@@ -72,7 +72,7 @@ The plan was reviewed before any design work, by reading and hand calculation, a
      - Moderate
      - trim/taps.csv covers tt, ss, ff, sf and fs, from sweeps of the extracted core. sf needs tap 7 (1.346 V) and fs tap 2 (1.094 V). The README gives how production picks a die's row.
      - drift bench at sf and fs with their own taps, run once outside CI (doc/crossings.md)
-   * - D1
+   * - K2
      - nap_ctrl's clock gate (dlclkp_1) replaces the NAND in front of clkbuf. Its output stage rises through an hvt pfet, so the duty cycle at slow_cold fell from 47.75% to 46.08%.
      - Moderate
      - clkbuf's input inverter has a 1.6 um pull-down and a minimum pull-up, which brings slow_cold back to 47.8% (doc/failures.md).
@@ -112,3 +112,33 @@ The plan was reviewed before any design work, by reading and hand calculation, a
      - Minor
      - Every device cell from Magic's generators carries an abutment box, written to the GDS as a prBoundary shape, so the flattened cell that the extraction reads redefined its boundary once for each device. layout/nap_core.tcl drops the boxes before it writes the GDS. The log is clean and the extracted netlist is unchanged.
      - ``signoff extract signoff/nap_core.toml nap_core``; DRC and LVS of signoff/nap_core.toml
+   * - B2
+     - One ``.ci/run`` took 46 to 50 minutes on 8 cores, and a clean clone run on a shared machine passed the 40-minute time-out of one start-up run and ended in SIGNOFF FAIL after 90 minutes and 365 CPU-minutes. The routed nap_ctrl's 770 transistors made twelve runs cost 6 to 17 minutes each.
+     - Serious
+     - The startup, powerup and current benches co-simulate nap_ctrl's inner cells in Icarus through ngspice's d_cosim and keep the ten cells at the analog pins as kit transistors. The cosim bench checks the co-simulated ready time against the whole routed nap_ctrl as transistors. Settled runs start from trim/settled.csv, the short configuration runs beside the long one, and each planted fault runs only the bench that catches it. The README gives the wall and CPU time of the final clean-clone run and its five dearest benches.
+     - cosim bench at typical (cosim_ready); CI time in the README
+   * - B5
+     - The rail did not follow the supply. A 1 us ramp of vdd from 1.62 to 1.98 V held the rail 14.7 mV high and moved clk 2.8%, and a 100 mV step in 10 ns moved the rail 76 to 81 mV and clk 14 to 17% for about 116 ns. The Miller capacitor tied the pass gate to the rail above the loop's dominant pole.
+     - Serious
+     - The pass gate sits on a pfet diode to vdd, driven by an nfet from a symmetrical OTA whose output is referred to vss, so the pass device's Vsg does not see vdd. The compensation current enters the OTA's nfet mirror, and 10.9 pF of MIM and 15 pF of nfet gate hold the rail through the first nanoseconds of a step (doc/failures.md gives the drives that did not work). The supply current grew by about 42 uA.
+     - ramp bench (supply_ramp) and step bench (supply_step) at every corner; loop bench's rejection figures; planted fault regulator_damping_to_vdd
+   * - D1
+     - The rail overshot 32 mV at its own start, so clk_ls peaked 7 to 24% over its final frequency, clk's first periods after ready ran 4.6% fast at fast_hot and tap 7, and nap_ctrl was timed at the settled clock, not at that peak.
+     - Moderate
+     - The reference reaches the OTA through 25 kOhm and 2 pF, emptied while the regulator is off, so the rail rises with it. With 2 pF and 20 kOhm on the driver gate the rail overshoots its final value by at most 5.5 mV at taps 0 and 7 of the three corners (regulator block deck with the ring's load law), and the fastest bench's start run at fast_hot, tap 7 and code 0 peaks within 0.1% of its settled clk_ls, which the flow's constraint covers.
+     - startup bench at every corner, taps 0 and 7 (after_ready, startup); fastest bench of ``make review`` (start_peak_mhz)
+   * - D2
+     - A por_n pulse while clk runs cuts the clk high phase in progress through clkbuf's NAND.
+     - Moderate
+     - Kept, and stated in the datasheet's pin table: por_n stops clk at once and may cut its high phase, so it must also reset the logic that clk drives, and en stops the clock cleanly. The power-up case with no clk edge before the release stays closed.
+     - powerup bench, a 3 ns por_n pulse inside a settled clk high phase (por_cut_phase_pct, no row; clk_before_por)
+   * - D3
+     - The flow's worst setup slack at the slow library read 0.000 ns, because the enable latch borrows time, and only the worst slack was reported.
+     - Minor
+     - The flow bench reports the time that reg_en's latch borrows and the slack of the path after it from the same timing sessions (doc/nap_ctrl.md).
+     - flow bench (latch_borrow_ns, after_latch_slack_ns, no row)
+   * - D4
+     - A settled start could be read at a turn of the regulator's ringing, where the rail stands still, and the table predated the circuit it started.
+     - Moderate
+     - The settle test holds every regulator state node still across the window, the integrating driver gate to 5 uV. The table carries a stamp of its circuit, and a run of another circuit ignores it. ``make settled-check`` runs the supply bench from the table and from the table offset and fails when a figure moves by more than 0.01%.
+     - tests/test_bench.py; ``make settled-check``, recorded in doc/failures.md
