@@ -26,37 +26,39 @@ xdiv rail fb vss t1 t2 t3 t4 t5 t6 t7 divider
 * PASS GATE DRIVE
 * The pass gate sits on a pfet diode to vdd, so it follows vdd at every
 * frequency. An nfet driver referred to vss sets the diode current, and the
-* pass device mirrors it 20:1.
+* pass device mirrors it 21:1.
 xdrv pg oa vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 15 uA at 250 uA of rail current, Vgs near 0.8 V
 xmin pg ibias mfoot vss sky130_fd_pr__nfet_01v8 w=0.8 l=2 ad=0.232 as=0.232 pd=2.18 ps=2.18 $ 1 uA floor, keeps the diode out of cut-off at light load
 xmen mfoot reg_en vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ enable
-xdia pg pg vdd vdd sky130_fd_pr__pfet_01v8 w=30 l=0.5 nf=6 ad=4.35 as=5.1 pd=37.74 ps=44.58 $ one twentieth of the pass device, same fingers
+xdia pg pg vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=0.35 nf=4 ad=2.9 as=3.4 pd=25.16 ps=29.72 $ one twenty-first of the pass device, same fingers
 
 * PASS DEVICE
-* L = 0.5 gives the pass device four times the output resistance of L = 0.15.
-* At slow_cold and tap 7 it carries 400 uA with 0.27 V across it.
-xpass rail pg vdd vdd sky130_fd_pr__pfet_01v8 w=600 l=0.5 nf=120 ad=87 as=87.725 pd=722.9 ps=724.35 $ 5 um fingers, Vsg 0.9 V at 250 uA
+* L = 0.35 gives twice the output resistance of L = 0.15, and half the gate of
+* L = 0.5, whose slower diode pole peaked the rail's noise near 10 MHz. At
+* slow_cold and tap 7 it carries 400 uA with 0.27 V across it.
+xpass rail pg vdd vdd sky130_fd_pr__pfet_01v8 w=420 l=0.35 nf=84 ad=60.9 as=61.41 pd=506.03 ps=507.05 $ 5 um fingers, Vsg 0.9 V at 250 uA
 
 * COMPENSATION
 * The rail's current enters at nm, so the driver gate oa is not tied to the
 * rail. coa with its series resistor damps the peak that the pass gate's diode
 * pole and the rail pole give near 12 MHz, where 1 pF alone left 1.4 dB of gain margin.
 xcc nm mil sky130_fd_pr__cap_mim_m3_1 w=24.4 l=24.4 $ 1.2 pF, crossover 1.3 to 2 MHz. 1.0 pF left 52 deg at tap 0, 1.5 pF slowed the start past ready
-xrz mil rail vss sky130_fd_pr__res_high_po_0p35 l=3.05 $ 4 kOhm, limits the current into nm at high frequency
+xrz mil rail vss sky130_fd_pr__res_high_po_0p35 l=0.5 $ 1.5 kOhm, the shortest unit. 4 kOhm raised the rail's noise 10% through the inner loop's peak
 xca1 oa oad sky130_fd_pr__cap_mim_m3_1 w=22.3 l=22.3 $ 1.0 pF
 xca2 oa oad sky130_fd_pr__cap_mim_m3_1 w=22.3 l=22.3 $ 1.0 pF
 xra oad vss vss sky130_fd_pr__res_high_po_0p35 l=19.1 $ 20 kOhm, zero near 4 MHz, lifts the worst rejection from -6 to -16 dB
 
 * DECOUPLING
 * The MIM units and the nfet gates hold the rail through the first 20 ns of a
-* supply step, before the loop answers. 26 pF cut the rail's step by a third against 11 pF.
+* supply step, before the loop answers, and damp the rail's noise peak. 31 pF cut
+* the rail's step by a third against 11 pF.
 xd1 rail vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ largest drawn unit, 1.8 pF
 xd2 rail vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ six units give 10.9 pF
 xd3 rail vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 xd4 rail vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 xd5 rail vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 xd6 rail vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-xm1 vss rail vss vss sky130_fd_pr__nfet_01v8 w=20 l=10 m=9 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ 15 pF of gate in inversion above 0.7 V, drawn under the MIM units
+xm1 vss rail vss vss sky130_fd_pr__nfet_01v8 w=20 l=10 m=12 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ 20 pF of gate in inversion above 0.7 V, drawn under the MIM units
 
 * SHUTDOWN
 xoff oa en_b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ holds the driver off
