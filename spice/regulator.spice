@@ -42,7 +42,7 @@ xpass rail pg vdd vdd sky130_fd_pr__pfet_01v8 w=420 l=0.35 nf=84 ad=60.9 as=61.4
 * The rail's current enters at nm, so the driver gate oa is not tied to the
 * rail. coa with its series resistor damps the peak that the pass gate's diode
 * pole and the rail pole give near 12 MHz, where 1 pF alone left 1.4 dB of gain margin.
-xcc nm mil sky130_fd_pr__cap_mim_m3_1 w=24.4 l=24.4 $ 1.2 pF, crossover 1.3 to 2 MHz. 1.0 pF left 52 deg at tap 0, 1.5 pF slowed the start past ready
+xcc nm mil sky130_fd_pr__cap_mim_m3_1 w=27.3 l=27.3 $ 1.5 pF, crossover 1.2 to 2 MHz. 1.2 pF left 5.2 ps of period jitter at fast_hot
 xrz mil rail vss sky130_fd_pr__res_high_po_0p35 l=0.5 $ 1.5 kOhm, the shortest unit. 4 kOhm raised the rail's noise 10% through the inner loop's peak
 xca1 oa oad sky130_fd_pr__cap_mim_m3_1 w=22.3 l=22.3 $ 1.0 pF
 xca2 oa oad sky130_fd_pr__cap_mim_m3_1 w=22.3 l=22.3 $ 1.0 pF
@@ -50,15 +50,16 @@ xra oad vss vss sky130_fd_pr__res_high_po_0p35 l=19.1 $ 20 kOhm, zero near 4 MHz
 
 * DECOUPLING
 * The MIM units and the nfet gates hold the rail through the first 20 ns of a
-* supply step, before the loop answers, and damp the rail's noise peak. 31 pF cut
-* the rail's step by a third against 11 pF.
+* supply step, before the loop answers, and damp the rail's noise above the
+* loop's crossover. 51 pF took the rail noise at fast_hot from 587 to 468 uV
+* with 1.5 pF of compensation.
 xd1 rail vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ largest drawn unit, 1.8 pF
 xd2 rail vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ six units give 10.9 pF
 xd3 rail vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 xd4 rail vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 xd5 rail vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 xd6 rail vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-xm1 vss rail vss vss sky130_fd_pr__nfet_01v8 w=20 l=10 m=12 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ 20 pF of gate in inversion above 0.7 V, drawn under the MIM units
+xm1 vss rail vss vss sky130_fd_pr__nfet_01v8 w=20 l=10 m=24 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ 40 pF of gate in inversion above 0.7 V, 4800 um2 drawn under the MIM units
 
 * SHUTDOWN
 xoff oa en_b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ holds the driver off
