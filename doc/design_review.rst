@@ -50,7 +50,7 @@ The plan was reviewed before any design work, by reading and hand calculation, a
    * - R8
      - A pass device sized for one ring leaves saturation with two rings at slow_cold and tap 7.
      - Moderate
-     - The pass device is a pfet_01v8 of 200/0.15 um. It stays saturated at 600 uA, 1.62 V and a 1.35 V rail at slow_cold (Vdsat 0.12 V against 0.27 V across it). The two-ring rows come later.
+     - The pass device is a pfet_01v8 of 420/0.35 um that mirrors a diode on its gate (B5). At 600 uA, 1.62 V and tap 7 at slow_cold it leaves saturation, its gate falls to 0.43 V and the rail sits 5.8 mV low (regulator block deck with a 600 uA load). The two-ring rows come later.
      - regulator design decks in benches/blocks; two-ring mode on the pending list
    * - S1
      - nap_ctrl has no reset. With en tied high through the supply ramp, its flops wake in any state, so clk can stay dead or be ungated while the rail rises.

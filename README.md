@@ -11,8 +11,8 @@ Every block is hand-written SPICE on the kit's 1.8 V devices. The core (ring, ba
           |      |     +-----------+                |
       +---v------v-----v+          |   t[7:1]  +----v---+
       | regulator       |          +-----------| tapdec |
-      |  ota5t, pfet pass,         |           +--------+
-      |  Miller C, MIM decap,      |
+      |  OTA, diode-mirror drive,  |           +--------+
+      |  pfet pass, soft start,    |
       |  res_high_po divider       |
       +-----------+----+           |
                   | rail, 1.00 to 1.35 V
