@@ -120,12 +120,12 @@ The plan was reviewed before any design work, by reading and hand calculation, a
    * - B5
      - The rail did not follow the supply. A 1 us ramp of vdd from 1.62 to 1.98 V held the rail 14.7 mV high and moved clk 2.8%, and a 100 mV step in 10 ns moved the rail 76 to 81 mV and clk 14 to 17% for about 116 ns. The Miller capacitor tied the pass gate to the rail above the loop's dominant pole.
      - Serious
-     - The pass gate sits on a pfet diode to vdd, driven by an nfet from a symmetrical OTA whose output is referred to vss, so the pass device's Vsg does not see vdd. The compensation current enters the OTA's nfet mirror, and 10.9 pF of MIM and 15 pF of nfet gate hold the rail through the first nanoseconds of a step (doc/failures.md gives the drives that did not work). The supply current grew by about 42 uA.
+     - The pass gate sits on a pfet diode to vdd, driven by an nfet from a symmetrical OTA whose output is referred to vss, so the pass device's Vsg does not see vdd. The compensation current enters the OTA's nfet mirror, and 10.9 pF of MIM and 40 pF of nfet gate hold the rail through the first nanoseconds of a step (doc/failures.md gives the drives that did not work). The supply current grew by about 42 uA.
      - ramp bench (supply_ramp) and step bench (supply_step) at every corner; loop bench's rejection figures; planted fault regulator_damping_to_vdd
    * - D1
      - The rail overshot 32 mV at its own start, so clk_ls peaked 7 to 24% over its final frequency, clk's first periods after ready ran 4.6% fast at fast_hot and tap 7, and nap_ctrl was timed at the settled clock, not at that peak.
      - Moderate
-     - The reference reaches the OTA through 25 kOhm and 2 pF, emptied while the regulator is off, so the rail rises with it. With 2 pF and 20 kOhm on the driver gate the rail overshoots its final value by at most 5.5 mV at taps 0 and 7 of the three corners (regulator block deck with the ring's load law), and the fastest bench's start run at fast_hot, tap 7 and code 0 peaks within 0.1% of its settled clk_ls, which the flow's constraint covers.
+     - The reference reaches the OTA through 25 kOhm and 2 pF, emptied while the regulator is off, so the rail rises with it. With 2 pF and 20 kOhm on the driver gate the rail overshoots its final value by under 0.1 mV at tap 7 and by up to 21 mV at tap 0, about 0.5 us before ready (regulator block deck with the ring's load law, three corners), and the fastest bench's start run at fast_hot, tap 7 and code 0 peaks within 0.1% of its settled clk_ls, which the flow's constraint covers.
      - startup bench at every corner, taps 0 and 7 (after_ready, startup); fastest bench of ``make review`` (start_peak_mhz)
    * - D2
      - A por_n pulse while clk runs cuts the clk high phase in progress through clkbuf's NAND.
