@@ -119,5 +119,5 @@ We tried three pass-gate drives before the one we kept, each at the three corner
 
 The regulator now feeds its compensation current into the symmetrical OTA's nfet mirror (nm), which is referred to vss like the nfet driver, so the driver gate is not tied to the rail. A 2 pF capacitor with 20 kOhm from oa to vss damps the peak that the pass gate's diode pole and the rail pole give near 12 MHz, and slows oa enough at enable that the rail does not run away from its soft start. With 1 pF there the rail overshot by up to 280 mV at enable.
 The first sizing that met the ramp, step and start rows (1.2 pF of compensation, 20 pF of gate decoupling, pass device 600/0.5 um) raised the period jitter estimate to 5.2 ps at fast_hot, over the 5 ps stretch limit, from 2.0 ps. Its rail noise was 587 uV against about 200 uV, and most of it lay between 1 and 10 MHz, above the loop's crossover, where the nfet mirror's noise current reaches the driver gate. More supply current in the OTA made it worse, because the faster loop peaked more. A shorter pass device (420/0.35 um, with half the gate to charge), the shortest Miller resistor, 1.5 pF of compensation and 40 pF of gate decoupling bring it to 468 uV and 4.2 ps (jitter bench at fast_hot).
-In the block decks with the ring's load law (taps 0 and 7, three corners) the ramp now moves the rail 0.9 to 2.7 mV and the step 3.5 to 6.5 mV, against 15 and 81 mV before. The start overshoots by up to 21 mV at tap 0 (fast_hot), about 0.5 us before ready, and by under 0.1 mV at tap 7.
+In the block decks with the ring's load law (taps 0 and 7, three corners) the ramp now moves the rail 0.9 to 2.7 mV and the step 3.5 to 6.5 mV, against 15 and 81 mV before. The start overshoots by up to 21 mV at tap 0 (fast_hot), which has died away by ready, and by under 0.1 mV at tap 7.
 The price is a slower loop (crossover 1.3 to 2 MHz against 2.5 to 4.2 MHz), about 42 uA more supply current, and a rail offset sigma of 3.6 mV against 1.5 mV over 30 regulator samples at slow_cold and tap 0, from the larger currents in the nfet mirror and its bias. x7, x8 and the bias sources grew to 256 and 64 um2 to bring it there from 5.4 mV.
