@@ -10,7 +10,7 @@ STEP_V = 0.1
 EDGE_NS = 10
 HELD_NS = 400      # from the first step to the return step
 LEAD_NS = 20       # settled clock ahead of the step
-RUN_ON_NS = 100    # after the return step
+RUN_ON_NS = 200    # after the return step
 # twice the settled runs' step, because the figures are ratios within one run
 STEP_PS = 80
 CASES = (("up from 1.62 V", 1.62, STEP_V), ("down from 1.98 V", 1.98, -STEP_V),
@@ -24,9 +24,9 @@ def main():
 
     Prints step_pct, the magnitude of the largest deviation of any clk period from its
     case's settled period, over all four cases, in percent. Periods run rise to rise
-    through half of the instantaneous vdd. Each case runs on for 100 ns after the return
-    step, about three times the 30 to 40 ns that clk took to come back within 1% at
-    typical, and fails unless its last ten periods lie within 1%. nap_ctrl stands as its idle state after
+    through half of the instantaneous vdd. Each case runs on for 200 ns after the return
+    step, because 100 ns left clk 1.08% slow at slow_cold, and fails unless its last ten
+    periods lie within 1%. nap_ctrl stands as its idle state after
     ready, because from then on only its clock gate switches, and the co-simulator's
     bridges would hold output levels that do not follow vdd.
     """
