@@ -103,6 +103,16 @@ The rail alone could still pass a window taken during the regulator's ringing. I
 
 Both table starts passed at their first window, 3 + 22 periods in. Both offset starts ran on to 424 ns. On this regulator the offset start does not stop at a turn: the halves test refused the windows at 124 and 224 ns, and the pass gate test the one at 324 ns (+8.0 and +8.4 uV). A run of the same check from the earlier table, with every state node held only to 50 uV, took that window and differed by +0.0091% at 1.62 V and +0.0089% at 1.98 V.
 
+The new regulator integrates the rail's error into its driver gate oa, so oa now takes the 5 uV limit and the pass gate 50 uV. `make settled` was rerun for it, 40 mismatch samples included. The same check at typical on the committed regulator, from that table, gave the figures below in 272 s of CPU (`make settled-check`, extracted core, schematic regulator, 40 ps steps).
+
+| Figure | From the table | From the offset table | Difference |
+|---|---|---|---|
+| frequency at 1.62 V | 195.6632 MHz | 195.6728 MHz | +0.0049% |
+| frequency at 1.98 V | 195.3815 MHz | 195.3909 MHz | +0.0048% |
+| shift_pct | 0.14396% | 0.14406% | +0.0001 points |
+
+The table starts ran on once each, to 228 ns, because oa still moved 11 to 12 uV across the first window. The offset starts ran on to 624 ns, the last window refused for oa alone (8.8 uV).
+
 ## Co-simulated runs whose logic had no ports
 
 Every co-simulated run in some run folders printed ngspice's warning of mismatched co-simulator port counts (10 inputs against 0) and ran with the logic unconnected. The cosim bench then failed on the logic's known flag, and a power-up run went on to its 4 us limit before its measure failed. The same deck passed in other folders. The cause was the length of the vvp file's absolute path in the d_cosim model: 66, 67 and 68 characters failed every time, while 18, 26, 61, 69, 70, 74 and 78 worked, so CI would have passed or failed by where the clone lies.
@@ -121,3 +131,7 @@ The regulator now feeds its compensation current into the symmetrical OTA's nfet
 The first sizing that met the ramp, step and start rows (1.2 pF of compensation, 20 pF of gate decoupling, pass device 600/0.5 um) raised the period jitter estimate to 5.2 ps at fast_hot, over the 5 ps stretch limit, from 2.0 ps. Its rail noise was 587 uV against about 200 uV, and most of it lay between 1 and 10 MHz, above the loop's crossover, where the nfet mirror's noise current reaches the driver gate. More supply current in the OTA made it worse, because the faster loop peaked more. A shorter pass device (420/0.35 um, with half the gate to charge), the shortest Miller resistor, 1.5 pF of compensation and 40 pF of gate decoupling bring it to 468 uV and 4.2 ps (jitter bench at fast_hot).
 In the block decks with the ring's load law (taps 0 and 7, three corners) the ramp now moves the rail 0.9 to 2.7 mV and the step 3.5 to 6.5 mV, against 15 and 81 mV before. The start overshoots by up to 21 mV at tap 0 (fast_hot), which has died away by ready, and by under 0.1 mV at tap 7.
 The price is a slower loop (crossover 1.3 to 2 MHz against 2.5 to 4.2 MHz), about 42 uA more supply current, and a rail offset sigma of 3.6 mV against 1.5 mV over 30 regulator samples at slow_cold and tap 0, from the larger currents in the nfet mirror and its bias. x7, x8 and the bias sources grew to 256 and 64 um2 to bring it there from 5.4 mV.
+
+## Supply step at slow_cold set by the output path
+
+With the new regulator the 100 mV step in 10 ns moves the rail by under 5 mV at slow_cold, yet the step bench found a clk period 2.32% short there, over the 2% row (up from 1.62 V, code 8, 148 MHz, 80 ps steps). That period ends 9 ns after the step starts, inside the supply's edge. The level shifter's output stage and clkbuf run on vdd, and at 1.62 V and -40 C their delay falls steeply with vdd, so a 100 mV rise within one 6.7 ns period shortens that period by about 150 ps whatever the rail does. The other cases at slow_cold gave 0.97 to 1.23%. The old regulator moved the rail by 76 to 81 mV and clk by 14 to 19%, and the first sizing of the new one gave 1.94% at typical. The row stays pending with its best figure at slow_cold. Closing it needs the output path on a supply that the step does not reach, or a clk edge rate that depends less on vdd, which changes the level shifter and clkbuf rather than the regulator.
