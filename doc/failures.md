@@ -134,4 +134,4 @@ The price is a slower loop (crossover 1.3 to 2 MHz against 2.5 to 4.2 MHz), abou
 
 ## Supply step at slow_cold set by the output path
 
-With the new regulator the 100 mV step in 10 ns moves the rail by under 5 mV at slow_cold, yet the step bench found a clk period 2.32% short there, over the 2% row (up from 1.62 V, code 8, 148 MHz, 80 ps steps). That period ends 9 ns after the step starts, inside the supply's edge. The level shifter's output stage and clkbuf run on vdd, and at 1.62 V and -40 C their delay falls steeply with vdd, so a 100 mV rise within one 6.7 ns period shortens that period by about 150 ps whatever the rail does. The other cases at slow_cold gave 0.97 to 1.23%. The old regulator moved the rail by 76 to 81 mV and clk by 14 to 19%, and the first sizing of the new one gave 1.94% at typical. The row stays pending with its best figure at slow_cold. Closing it needs the output path on a supply that the step does not reach, or a clk edge rate that depends less on vdd, which changes the level shifter and clkbuf rather than the regulator.
+With the new regulator the 100 mV step in 10 ns moves the rail by under 5 mV at slow_cold, yet the step bench found a clk period 2.32% short there, over the 2% row (up from 1.62 V, code 8, 148 MHz, 80 ps steps). That period ends 9 ns after the step starts, inside the supply's edge. The rail's 4.9 mV accounts for about 1.1% of it through the ring (0.23%/mV at slow_cold, from the mismatch runs). The rest, about 80 ps, is the level shifter's output stage and clkbuf, which run on vdd and whose delay at 1.62 V and -40 C falls with vdd while the step rises inside one 6.7 ns period. That share is an estimate from the two figures, not a separate run. The other cases at slow_cold gave 0.97 to 1.23%. The old regulator moved the rail by 76 to 81 mV and clk by 14 to 19%, and the first sizing of the new one gave 1.94% at typical. The row stays pending with its best figure at slow_cold. Closing it needs both a rail that moves less (more decoupling or a faster loop, each of which cost phase margin or noise here) and an output path whose delay depends less on vdd, which changes the level shifter and clkbuf.
