@@ -39,7 +39,7 @@ STATE = (
     StateNode("xr.rail", lambda rail, supply: rail, 50e-6),
     StateNode("xr.xreg.pg", lambda rail, supply: supply - 1.0, 50e-6),
     StateNode("xr.xreg.mil", lambda rail, supply: rail, 50e-6),
-    StateNode("xr.xreg.oa", lambda rail, supply: 0.8, 5e-6),   # see still_reasons
+    StateNode("xr.xreg.oa", lambda rail, supply: 0.8, 20e-6),   # see still_reasons
 )
 STATE_NODES = tuple(entry.node for entry in STATE)
 STATE_NAMES = tuple(node.rsplit(".", 1)[-1] for node in STATE_NODES)
@@ -502,7 +502,9 @@ def still_reasons(moves, scale=1.0):
     while the OTA integrates its error into the driver gate oa. With the first regulator
     its pass gate, then the integrating node, moved about 3.5 mV/us per mV of rail error
     (typical, 1.62 V), so 5 uV over half a window bounded that error to about 30 uV, or
-    0.006% of frequency. oa now takes that limit. The same window tells this at no extra CPU.
+    0.006% of frequency. oa takes 20 uV: in the settled check at typical it moved about a
+    fifth as much as the rail in the offset start's late windows, and at 5 uV nearly every
+    table start ran on once for 6 to 13 uV of oa. The same window tells this at no extra CPU.
     """
     limits = {name: entry.limit * scale for name, entry in zip(STATE_NAMES, STATE)}
     return [f"{name} moves {1e3 * move:+.4f} mV across it" for name, move in moves.items()

@@ -141,7 +141,7 @@ napring/model.py gives f = 1/(2 N tp), with N = 5 and an alpha-power stage delay
 
 Every bench runs the whole circuit with the 100 fF load on clk. The reference arrives through 10 kOhm and 1 pF, the bias from a current source with 10 MOhm and 1 pF, and en and por_n each through a kit inverter driven by a 100 ps edge. Frequency and duty are measured at clk over the last 20 periods.
 
-The frequency benches run with nap_ctrl idle after ready. There only its clock gate switches, so those decks keep that kit cell, drive reg_en and ready from en through kit buffers and put nap_ctrl's other clock pins on clk_ls as 18.4 fF (napring/bench.py). Each run starts from the rail, pass gate, Miller node and driver gate that trim/settled.csv gives for its corner, tap, supply, temperature, code and mismatch sample, and from alternate ring nodes. These regulator state nodes are listed once, in `STATE` in napring/bench.py, which the table's columns, the deck's `.ic` and the settle test follow. Its window of 20 periods must have halves that agree within 0.01%, and between them the rail, the pass gate and the Miller node must move less than 50 uV and the driver gate less than 5 uV. The rail stands still at a turn of the regulator's ringing, but the driver gate, where the OTA integrates the rail's error, moves fastest there. A window that misses this runs on in 100 ns steps, and the bench fails after 600 ns, so a stale table costs time and never a figure. The table carries a stamp of the circuit it was made from, a hash of the netlists that nap_ring includes, layout/nap_core.tcl, the cells, SPICE settings and corners of the sign-off configuration and the settled deck's own parts. A run whose circuit has another stamp ignores the table, says so in one comment line and settles from guessed voltages, and a table without a stamp fails. `make settled-check` runs the supply bench at typical from the table and from the table offset by +15 mV of rail, -30 mV of every other state node and +3% of frequency, and fails when any of its figures differ by more than 0.01% (doc/failures.md). These runs take 40 ps steps, which put code 8 at typical 0.02% below its 20 ps frequency. The ramp and step benches take 80 ps steps, because they compare periods within one run, and the settled period there lies 0.06% below its 40 ps value at typical. The code search starts at the code whose tabulated frequency lies nearest 200 MHz and steps until two neighbouring codes bracket it, then keeps the nearer by measured frequency.
+The frequency benches run with nap_ctrl idle after ready. There only its clock gate switches, so those decks keep that kit cell, drive reg_en and ready from en through kit buffers and put nap_ctrl's other clock pins on clk_ls as 18.4 fF (napring/bench.py). Each run starts from the rail, pass gate, Miller node and driver gate that trim/settled.csv gives for its corner, tap, supply, temperature, code and mismatch sample, and from alternate ring nodes. These regulator state nodes are listed once, in `STATE` in napring/bench.py, which the table's columns, the deck's `.ic` and the settle test follow. Its window of 20 periods must have halves that agree within 0.01%, and between them the rail, the pass gate and the Miller node must move less than 50 uV and the driver gate less than 20 uV. The rail stands still at a turn of the regulator's ringing, but the driver gate, where the OTA integrates the rail's error, moves fastest there. A window that misses this runs on in 100 ns steps, and the bench fails after 600 ns, so a stale table costs time and never a figure. The table carries a stamp of the circuit it was made from, a hash of the netlists that nap_ring includes, layout/nap_core.tcl, the cells, SPICE settings and corners of the sign-off configuration and the settled deck's own parts. A run whose circuit has another stamp ignores the table, says so in one comment line and settles from guessed voltages, and a table without a stamp fails. `make settled-check` runs the supply bench at typical from the table and from the table offset by +15 mV of rail, -30 mV of every other state node and +3% of frequency, and fails when any of its figures differ by more than 0.01% (doc/failures.md). These runs take 40 ps steps, which put code 8 at typical 0.02% below its 20 ps frequency. The ramp and step benches take 80 ps steps, because they compare periods within one run, and the settled period there lies 0.06% below its 40 ps value at typical. The code search starts at the code whose tabulated frequency lies nearest 200 MHz and steps until two neighbouring codes bracket it, then keeps the nearer by measured frequency.
 
 The startup, powerup and current benches run the routed nap_ctrl from enable or power-up. spice/make_nap_ctrl.py writes two views of the same routed netlist: spice/nap_ctrl.spice with every cell as kit transistors, and spice/nap_ctrl_logic.v, the gate-level Verilog of the cells that neither drive an output port nor take clk_ls. napring/cosim.py keeps the other ten cells (the clock gates, the flops and the latch on clk_ls, which also drive gclk, ready and reg_en) as kit transistors and runs the 71 cells of the Verilog in Icarus through ngspice's d_cosim, with the kit's cell models. Bridges switch at half of vdd with an inv_1 delay, and each output into a transistor cell takes the Liberty edge of its driving cell into its real load, at the corner. The cosim bench checks the co-simulated ready time against the all-transistor netlist.
 

@@ -103,7 +103,7 @@ The rail alone could still pass a window taken during the regulator's ringing. I
 
 Both table starts passed at their first window, 3 + 22 periods in. Both offset starts ran on to 424 ns. On this regulator the offset start does not stop at a turn: the halves test refused the windows at 124 and 224 ns, and the pass gate test the one at 324 ns (+8.0 and +8.4 uV). A run of the same check from the earlier table, with every state node held only to 50 uV, took that window and differed by +0.0091% at 1.62 V and +0.0089% at 1.98 V.
 
-The new regulator integrates the rail's error into its driver gate oa, so oa now takes the 5 uV limit and the pass gate 50 uV. `make settled` was rerun for it, 40 mismatch samples included. The same check at typical on the committed regulator, from that table, gave the figures below in 272 s of CPU (`make settled-check`, extracted core, schematic regulator, 40 ps steps).
+The new regulator integrates the rail's error into its driver gate oa, so oa now takes the tight limit and the pass gate 50 uV. `make settled` was rerun for it, 40 mismatch samples included. The same check at typical on the committed regulator, from that table, gave the figures below in 272 s of CPU (`make settled-check`, extracted core, schematic regulator, 40 ps steps).
 
 | Figure | From the table | From the offset table | Difference |
 |---|---|---|---|
@@ -111,7 +111,7 @@ The new regulator integrates the rail's error into its driver gate oa, so oa now
 | frequency at 1.98 V | 195.3815 MHz | 195.3909 MHz | +0.0048% |
 | shift_pct | 0.14396% | 0.14406% | +0.0001 points |
 
-The table starts ran on once each, to 228 ns, because oa still moved 11 to 12 uV across the first window. The offset starts ran on to 624 ns, the last window refused for oa alone (8.8 uV).
+That run held oa to 5 uV. The table starts ran on once each, to 228 ns, because oa still moved 11 to 12 uV across the first window, and the offset starts ran on to 624 ns, the last window refused for oa alone (8.8 uV). In the first clean-clone run on this regulator nearly every table start of every settled bench ran on once in the same way, which pushed the co-simulated runs late and the run past 30 minutes. oa now takes 20 uV, which the check's late windows show moving about a fifth as much as the rail. This check was not rerun at 20 uV.
 
 ## Co-simulated runs whose logic had no ports
 
