@@ -125,7 +125,7 @@ The plan was reviewed before any design work, by reading and hand calculation, a
    * - D1
      - The rail overshot 32 mV at its own start, so clk_ls peaked 7 to 24% over its final frequency, clk's first periods after ready ran 4.6% fast at fast_hot and tap 7, and nap_ctrl was timed at the settled clock, not at that peak.
      - Moderate
-     - The reference reaches the OTA through 25 kOhm and 2 pF, emptied while the regulator is off, so the rail rises with it. With 2 pF and 20 kOhm on the driver gate the rail overshoots its final value by under 0.1 mV at tap 7 and by up to 21 mV at tap 0, which has died away by ready (regulator block deck with the ring's load law, three corners), and the fastest bench's start run at fast_hot, tap 7 and code 0 peaks within 0.1% of its settled clk_ls, which the flow's constraint covers.
+     - The reference reaches the OTA through 25 kOhm and 2 pF, emptied while the regulator is off, so the rail rises with it. With 2 pF and 20 kOhm on the driver gate the rail overshoots its final value by under 0.1 mV at tap 7 and by up to 21 mV at tap 0, which has died away by ready (regulator block deck with the ring's load law, three corners), and the fastest bench's start run at fast_hot, tap 7 and code 0 peaked within 0.1% of its settled clk_ls on the first sizing of this regulator, which the flow's constraint covers. No clk period after ready lies more than 0.75% from the final one at taps 0 and 7 of every corner.
      - startup bench at every corner, taps 0 and 7 (after_ready, startup); fastest bench of ``make review`` (start_peak_mhz)
    * - D2
      - A por_n pulse while clk runs cuts the clk high phase in progress through clkbuf's NAND.

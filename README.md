@@ -50,33 +50,38 @@ Every block is hand-written SPICE on the kit's 1.8 V devices. The core (ring, ba
 
 ## Results
 
-Every figure below comes from one `signoff run signoff/nap_ring.toml` of the circuit and benches as committed here, in a `.ci/run` on a clean clone, copied from its spec/table.md. nap_core is its Magic extraction in every row. The regulator, tapdec and clkbuf are schematics and nap_ctrl is its routed netlist of kit cells, so signoff labels each status "met on the schematic", which we write as "met, extracted core". The last three rows are the project's own rows on nap_ctrl. The logic and flow rows come from Icarus and the stock flow, not from a transistor corner. The corners are typical (tt, 1.8 V, 27 C), slow_cold (ss, res and cap high, 1.62 V, -40 C) and fast_hot (ff, res and cap low, 1.98 V, 85 C).
+Every figure below comes from one `signoff run signoff/nap_ring.toml` of the circuit and benches as committed here, in a `.ci/run` on a clean clone, copied from its spec/table.md. nap_core is its Magic extraction in every row. The regulator, tapdec and clkbuf are schematics and nap_ctrl is its routed netlist of kit cells, so signoff labels each status "met on the schematic", which we write as "met, extracted core". The rows from the power-up one on are the project's own, on nap_ctrl and on the rail through supply ramps, steps and the start. The supply step row misses at slow_cold and stands in signoff/pending with its analysis (doc/failures.md), so that run ends in SIGNOFF OPEN, with every other row met. The logic and flow rows come from Icarus and the stock flow, not from a transistor corner. The corners are typical (tt, 1.8 V, 27 C), slow_cold (ss, res and cap high, 1.62 V, -40 C) and fast_hot (ff, res and cap low, 1.98 V, 85 C).
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| trimmed clock within 2% of 200 MHz at typical | at most 2 | 1.4875 | % | typical | 1.4875 | 1.4875 | met, extracted core |
-| some code within 2% of 200 MHz (extracted core) | at most 2 | 1.4875 | % | typical | 0.035879 | 1.4875 | met, extracted core |
-| duty cycle at the trimmed code (extracted core) | at least 45, at most 55 | 47.821 | % | slow_cold | 47.821 | 49.005 | met, extracted core |
-| drift from -40 to 85 C after trim (extracted core) | at most 2 | 0.63855 | % | typical | 0.27606 | 0.63855 | met, extracted core |
-| drift from -40 to 85 C after trim, stretch | at most 1 | 0.63855 | % | typical | 0.27606 | 0.63855 | met, extracted core (stretch) |
-| frequency shift from 1.62 to 1.98 V | at most 0.5 | 0.30128 | % | slow_cold temp=85 | 0.012428 | 0.30128 | met, extracted core |
-| ring node and output swing, share of their rails | at least 90 | 101.28 | % | slow_cold sample 28 | 101.28 | 101.37 | met, extracted core |
-| code 0 frequency | at least 200 | 204.76 | MHz | slow_cold sample 22 | 204.76 | 213.9 | met, extracted core |
-| code 15 frequency | at most 200 | 120.92 | MHz | slow_cold sample 4 | 115.51 | 120.92 | met, extracted core |
-| enable to output within 1% of its final frequency | at most 2 | 1.6469 | us | slow_cold tap=0 | 0.5886 | 1.6469 | met, extracted core |
-| regulator loop with the ring as its averaged load | at least 50 | 64.142 | deg | slow_cold tap=0 | 64.142 | 79.08 | met, extracted core |
-| supply current with the 100 fF load | at most 400 | 343.31 | uA | typical | 343.31 | 343.31 | met, extracted core |
-| model frequency against the transistors | at most 1 | 0.46578 | % | typical temp=-40 | 0.064601 | 0.46578 | met, extracted core |
-| estimated period jitter from .noise | at most 5 | 2.0281 | ps | fast_hot | 1.8791 | 2.0281 | met, extracted core (stretch) |
+| trimmed clock within 2% of 200 MHz at typical | at most 2 | 1.1706 | % | typical | 1.1706 | 1.1706 | met, extracted core |
+| some code within 2% of 200 MHz (extracted core) | at most 2 | 1.1706 | % | typical | 0.23101 | 1.1706 | met, extracted core |
+| duty cycle at the trimmed code (extracted core) | at least 45, at most 55 | 47.925 | % | slow_cold | 47.925 | 49.303 | met, extracted core |
+| drift from -40 to 85 C after trim (extracted core) | at most 2 | 0.58256 | % | typical | 0.20603 | 0.58256 | met, extracted core |
+| drift from -40 to 85 C after trim, stretch | at most 1 | 0.58256 | % | typical | 0.20603 | 0.58256 | met, extracted core (stretch) |
+| frequency shift from 1.62 to 1.98 V | at most 0.5 | 0.28741 | % | slow_cold temp=85 | 0.042872 | 0.28741 | met, extracted core |
+| ring node and output swing, share of their rails | at least 90 | 101.27 | % | slow_cold sample 38 | 101.27 | 101.32 | met, extracted core |
+| code 0 frequency | at least 200 | 203.28 | MHz | slow_cold sample 5 | 203.28 | 214.04 | met, extracted core |
+| code 15 frequency | at most 200 | 121.3 | MHz | slow_cold sample 9 | 114.92 | 121.3 | met, extracted core |
+| enable to output within 1% of its final frequency | at most 2 | 1.6744 | us | slow_cold tap=0 | 0.57683 | 1.6744 | met, extracted core |
+| regulator loop with the ring as its averaged load | at least 50 | 60.366 | deg | fast_hot tap=0 | 60.366 | 71.97 | met, extracted core |
+| supply current with the 100 fF load | at most 400 | 385.57 | uA | typical | 385.57 | 385.57 | met, extracted core |
+| model frequency against the transistors | at most 1 | 0.6606 | % | typical temp=-40 | 0.40859 | 0.6606 | met, extracted core |
+| estimated period jitter from .noise | at most 5 | 4.2125 | ps | fast_hot | 3.2592 | 4.2125 | met, extracted core (stretch) |
 | drawn core area | no limit | 9366.1 | um2 | the bounding box of nap_core | 9366.1 | 9366.1 | measured (stretch) |
 | self-checking bench failures | at most 0 | 0 |  | typical | 0 | 0 | met |
 | unknown outputs after reset in Icarus | at most 0 | 0 |  | typical | 0 | 0 | met |
 | routing violations of the stock flow | at most 0 | 0 |  | typical | 0 | 0 | met |
-| worst setup slack, slow and fast, 5% derate | at least 0 | 0.4756 | ns | typical | 0.4756 | 0.4756 | met |
-| worst hold slack, slow and fast, 5% derate | at least 0 | 0.1217 | ns | typical | 0.1217 | 0.1217 | met |
-| en tied high through the supply ramp, por_n release to clk within 1% of its final frequency | at most 2 | 0.5505 | us | slow_cold | 0.35514 | 0.5505 | met, extracted core |
-| shortest clk high or low phase through en rising and falling, share of the period | at least 45 | 46.84 | % | slow_cold tap=0 | 46.84 | 49.274 | met, extracted core |
-| shortest clk high or low phase after the por_n release, share of the period | at least 45 | 47.552 | % | slow_cold | 47.552 | 48.849 | met, extracted core |
+| worst setup slack, slow and fast, 5% derate | at least 0 | 0 | ns | typical | 0 | 0 | met |
+| worst hold slack, slow and fast, 5% derate | at least 0 | 0.0815 | ns | typical | 0.0815 | 0.0815 | met |
+| en tied high through the supply ramp, por_n release to clk within 1% of its final frequency | at most 2 | 0.98774 | us | slow_cold | 0.61357 | 0.98774 | met, extracted core |
+| shortest clk high or low phase through en rising and falling, share of the period | at least 45 | 46.925 | % | slow_cold tap=0 | 46.925 | 49.803 | met, extracted core |
+| clk rising edges before the por_n release, from every wake state of the level shifter and clock gate latches | at most 0 | 0 |  | typical | 0 | 0 | met, extracted core |
+| ready of the co-simulated nap_ctrl against the all-transistor one, table tap, code 8 | at most 1 | 0.0050057 | periods | typical | 0.0050057 | 0.0050057 | met, extracted core |
+| shortest clk high or low phase after the por_n release, share of the period | at least 45 | 47.663 | % | slow_cold | 47.663 | 49.082 | met, extracted core |
+| clk period deviation while vdd ramps from 1.62 to 1.98 V and back, 1 us each way | at most 1 | 0.65551 | % | slow_cold | 0.3734 | 0.65551 | met, extracted core |
+| clk period deviation through 100 mV steps of vdd in 10 ns and back | at most 2 | 2.3229 | % | slow_cold | 0.88576 | 2.3229 | missed, extracted core, pending |
+| clk period deviation after ready from the final period | at most 1 | 0.75483 | % | fast_hot tap=7 | 0.0093874 | 0.75483 | met, extracted core |
 
 The trim bench kept code 7 at typical, 1 at slow_cold and 13 at fast_hot. `signoff run signoff/nap_core.toml` passes DRC (the kit's KLayout deck and Magic's full rules), LVS and its own rows on nap_core alone:
 
@@ -91,13 +96,13 @@ Both ends of the range are held by the extracted core. The code 0 figures come f
 
 | End | Figure | Value | From 200 MHz |
 |---|---|---|---|
-| code 0 at slow_cold, 40 samples | mean | 210.23 MHz | +5.1% |
-| | sigma | 2.17 MHz | 1.0% |
-| | lowest sample | 204.76 MHz | +2.4% |
+| code 0 at slow_cold, 40 samples | mean | 209.50 MHz | +4.8% |
+| | sigma | 2.59 MHz | 1.3% |
+| | lowest sample | 203.28 MHz | +1.6% |
 | code 15 at fast_hot | nominal | 191.37 MHz | -4.3% |
 | code 14 at fast_hot | nominal | 196.60 MHz | -1.7% |
 
-The first step is large, 5.3% between codes 0 and 1 at slow_cold and 4.5% at fast_hot (range bench, `make review`). A die whose frequency falls midway between two low codes therefore trims to about 2.6%, over the 2% row. The three corners trim to 0.03 to 1.49%. This is the trim-step case of the design review, and it stays open.
+The first step is large, 5.3% between codes 0 and 1 at slow_cold and 4.5% at fast_hot (range bench, `make review`). A die whose frequency falls midway between two low codes therefore trims to about 2.6%, over the 2% row. The three corners trim to 0.23 to 1.17%. This is the trim-step case of the design review, and it stays open.
 
 ![Tuning curves](doc/plots/tuning.png)
 

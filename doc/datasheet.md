@@ -8,22 +8,25 @@ Every figure below names where it comes from. "Extracted" means the whole circui
 
 | Parameter | Condition | Value | Limit | From |
 |---|---|---|---|---|
-| frequency after trim | three sign-off corners, code from the search at each corner's own temperature (27, -40 and 85 C) | 200.07 to 202.98 MHz (0.04 to 1.49% from 200 MHz) | within 2% | extracted, trim bench |
-| duty cycle at clk | trimmed, 100 fF | 47.8 to 49.0% | 45 to 55% | extracted, trim bench |
-| drift, -40 to 85 C | after trim at 27 C, three corners | 0.28 to 0.64% | 2% (stretch 1%) | extracted, drift bench |
+| frequency after trim | three sign-off corners, code from the search at each corner's own temperature (27, -40 and 85 C) | 0.23 to 1.17% from 200 MHz | within 2% | extracted, trim bench |
+| duty cycle at clk | trimmed, 100 fF | 47.9 to 49.3% | 45 to 55% | extracted, trim bench |
+| drift, -40 to 85 C | after trim at 27 C, three corners | 0.21 to 0.58% | 2% (stretch 1%) | extracted, drift bench |
 | drift, -40 to 85 C, every 5 C | after trim, five processes at their table taps | 0.25 to 0.61% | 2% | model |
-| supply shift, 1.62 to 1.98 V | code 8, -40, 27 and 85 C at each corner | 0.30% or less | 0.5% | extracted, supply bench |
-| start-up, en to clk within 1% | code 8, taps 0 and 7, every corner | 0.59 to 1.65 us | 2 us | extracted, startup bench |
-| start-up, por_n release to clk within 1% | en tied high through a 0.5 us ramp, table tap, code 8 | 0.36 to 0.55 us | 2 us | extracted, powerup bench |
-| shortest clk phase | through en rising and falling, taps 0 and 7 | 46.8% of the period or more | 45% | extracted, startup bench |
-| supply current | typical, trimmed, after ready, 100 fF on clk | 343.3 uA | 400 uA | extracted, current bench |
-| regulator phase margin | ring as its averaged load, taps 0 and 7 | 64.1 to 79.1 deg | 50 deg | extracted, loop bench |
-| code 0 at low supply | ss, 1.62 V, -40 C, 40 mismatch samples | 204.8 MHz lowest, 210.2 MHz mean | above 200 MHz | extracted, mismatch bench |
-| code 15 at low supply | same samples | 120.9 MHz highest | below 200 MHz | extracted, mismatch bench |
+| supply shift, 1.62 to 1.98 V | code 8, -40, 27 and 85 C at each corner | 0.29% or less | 0.5% | extracted, supply bench |
+| clk period through a supply ramp | vdd 1.62 to 1.98 V in 1 us and back, code 8, ready high | 0.37 to 0.66% from settled | 1% | extracted, ramp bench |
+| clk period through a supply step | 100 mV in 10 ns and back 400 ns later, four cases, code 8 | 0.89% (fast_hot), 1.49% (typical), 2.32% (slow_cold) | 2%, missed at slow_cold | extracted, step bench |
+| start-up, en to clk within 1% | code 8, taps 0 and 7, every corner | 0.58 to 1.67 us | 2 us | extracted, startup bench |
+| clk period after ready | code 8, taps 0 and 7, every corner, against the final period | 0.75% or less | 1% | extracted, startup bench |
+| start-up, por_n release to clk within 1% | en tied high through a 0.5 us ramp, table tap, code 8 | 0.61 to 0.99 us | 2 us | extracted, powerup bench |
+| shortest clk phase | through en rising and falling, taps 0 and 7 | 46.9% of the period or more | 45% | extracted, startup bench |
+| supply current | typical, trimmed, after ready, 100 fF on clk | 385.6 uA | 400 uA | extracted, current bench |
+| regulator phase margin | ring as its averaged load, taps 0 and 7 | 60.4 to 72.0 deg | 50 deg | extracted, loop bench |
+| code 0 at low supply | ss, 1.62 V, -40 C, 40 mismatch samples | 203.3 MHz lowest, 209.5 MHz mean | above 200 MHz | extracted, mismatch bench |
+| code 15 at low supply | same samples | 121.3 MHz highest | below 200 MHz | extracted, mismatch bench |
 | swing of ring node and clk | same samples | 101.3% of their rails or more | 90% | extracted, mismatch bench |
 | relative tuning range f(0)/f(15) | table tap, -40 to 85 C | 1.64 to 1.77 | | model |
-| period jitter | three corners | 1.88 to 2.03 ps rms | stretch 5 ps | estimate from .noise |
-| model against transistors | three corners at -40, 27 and 85 C | 0.47% or less | 1% | model and extracted, model bench |
+| period jitter | three corners | 3.26 to 4.21 ps rms | stretch 5 ps | estimate from .noise |
+| model against transistors | three corners at -40, 27 and 85 C | 0.66% or less | 1% | model and extracted, model bench |
 | nap_ctrl timing | clk_ls at 444 MHz, the fastest setting at fast_hot, slow and fast libraries, 5% derate | setup slack 0 ns (slow, a latch borrowing) and 0.38 ns (fast), hold slack 0.08 ns, no routing violation | 0 ns, none | stock flow, `make flow` |
 
 ## Block diagram
@@ -82,7 +85,30 @@ Change tap and code only while por_n or en is low. A tap change while the clock 
 
 With en tied high, nap_ctrl holds the regulator off and clk low until por_n is released. The regulator then starts, and the count runs from the ring's first edge. A system that loads tap and code from its fuses does so before it releases por_n, or keeps en low until they are set.
 
-ready means that clk is within 1% of its final frequency at a trimmed setting (the table's tap and a code near 200 MHz). At settings that trim never selects, the ring can take longer to settle than the count: at fast_hot, tap 7 and code 8 (334 MHz), ready comes 72 ns before clk is within 1%.
+ready means that clk is within 1% of its final frequency. At code 8 and taps 0 and 7 of every corner, no clk period after ready lies more than 0.75% from the final one (fast_hot, tap 7, 334 MHz, startup bench), because the rail rises with its soft start and no longer overshoots at tap 7.
+
+### Regulator
+
+The regulator holds the rail at 1.00 V + 50 mV x tap from the 0.9 V reference. Its pass device (pfet_01v8, 420/0.35 um) mirrors a pfet diode on its gate, 21:1, so the pass gate follows vdd at every frequency and a change of vdd does not reach the pass device's Vsg. An nfet driver referred to vss sets the diode's current. It takes its gate from a symmetrical OTA whose output is also referred to vss (nfet input pair, pfet mirrors into an nfet mirror). The compensation current from the rail enters that nfet mirror, not the driver's gate, and 2 pF with 20 kOhm on the driver's gate damp the loop above its crossover. 10.9 pF of MIM and 40 pF of nfet gate under the MIM units hold the rail through the first nanoseconds of a supply step. At enable the reference reaches the OTA through 25 kOhm and 2 pF that were emptied while the regulator was off, so the rail rises with it. doc/failures.md gives the drives that did not hold the rail.
+
+| Figure | Condition | Value | From |
+|---|---|---|---|
+| rejection from vdd to the rail | ring as its averaged load, taps 0 and 7, three corners | -25 to -36 dB at 1 MHz, -22 to -31 dB at 10 MHz, -38 to -48 dB at 100 MHz, worst -19.4 dB (3.5 MHz, slow_cold, tap 7) | extracted, loop bench |
+| crossover and phase margin | same | 1.27 to 1.93 MHz, 60.4 to 72.0 deg | extracted, loop bench |
+| rail through the supply ramp | code 8, table tap | 1.6 to 2.2 mV from settled, clk period 0.37 to 0.66% | extracted, ramp bench |
+| rail through a 100 mV step | code 8, table tap, four cases | 3.8 to 4.9 mV, clk period 0.76 to 2.32% | extracted, step bench |
+| rail offset sigma | slow_cold, tap 0, 30 regulator samples | 3.6 mV | schematic, a Monte Carlo design deck that is not committed |
+| own current | typical, tap 4, 250 uA load, enabled and disabled | 54.5 uA and 5.0 uA | schematic, benches/blocks/regulator_dc.sp |
+
+The step's worst period at slow_cold comes within 10 ns of the supply's edge, where the level shifter's output stage and clkbuf, which run on vdd, change their delay as well (doc/failures.md).
+
+![Rejection](plots/rejection.png)
+
+Rejection from vdd to the rail with the ring as its averaged load, at taps 0 and 7 and the three corners (extracted core, schematic regulator, loop bench of the `.ci/run` below).
+
+![Supply response](plots/supply_response.png)
+
+Rail and clk period through the supply ramp at the three corners and through the four steps at typical (extracted core, schematic regulator, ramp and step benches of the `.ci/run` below).
 
 ### Trim
 
@@ -149,11 +175,12 @@ The period jitter is an estimate from .noise, because ngspice has no periodic no
 - Trim step: the first code step exceeds the 2% row's room at slow_cold and fast_hot, so a die midway between two low codes trims to about 2.6%. A fifth bit, which changes the pins, would close it.
 - The regulator, tap decoder and clock buffer are not drawn. Their figures rest on schematics with estimated wire loads.
 - nap_ctrl draws 20.4 uA at typical after ready (17.6 to 24.7 uA at the three corners, ctrl_idle bench of `make review`), against the plan's 3 uA, because its synchroniser, the control flops of its half-rate count, its enable latch and its clock gates stay clocked.
-- nap_ctrl is timed for clk_ls up to 444 MHz, which covers every tap and code at fast_hot once the rail has settled. While the rail overshoots at the start, tap 7 and code 0 reach 476.7 MHz at fast_hot (fastest bench), which the timing does not yet cover. An ff die at -40 C runs tap 7 at code 0 at 491.5 MHz (fastest bench), beyond it. The trim table gives ff dies tap 2, where code 0 runs at 318.0 MHz at -40 C.
+- nap_ctrl is timed for clk_ls up to 444 MHz, which covers every tap and code at fast_hot. The fastest bench's start at fast_hot, tap 7 and code 0 peaked 0.06% above its settled 442.3 MHz on the first sizing of the new regulator (commit 3fcb5e9). It was not rerun on the final sizing, whose start at tap 7 overshoots by under 0.1 mV in the regulator's block deck. An ff die at -40 C runs tap 7 at code 0 at 491.5 MHz (fastest bench), beyond the timed clock. The trim table gives ff dies tap 2, where code 0 runs at 318.0 MHz at -40 C.
+- Supply step: a 100 mV step of vdd in 10 ns moves a clk period by 2.32% at slow_cold, over the 2% row. The rail moves under 5 mV, and the level shifter and clkbuf on vdd add the rest. The row stands on the pending list.
 - The jitter figure is an estimate, and its stage part is low (see Jitter).
 - A second ring on the shared regulator (two-ring mode) is not built.
 - Mismatch was run at slow_cold only, 40 fixed-seed samples, on the whole circuit.
 
 ## Source of the figures
 
-The extracted and estimated figures come from `signoff run signoff/nap_ring.toml` in a `.ci/run` on a clean clone of commit 37ea3c9, whose circuits and benches are those of this release (both configurations ended SIGNOFF PASS). The model figures come from `make sweeps` and the model bench. Each frequency figure of the trim, drift, supply and mismatch benches is read over 20 periods whose halves agree within 0.01%, and across which the rail and the regulator's Miller node move less than 50 uV and its pass gate less than 5 uV. The regulator, tapdec and clkbuf are schematics with estimated wire loads, and nap_ctrl is its routed netlist of kit cells without extracted wiring. nap_ctrl has changed since that run: the regulator is held off under por_n, reg_en falls only in a low phase of clk_ls and the ready count runs at half rate. The start-up, power-up and current rows, which run the routed nap_ctrl, are therefore from the earlier nap_ctrl until the next `.ci/run`, and with the regulator now starting at the por_n release the power-up figure will grow. The nap_ctrl timing row comes from `make flow` of this release. nap_ctrl's current and the enable timing at the trimmed settings come from the ctrl_idle and edges benches of `make review`, recorded in doc/nap_ctrl.md. Mismatch was run only at slow_cold, as the specification asks.
+The extracted and estimated figures come from `signoff run signoff/nap_ring.toml` in a `.ci/run` on a clean clone of commit a45a2e2, whose circuits and benches are those of this release. nap_ring ended in SIGNOFF OPEN, with every row met except the supply step at slow_cold, which is on the pending list, and nap_core in SIGNOFF PASS. The model figures come from `make sweeps` and the model bench. The regulator, tapdec and clkbuf are schematics with estimated wire loads, and nap_ctrl is its routed netlist of kit cells without extracted wiring. The nap_ctrl timing row comes from the flow bench of the same run. nap_ctrl's current and the enable timing at the trimmed settings come from the ctrl_idle and edges benches of `make review`, recorded in doc/nap_ctrl.md, before this regulator. Mismatch was run only at slow_cold, as the specification asks. The frequency benches start from trim/settled.csv, rewritten by `make settled` for this regulator, and a run still refuses any window in which a regulator state node moves.

@@ -30,7 +30,7 @@ Node noise slower than f0 moves both crossings that bound a period alike, so the
 
 ## Results
 
-The figures come from `signoff sim` of the jitter bench at the three corners of the specification, and the `.ci/run` named in the README gave the same figures. nap_core is its capacitance-only extraction, and the regulator and tapdec are schematics. The bench takes about 1.5 CPU minutes a corner, most of it in the six or seven 200 ns runs of nap_core.
+The figures come from the jitter bench in the `.ci/run` named in the README, at the three corners of the specification. nap_core is its capacitance-only extraction, and the regulator and tapdec are schematics. The bench takes about 1.5 CPU minutes a corner, most of it in the six or seven 200 ns runs of nap_core.
 
 | Figure | Unit | typical | slow_cold | fast_hot |
 |---|---|---|---|---|
@@ -39,16 +39,16 @@ The figures come from `signoff sim` of the jitter bench at the three corners of 
 | f0 | MHz | 203.25 | 200.65 | 201.32 |
 | ring current from the rail | uA | 225.5 | 201.0 | 225.0 |
 | kvco | MHz/V | 378.7 | 433.5 | 358.2 |
-| rail noise averaged over a period | uV rms | 198.2 | 175.1 | 212.4 |
-| share of the divider's res_high_po in it | % | 7.8 | 9.6 | 6.9 |
+| rail noise averaged over a period | uV rms | 380.7 | 302.3 | 468.7 |
+| share of the divider's res_high_po in it | % | 2.0 | 2.6 | 1.7 |
 | switching point | V | 0.662 | 0.671 | 0.615 |
 | n0 noise from f0 | uV rms | 250.7 | 105.6 | 324.7 |
 | n0 slope, rising and falling | V/ns | 1.39, 2.12 | 1.58, 2.60 | 1.13, 1.72 |
-| rail part | ps rms | 1.82 | 1.88 | 1.88 |
+| rail part | ps rms | 3.49 | 3.25 | 4.14 |
 | stage part | ps rms | 0.48 | 0.17 | 0.77 |
-| period jitter (estimate) | ps rms | 1.88 | 1.89 | 2.03 |
+| period jitter (estimate) | ps rms | 3.52 | 3.26 | 4.21 |
 
-The estimate meets the 5 ps stretch row at every corner. The rail part dominates everywhere. At typical about three quarters of its power lies between 1 and 30 MHz, around and above the loop's crossover, where the decoupling and the Miller network shape the rail. Under the same weighting, the OTA's input pair gives 40% of the rail noise, its tail and mirror 14% each, the Miller zero resistor 14%, the divider 8%, the bias diode 6% and the bench's 10 kOhm reference resistor 4%.
+The estimate meets the 5 ps stretch row at every corner, with less room than the first regulator left (1.88 to 2.03 ps). The rail part dominates everywhere. Its noise lies mostly between 1 and 10 MHz, above the loop's crossover, where the regulator's nfet mirror puts its noise current on the driver gate and the loop no longer suppresses it. In a .noise of the regulator at typical (design deck, not committed, 1 kHz to 1 GHz without the period weighting), the nfet mirror gives 45% of the rail noise power (x8 30%, x7 16%), the bias diode 8%, the nfet driver 8%, the input pair 10% and the damping resistor on the driver gate 3%. doc/failures.md gives the sizing that brought fast_hot from 5.2 ps back under the limit.
 
 ## Limits of the estimate
 
