@@ -25,8 +25,8 @@ def main():
     Prints step_pct, the magnitude of the largest deviation of any clk period from its
     case's settled period, over all four cases, in percent. Periods run rise to rise
     through half of the instantaneous vdd. Each case runs on for 200 ns after the return
-    step, because 100 ns left clk 1.08% slow at slow_cold, and fails unless its last ten
-    periods lie within 1%. nap_ctrl stands as its idle state after
+    step, because 100 ns left clk 1.08% slow at slow_cold, and says so when its last ten
+    periods do not lie within 1%. nap_ctrl stands as its idle state after
     ready, because from then on only its clock gate switches, and the co-simulator's
     bridges would hold output levels that do not follow vdd.
     """

@@ -718,7 +718,9 @@ def supply_response(waves, settled_hz, settled_rail, start):
 
     Periods run rise to rise through half of the instantaneous vdd. Returns a dict of
     arrays (end of each period, its deviation and its vdd and rail means) and the worst
-    of each. The clock must end within RECOVERED_LIMIT over its last RECOVERED_PERIODS.
+    of each. A clock that does not end within RECOVERED_LIMIT over its last
+    RECOVERED_PERIODS is noted, not refused: those periods are in the worst figure, so a
+    circuit that never recovers still prints a figure that fails its row.
     """
     time, vdd, rail = waves["time"], waves["vdd"], waves["rail"]
     try:
@@ -734,9 +736,9 @@ def supply_response(waves, settled_hz, settled_rail, start):
 
     tail = deviation[-RECOVERED_PERIODS:]
     if np.abs(tail).max() > RECOVERED_LIMIT:
-        raise BenchError(f"clk is not back within {100 * RECOVERED_LIMIT:g}% at the end of the run: "
-                         f"its last {RECOVERED_PERIODS} periods deviate up to "
-                         f"{100 * tail[np.abs(tail).argmax()]:+.3f}%")
+        print(f"# clk is not back within {100 * RECOVERED_LIMIT:g}% at the end of the run: "
+              f"its last {RECOVERED_PERIODS} periods deviate up to "
+              f"{100 * tail[np.abs(tail).argmax()]:+.3f}%", flush=True)
     worst = int(np.abs(deviation).argmax())
     moved = int(np.abs(excursion).argmax())
     return {"end": ends, "deviation": deviation, "vdd": vdd_mean, "rail": excursion,

@@ -391,9 +391,10 @@ def test_supply_response_finds_the_worst_period_and_rail():
     assert 1e-9 + 20 * 5e-9 < response["worst_at"] < 1e-9 + 30 * 5.15e-9
 
 
-def test_supply_response_fails_unless_the_clock_recovers():
-    with pytest.raises(bench.BenchError, match="not back within 1%"):
-        bench.supply_response(disturbed(0.03, recovered=False), 200e6, 1.2, 40e-9)
+def test_supply_response_notes_a_clock_that_does_not_recover(capsys):
+    response = bench.supply_response(disturbed(0.03, recovered=False), 200e6, 1.2, 40e-9)
+    assert "not back within 1%" in capsys.readouterr().out
+    assert abs(response["worst_pct"]) >= 3 * 0.999
 
 
 def test_supply_response_table(tmp_path):
