@@ -50,7 +50,7 @@ Every block is hand-written SPICE on the kit's 1.8 V devices. The core (ring, ba
 
 ## Results
 
-Every figure below comes from one `signoff run signoff/nap_ring.toml` of the circuit and benches as committed here, in a `.ci/run` on a clean clone, copied from its spec/table.md. nap_core is its Magic extraction in every row. The regulator, tapdec and clkbuf are schematics and nap_ctrl is its routed netlist of kit cells, so signoff labels each status "met on the schematic", which we write as "met, extracted core". The rows from the power-up one on are the project's own, on nap_ctrl and on the rail through supply ramps, steps and the start. The supply step row misses at slow_cold and stands in signoff/pending with its analysis (doc/failures.md), so that run ends in SIGNOFF OPEN, with every other row met. The logic and flow rows come from Icarus and the stock flow, not from a transistor corner. The corners are typical (tt, 1.8 V, 27 C), slow_cold (ss, res and cap high, 1.62 V, -40 C) and fast_hot (ff, res and cap low, 1.98 V, 85 C).
+Every figure below comes from one `signoff run signoff/nap_ring.toml` of the circuit and benches as committed here, in a `.ci/run` on a clean clone, copied from its spec/table.md. nap_core is its Magic extraction in every row. The regulator, tapdec and clkbuf are schematics and nap_ctrl is its routed netlist of kit cells, so signoff labels each status "met on the schematic", which we write as "met, extracted core". The rows from the power-up one on are the project's own, on nap_ctrl and on the rail through supply ramps, steps and the start. The supply step row misses at slow_cold and stands in signoff/pending with its analysis (doc/failures.md), so the run's spec group ended OPEN with every other row met. Its faults group failed, for the reason given under the CI time below, and the run ended in SIGNOFF FAIL. The benches changed after that run only in how a ramp or step run that never recovers is reported, which leaves every figure of the table as it was. The logic and flow rows come from Icarus and the stock flow, not from a transistor corner. The corners are typical (tt, 1.8 V, 27 C), slow_cold (ss, res and cap high, 1.62 V, -40 C) and fast_hot (ff, res and cap low, 1.98 V, 85 C).
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
@@ -108,7 +108,16 @@ The first step is large, 5.3% between codes 0 and 1 at slow_cold and 4.5% at fas
 
 The tuning curves above are from the extracted core with the other blocks as schematics, drawn by doc/plots/tuning.py from the tuning bench at each corner's table tap, before nap_ctrl's clock gate took the place of the NAND in clkbuf. The trim bench's frequency at each kept code has moved by under 0.01% since. The slow_cold and fast_hot curves come from one `make plots`. The typical curve comes from a later `signoff sim signoff/nap_ring.toml tuning --corner typical` after the table moved typical to tap 4, because the taps of the other two corners did not change.
 
-One settled 200 ns transient of the whole circuit takes 75 CPU seconds per simulated microsecond at typical with the extracted core and nap_ctrl idle (the cpu bench, run by `make review`, before nap_ctrl was put in). The routed nap_ctrl adds 932 transistors (770 in the run below), so the runs that carry it are far dearer. In the `.ci/run` that made the table (a clean clone of commit 37ea3c9, whose circuits and benches are those committed here), one start-up run took 6.4 to 16.8 minutes with 8 runs sharing 8 cores, the rows of nap_ring took 1980 s of wall time and its three planted faults another 713 s. The whole `.ci/run` took 45.9 minutes, over the 30 minutes that CI aims at.
+One settled 200 ns transient of the whole circuit takes 75 CPU seconds per simulated microsecond at typical with the extracted core and nap_ctrl idle (the cpu bench, run by `make review`, before nap_ctrl was put in). The `.ci/run` that made the table above (a clean clone of commit a45a2e2 on this 8-core machine, timed by GNU time) took 41.6 minutes of wall time and 258.8 CPU-minutes (15428 s user and 101 s system), over the 30 minutes and 200 CPU-minutes that CI must fit. signoff starts the runs in the order of their rows, so the co-simulated runs began only after 16 minutes, behind the frequency benches. The four planted faults took another 644 s at the end. In that run the fault regulator_damping_to_vdd was not caught, because the ramp bench refused the faulty runs instead of printing their figure. The bench now prints it, and that fault was rerun alone (see below). The dearest benches, by the wall time of their runs summed:
+
+| Bench | Runs | Summed wall time (s) | Longest run (s) |
+|---|---|---|---|
+| mismatch | 40 | 2467 | 85 |
+| startup | 6 | 2074 | 511 |
+| powerup | 3 | 1910 | 677 |
+| step | 3 | 1241 | 490 |
+| ramp | 3 | 1221 | 412 |
+
 
 ## Drawn core
 

@@ -183,4 +183,4 @@ The period jitter is an estimate from .noise, because ngspice has no periodic no
 
 ## Source of the figures
 
-The extracted and estimated figures come from `signoff run signoff/nap_ring.toml` in a `.ci/run` on a clean clone of commit a45a2e2, whose circuits and benches are those of this release. nap_ring ended in SIGNOFF OPEN, with every row met except the supply step at slow_cold, which is on the pending list, and nap_core in SIGNOFF PASS. The model figures come from `make sweeps` and the model bench. The regulator, tapdec and clkbuf are schematics with estimated wire loads, and nap_ctrl is its routed netlist of kit cells without extracted wiring. The nap_ctrl timing row comes from the flow bench of the same run. nap_ctrl's current and the enable timing at the trimmed settings come from the ctrl_idle and edges benches of `make review`, recorded in doc/nap_ctrl.md, before this regulator. Mismatch was run only at slow_cold, as the specification asks. The frequency benches start from trim/settled.csv, rewritten by `make settled` for this regulator, and a run still refuses any window in which a regulator state node moves.
+The extracted and estimated figures come from `signoff run signoff/nap_ring.toml` in a `.ci/run` on a clean clone of commit a45a2e2, whose circuits and benches are those of this release. Its rows were all met except the supply step at slow_cold, which is on the pending list. One planted fault went uncaught there, because the ramp bench refused the faulty runs, so nap_ring ended in SIGNOFF FAIL (the README gives the repair). nap_core ended in SIGNOFF PASS. The model figures come from `make sweeps` and the model bench. The regulator, tapdec and clkbuf are schematics with estimated wire loads, and nap_ctrl is its routed netlist of kit cells without extracted wiring. The nap_ctrl timing row comes from the flow bench of the same run. nap_ctrl's current and the enable timing at the trimmed settings come from the ctrl_idle and edges benches of `make review`, recorded in doc/nap_ctrl.md, before this regulator. Mismatch was run only at slow_cold, as the specification asks. The frequency benches start from trim/settled.csv, rewritten by `make settled` for this regulator, and a run still refuses any window in which a regulator state node moves.
