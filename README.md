@@ -108,7 +108,7 @@ The first step is large, 5.3% between codes 0 and 1 at slow_cold and 4.5% at fas
 
 The tuning curves above are from the extracted core with the other blocks as schematics, drawn by doc/plots/tuning.py from the tuning bench at each corner's table tap, before nap_ctrl's clock gate took the place of the NAND in clkbuf. The trim bench's frequency at each kept code has moved by under 0.01% since. The slow_cold and fast_hot curves come from one `make plots`. The typical curve comes from a later `signoff sim signoff/nap_ring.toml tuning --corner typical` after the table moved typical to tap 4, because the taps of the other two corners did not change.
 
-One settled 200 ns transient of the whole circuit takes 75 CPU seconds per simulated microsecond at typical with the extracted core and nap_ctrl idle (the cpu bench, run by `make review`, before nap_ctrl was put in). The `.ci/run` that made the table above (a clean clone of commit a45a2e2 on this 8-core machine, timed by GNU time) took 41.6 minutes of wall time and 258.8 CPU-minutes (15428 s user and 101 s system), over the 30 minutes and 200 CPU-minutes that CI must fit. signoff starts the runs in the order of their rows, so the co-simulated runs began only after 16 minutes, behind the frequency benches. The four planted faults took another 644 s at the end. In that run the fault regulator_damping_to_vdd was not caught, because the ramp bench refused the faulty runs instead of printing their figure. The bench now prints it, and that fault was rerun alone (see below). The dearest benches, by the wall time of their runs summed:
+One settled 200 ns transient of the whole circuit takes 75 CPU seconds per simulated microsecond at typical with the extracted core and nap_ctrl idle (the cpu bench, run by `make review`, before nap_ctrl was put in). The `.ci/run` that made the table above (a clean clone of commit a45a2e2 on this 8-core machine, timed by GNU time) took 41.6 minutes of wall time and 258.8 CPU-minutes (15428 s user and 101 s system), over the 30 minutes and 200 CPU-minutes that CI must fit. signoff starts the runs in the order of their rows, so the co-simulated runs began only after 16 minutes, behind the frequency benches. The four planted faults took another 644 s at the end. In that run the fault regulator_damping_to_vdd was not caught, because the ramp bench refused the faulty runs instead of printing their figure. The bench now prints it. In a `signoff run signoff/nap_ring.toml --only faults` on a clean clone of commit 39b9e1a, the patched ramp runs printed 4.39% (fast_hot), 5.29% (typical) and 6.46% (slow_cold) against the clean run's 0.37 to 0.66%, so the row fails with the fault. That rerun was still running its clean baseline when this was written, so its verdict is not recorded here. The dearest benches, by the wall time of their runs summed:
 
 | Bench | Runs | Summed wall time (s) | Longest run (s) |
 |---|---|---|---|
