@@ -253,7 +253,7 @@ SAVE = ("clk",) + STATE_NODES
 # Ratios of two runs at one step (drift, supply shift) lose most of that offset.
 STEP_PS = 40
 LEAD_PERIODS = 3          # run before the window from a table start
-WINDOW_PERIODS = 22       # planned after the lead, two more than measured
+WINDOW_PERIODS = 22       # planned after the run-in, two more than measured
 EARLIEST_PERIODS = 2      # the window may not start before this
 HALVES_LIMIT = 1e-4       # first and last ten periods of the window, relative
 EXTEND_NS = 100           # more after an unsettled window, in the same transient

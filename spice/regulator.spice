@@ -8,16 +8,16 @@ xb1 ibias ibias bfoot vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.5
 xb2 bfoot vdd vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ copy of the tail's enable switch
 
 * ENABLE
-xei en_b reg_en vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, drives four gates
+xei en_b reg_en vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, drives three gates
 xep en_b reg_en vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ twice the nfet
 
 * SOFT START
 * The reference reaches the amplifier through 25 kOhm and 2 pF, emptied while
 * disabled, so the rail rises with it and the loop never slews.
-xrs vref vs vss sky130_fd_pr__res_high_po_0p35 l=24.2 $ 25 kOhm, 50 ns with css, kT/C of 45 uV at the rail
+xrs vref vs vss sky130_fd_pr__res_high_po_0p35 l=24.2 $ 25 kOhm, 50 ns with xcs1 and xcs2, kT/C of 45 uV at the rail
 xcs1 vs vss sky130_fd_pr__cap_mim_m3_1 w=22.3 l=22.3 $ 1.0 pF
 xcs2 vs vss sky130_fd_pr__cap_mim_m3_1 w=22.3 l=22.3 $ 1.0 pF
-xsd vs en_b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ empties css in under 20 ns
+xsd vs en_b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ empties xcs1 and xcs2 in under 20 ns
 
 * ERROR AMPLIFIER AND DIVIDER
 xota vdd vss vs fb oa ibias reg_en nm otasym
@@ -27,7 +27,7 @@ xdiv rail fb vss t1 t2 t3 t4 t5 t6 t7 divider
 * The pass gate sits on a pfet diode to vdd, so it follows vdd at every
 * frequency. An nfet driver referred to vss sets the diode current, and the
 * pass device mirrors it 21:1.
-xdrv pg oa vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 15 uA at 250 uA of rail current, Vgs near 0.8 V
+xdrv pg oa vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ about 11 uA at 250 uA of rail current with the 1 uA floor, Vgs near 0.8 V
 xmin pg ibias mfoot vss sky130_fd_pr__nfet_01v8 w=0.8 l=2 ad=0.232 as=0.232 pd=2.18 ps=2.18 $ 1 uA floor, keeps the diode out of cut-off at light load
 xmen mfoot reg_en vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ enable
 xdia pg pg vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=0.35 nf=4 ad=2.9 as=3.4 pd=25.16 ps=29.72 $ one twenty-first of the pass device, same fingers
