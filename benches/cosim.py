@@ -30,7 +30,7 @@ def main():
     tap = bench.read_tap(corner.process)
     half = corner.vdd / 2
     save = startup.SAVE if args.whole else SAVE
-    deck = bench.deck(corner, tap, code=8, save=save, stop_ns=LIMIT_NS, step_ps=50,
+    deck = bench.deck(corner, tap, code=8, save=save, stop_ns=LIMIT_NS, step_ps=cosim.STEP_PS,
                       enable_ns=startup.ENABLE_NS, title="nap_ring start-up from enable, at the table tap")
     if args.whole:
         steps = cosim.until_ready(half, startup.RUN_PERIODS) + cosim.then_disable(half, corner.vdd)

@@ -28,7 +28,7 @@ def main():
     # from enable at the trimmed code
     half = corner.vdd / 2
     deck = bench.deck(corner, tap, code=found.code, save=("clk", "por_n", "ready"), stop_ns=LIMIT_NS,
-                      step_ps=50, enable_ns=ENABLE_NS, title="nap_ring current bench")
+                      step_ps=cosim.STEP_PS, enable_ns=ENABLE_NS, title="nap_ring current bench")
     steps = cosim.until_ready(half, then_ns=AFTER_READY_NS + WINDOW_NS)
     waves, _ = cosim.simulate(corner, deck, "current", steps)
     time, clk, ready = waves["time"], waves["v(clk)"], waves["v(ready)"]

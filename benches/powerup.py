@@ -26,12 +26,13 @@ LONG_SAVE = SAVE + ("xr.clk_ls",)
 
 # POR_N PULSE WHILE CLK RUNS
 # The first run then pulls por_n low inside a clk high phase, placed from that run's own clk
-# edges, and runs on until ready is back and a few periods after it.
+# edges, and runs on a few periods after por_n returns. ready's return after a whole count
+# is the logic bench's case of por_n while running, and waiting for it here cost a quarter
+# of this bench's CPU.
 PULSE_NS = 3
 # Early in the phase, because the cut phase is the pulse's start plus por_n's delay to clk.
 PULSE_AT = 0.1          # share of the measured clk high phase before the pulse starts
 AFTER_PERIODS = 5
-RESTART_EDGES = 82      # a clean start sets ready at clk_ls edge 82
 FIGURES_END = "ctl_figures"  # until_ready's last time point, up to which the earlier figures are taken
 
 # A latch node at 0.3 V while vdd is still 0 sets the side that the latch takes as vdd rises.
@@ -106,7 +107,7 @@ def pulse_source(deck):
 
 def pulse_steps(half, supply):
     """Control lines that pull por_n low for PULSE_NS inside the next whole clk high phase,
-    then run until ready is back and AFTER_PERIODS clk periods on.
+    then run AFTER_PERIODS clk periods on from its return.
 
     The driver inverts, so raising the series source pulls por_n low.
     """
@@ -122,19 +123,18 @@ def pulse_steps(half, supply):
             + [f"alter vpor_pulse dc = {supply:.4g}", f"let ctl_back = {last} + {PULSE_NS}n"]
             + until("time > $&ctl_back")
             + ["alter vpor_pulse dc = 0"]
-            + until(f"v(ready) > {half:.4g}")
             + [f"let ctl_end = {last} + {AFTER_PERIODS} * ctl_period"]
             + until("time > $&ctl_end"))
 
 
 def por_pulse(time, clk, por_n, ready, clk_ls, half, period):
     """Checks of the por_n pulse while clk runs; returns the shortest clk phase from the
-    pulse to the end in percent of period, the clk_ls edges from por_n's return to ready
+    pulse to the end in percent of period, the clk_ls edges from por_n's return to the end
     and the delay from por_n falling to clk falling.
 
     The pulse must start in a clk high phase. clk must fall before por_n returns and stay
-    low until ready rises again, ready must fall while por_n is low and rise once more,
-    after RESTART_EDGES or more clk_ls edges.
+    low to the end, ready must fall while por_n is low and stay low, and clk_ls must run on
+    after por_n returns.
     """
     low = measure.crossings(time, por_n, half, "fall")
     back = measure.crossings(time, por_n, half, "rise")
@@ -154,26 +154,19 @@ def por_pulse(time, clk, por_n, ready, clk_ls, half, period):
     if not cut.size or cut[0] > back:
         raise bench.BenchError("clk did not fall while por_n was low")
 
-    # ready drops, and clk waits for it
+    # ready drops and clk stays low, while the ring runs on
     ready_falls = measure.crossings(time, ready, half, "fall")
     ready_rises = measure.crossings(time, ready, half, "rise")
     if not np.any((ready_falls > low) & (ready_falls < back)):
         raise bench.BenchError("ready did not fall while por_n was low")
-    again = ready_rises[ready_rises > low]
-    if again.size != 1:
-        raise bench.BenchError(f"ready rose {again.size} times after the pulse, not once")
-    again = again[0]
-    if np.any((rises > low) & (rises < again)):
-        raise bench.BenchError("clk rose after the pulse before ready was back")
-    if np.any((ready_falls > back) & (ready_falls < again)):
-        raise bench.BenchError("ready fell again after por_n returned")
-
-    # the count runs in full
+    if np.any(ready_rises > low) or ready[-1] > half:
+        raise bench.BenchError("ready rose again after the pulse, before a whole count")
+    if np.any(rises > low) or clk[-1] > half:
+        raise bench.BenchError("clk rose again after the pulse, with ready low")
     ls_rises = measure.crossings(time, clk_ls, half, "rise")
-    edges = int(np.sum((ls_rises > back) & (ls_rises < again)))
-    if edges < RESTART_EDGES:
-        raise bench.BenchError(f"ready came back {edges} clk_ls edges after por_n, "
-                               f"under the count's {RESTART_EDGES}")
+    edges = int(np.sum(ls_rises > back))
+    if edges < AFTER_PERIODS - 1:
+        raise bench.BenchError(f"clk_ls rose {edges} times after por_n returned")
 
     start = max(int(np.searchsorted(time, before[-1])) - 1, 0)
     shortest = measure.shortest_phase(time[start:], clk[start:], half)
@@ -213,7 +206,7 @@ def main():
         gate_low = GATE_SHUT if gate_high == GATE_OPEN else GATE_OPEN
         ic = {shifter + shifter_high: WAKE_V, shifter + shifter_low: 0.0,
               gate + gate_high: WAKE_V, gate + gate_low: 0.0}
-        step_ps = 50 if first else SHORT_STEP_PS
+        step_ps = cosim.STEP_PS if first else SHORT_STEP_PS
         deck = bench.deck(corner, tap, code=8, save=LONG_SAVE if first else SAVE, step_ps=step_ps,
                           stop_ns=LIMIT_NS if first else SHORT_NS, ramp_ns=RAMP_NS, trim_ns=TRIM_NS,
                           por_ns=POR_NS, ic=ic, title=f"nap_ring power-up with en tied high, {name}")
@@ -268,7 +261,7 @@ def main():
         cut_pct, edges, delay = por_pulse(whole["time"], whole["v(clk)"], whole["v(por_n)"], whole["v(ready)"],
                                           whole["v(xr.clk_ls)"], half, 1 / final)
         print(f"# por_n pulse of {PULSE_NS} ns in a clk high phase: clk fell {delay * 1e9:.3f} ns after por_n, "
-              f"shortest clk phase {cut_pct:.2f}% of the period, ready back {edges} clk_ls edges after por_n",
+              f"shortest clk phase {cut_pct:.2f}% of the period, clk low and clk_ls on for {edges} edges after por_n",
               flush=True)
 
     bench.figure("clk_before_por", max(counts.values()))

@@ -38,7 +38,7 @@ def main():
     if tap != int(tap):
         raise bench.BenchError(f"tap {tap:g} is not a whole number")
     tap = int(tap)
-    deck = bench.deck(corner, tap, code=8, save=SAVE, stop_ns=LIMIT_NS, step_ps=50, enable_ns=ENABLE_NS,
+    deck = bench.deck(corner, tap, code=8, save=SAVE, stop_ns=LIMIT_NS, step_ps=cosim.STEP_PS, enable_ns=ENABLE_NS,
                       title="nap_ring start-up from enable, and stop")
     half = corner.vdd / 2
     steps = cosim.until_ready(half, RUN_PERIODS) + cosim.then_disable(half, corner.vdd)

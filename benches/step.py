@@ -10,7 +10,9 @@ STEP_V = 0.1
 EDGE_NS = 10
 HELD_NS = 400      # from the first step to the return step
 LEAD_NS = 20       # settled clock ahead of the step
-RUN_ON_NS = 200    # after the return step
+# The worst period of every case ended within 50 ns of a step, and from 120 ns after the
+# return step none was over 0.49%, at each corner of the clean-clone run of a45a2e2.
+RUN_ON_NS = 120    # after the return step
 # twice the settled runs' step, because the figures are ratios within one run
 STEP_PS = 80
 CASES = (("up from 1.62 V", 1.62, STEP_V), ("down from 1.98 V", 1.98, -STEP_V),
@@ -24,9 +26,8 @@ def main():
 
     Prints step_pct, the magnitude of the largest deviation of any clk period from its
     case's settled period, over all four cases, in percent. Periods run rise to rise
-    through half of the instantaneous vdd. Each case runs on for 200 ns after the return
-    step, because 100 ns left clk 1.08% slow at slow_cold, and says so when its last ten
-    periods do not lie within 1%. nap_ctrl stands as its idle state after
+    through half of the instantaneous vdd. Each case runs on for 120 ns after the return
+    step and says so when its last ten periods do not lie within 1%. nap_ctrl stands as its idle state after
     ready, because from then on only its clock gate switches, and the co-simulator's
     bridges would hold output levels that do not follow vdd.
     """

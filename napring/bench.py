@@ -36,10 +36,10 @@ RAIL_STEP = 0.05
 # and name a node by its last part.
 StateNode = namedtuple("StateNode", "node guess limit")
 STATE = (
-    StateNode("xr.rail", lambda rail, supply: rail, 50e-6),
-    StateNode("xr.xreg.pg", lambda rail, supply: supply - 1.0, 50e-6),
-    StateNode("xr.xreg.mil", lambda rail, supply: rail, 50e-6),
-    StateNode("xr.xreg.oa", lambda rail, supply: 0.8, 20e-6),   # see still_reasons
+    StateNode("xr.rail", lambda rail, supply: rail, 25e-6),
+    StateNode("xr.xreg.pg", lambda rail, supply: supply - 1.0, 25e-6),
+    StateNode("xr.xreg.mil", lambda rail, supply: rail, 25e-6),
+    StateNode("xr.xreg.oa", lambda rail, supply: 0.8, 10e-6),   # see still_reasons
 )
 STATE_NODES = tuple(entry.node for entry in STATE)
 STATE_NAMES = tuple(node.rsplit(".", 1)[-1] for node in STATE_NODES)
@@ -200,9 +200,9 @@ def deck(corner, tap, code=8, vdd=None, stop_ns=200, step_ps=20, save=("clk",),
     lines = [f"* {title}",
              f".include {corner.header}",
              f".include {corner.netlist}",
-             "* KLU runs the start-up with nap_ctrl about 1.2 times faster than the default solver"
-             if not idle else "",
-             ".option klu" if not idle else "",
+             "* KLU runs the start-up with nap_ctrl about 1.2 times faster than the default solver,"
+             "\n* and a settled deck 1.1 times",
+             ".option klu",
              top_subckt(idle=idle),
              "",
              "* SUPPLY AND REFERENCES",
@@ -252,15 +252,19 @@ SAVE = ("clk",) + STATE_NODES
 # 40 ps puts code 8 at typical 0.02% below its 20 ps frequency and costs 36% less CPU.
 # Ratios of two runs at one step (drift, supply shift) lose most of that offset.
 STEP_PS = 40
+# Ten periods with each state node's limit half what twenty periods had bound the same rate
+# of move, at about 40% less CPU. The halves keep their 0.01%: means of five periods scatter
+# by up to 0.009%, and the rail's 25 uV already bounds the frequency's move to 0.005%.
 LEAD_PERIODS = 3          # run before the window from a table start
-WINDOW_PERIODS = 22       # planned after the run-in, two more than measured
+PERIODS = 10              # measured
+WINDOW_PERIODS = 12       # planned after the run-in, two more than measured
 EARLIEST_PERIODS = 2      # the window may not start before this
-HALVES_LIMIT = 1e-4       # first and last ten periods of the window, relative
-EXTEND_NS = 100           # more after an unsettled window, in the same transient
-EXTENSIONS = 6
+HALVES_LIMIT = 1e-4       # first and last five periods of the window, relative
+EXTEND_NS = 25            # more after an unsettled window, in the same transient
+EXTENSIONS = 24
 KEPT_LEAD_NS = 100        # from an earlier run at another code
 SAMPLE_LEAD_NS = 150      # a mismatch sample from the nominal state, for its regulator offset
-GUESS_LEAD_NS = 300       # from guessed voltages
+GUESS_LEAD_NS = 200       # from guessed voltages, and the window test runs on the slower starts
 GUESS_HZ = 150e6          # plans the first window when nothing better is known
 
 
@@ -334,9 +338,11 @@ def circuit_stamp():
     reference = Corner(name="stamp", process="tt", vdd=1.8, temp=27, vref=0.9, ibias=5e-6,
                        header=Path("header.spice"), netlist=Path("netlist.spice"), workdir=Path("."), seed="")
     parts = [(path.name, circuit_text(path.read_text())) for path in included_netlists(TOP)]
+    # the solver is left out, because KLU and the default solver agree to their round-off
+    solved = [line for line in circuit_text(deck(reference, tap=0)).splitlines() if line.lower() != ".option klu"]
     parts += [(str(CORE_SCRIPT.relative_to(ROOT)), CORE_SCRIPT.read_text()),
               ("setup", json.dumps(setup, sort_keys=True)),
-              ("deck", circuit_text(deck(reference, tap=0)))]
+              ("deck", "\n".join(solved))]
     digest = hashlib.sha256()
     for name, text in parts:
         digest.update(f"{name}\n{len(text)}\n{text}\n".encode())
@@ -502,9 +508,10 @@ def still_reasons(moves, scale=1.0):
     while the OTA integrates its error into the driver gate oa. With the first regulator
     its pass gate, then the integrating node, moved about 3.5 mV/us per mV of rail error
     (typical, 1.62 V), so 5 uV over half a window bounded that error to about 30 uV, or
-    0.006% of frequency. oa takes 20 uV: in the settled check at typical it moved about a
-    fifth as much as the rail in the offset start's late windows, and at 5 uV nearly every
-    table start ran on once for 6 to 13 uV of oa. The same window tells this at no extra CPU.
+    0.006% of frequency. oa took 20 uV over halves of ten periods, now 10 uV over five: in
+    the settled check at typical it moved about a fifth as much as the rail in the offset
+    start's late windows, and at a quarter of that limit nearly every table start ran on once.
+    The same window tells this at no extra CPU.
     """
     limits = {name: entry.limit * scale for name, entry in zip(STATE_NAMES, STATE)}
     return [f"{name} moves {1e3 * move:+.4f} mV across it" for name, move in moves.items()
@@ -519,7 +526,7 @@ class Trimmer:
     guessed voltages. A window that is not settled runs on in the same transient.
     """
 
-    def __init__(self, session, deck_path, corner, tap, table=None, code=8, periods=20,
+    def __init__(self, session, deck_path, corner, tap, table=None, code=8, periods=PERIODS,
                  step_ps=STEP_PS):
         self.session = session
         self.corner = corner

@@ -353,10 +353,13 @@ def unknown_after(output, node, release):
 
 
 # CO-SIMULATED RUNS
+# The start-up runs' largest step. At 80 ps the start-up bench took 25% less CPU at typical
+# and tap 7, but its after-ready figure moved from 0.225% to 0.340% with the step's scatter.
+STEP_PS = 50
 
 _compiled = set()  # run folders whose vvp file this process built
 
-def simulate(corner, deck, name, steps=("run",), step_ps=50, cosim=True, releases=1):
+def simulate(corner, deck, name, steps=("run",), step_ps=STEP_PS, cosim=True, releases=1):
     """Runs a deck of bench.deck() in its own ngspice process, with nap_ctrl co-simulated
     unless cosim is false.
 

@@ -215,6 +215,16 @@ def test_stamp_ignores_comments(tmp_path, monkeypatch):
                     .replace("* PULL-UP", "* DIVIDER")) == reference
 
 
+def test_stamp_ignores_the_solver_but_not_other_options(monkeypatch):
+    reference = bench.circuit_stamp()
+    original = bench.deck
+    monkeypatch.setattr(bench, "deck", lambda *args, **kwargs: original(*args, **kwargs).replace(".option klu\n", ""))
+    assert bench.circuit_stamp() == reference
+    monkeypatch.setattr(bench, "deck", lambda *args, **kwargs: original(*args, **kwargs)
+                        .replace(".option klu\n", ".option klu\n.option reltol=1e-3\n"))
+    assert bench.circuit_stamp() != reference
+
+
 def test_stamp_follows_the_core_script(monkeypatch):
     reference = bench.circuit_stamp()
     monkeypatch.setattr(bench, "CORE_SCRIPT", CASES / "stamp" / "block.spice")
@@ -299,7 +309,8 @@ class LoopSession(RingSession):
                              "xr.xreg.oa": self.params["oa0"] + self.swing * np.sin(angle)})
 
 
-def window_at(session, tmp_path, stop_ns=224):
+def window_at(session, tmp_path, stop_ns=199):
+    """The window of ten periods before stop_ns, whose middle is the LoopSession's turn."""
     trimmer = trimmer_on(session, bench.SettledTable(), tmp_path)
     trimmer.set(supply=1.8, rail0=1.2, pg0=1.05, mil0=1.2, oa0=0.8)
     session.command(f"tran 40p {stop_ns}n")
@@ -323,16 +334,17 @@ def test_table_start_runs_once(tmp_path):
     trimmer = trimmer_on(session, one_state(1.2), tmp_path)
     assert trimmer.run(8) == pytest.approx(200e6, rel=1e-5)
     assert len(session.runs) == 1
-    assert trimmer.simulated_ns == pytest.approx(25 / 200e6 * 1e9)
+    assert trimmer.simulated_ns == pytest.approx((bench.LEAD_PERIODS + bench.WINDOW_PERIODS) / 200e6 * 1e9)
 
 
 def test_stale_table_runs_on_and_moves_later_starts(tmp_path, capsys):
     session = RingSession()
     trimmer = trimmer_on(session, one_state(1.205), tmp_path)
-    assert trimmer.run(8) == pytest.approx(200e6, rel=5e-5)
+    # the run-on ends at the first window under the rail's limit, 7e-5 from the final frequency here
+    assert trimmer.run(8) == pytest.approx(200e6, rel=1e-4)
     assert len(session.runs) == 1
     assert "running on to" in capsys.readouterr().out
-    assert trimmer.simulated_ns > 25 / 200e6 * 1e9 + bench.EXTEND_NS
+    assert trimmer.simulated_ns > (bench.LEAD_PERIODS + bench.WINDOW_PERIODS) / 200e6 * 1e9 + bench.EXTEND_NS
 
     # the next code starts from the table moved by the offset found
     trimmer.run(7)

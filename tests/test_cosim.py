@@ -257,8 +257,9 @@ def square(time, start, stop, period=5e-9, high=2.5e-9):
 
 
 def pulse_waves(pulse=1001e-9, cut=1001.2e-9, ready_edges=82, clk_stops=True):
-    """clk running from 200 ns, a 3 ns por_n pulse, and a restart that sets ready at a clk_ls edge."""
-    time = np.arange(0, 1.5e-6, 10e-12)
+    """clk running from 200 ns, a 3 ns por_n pulse, and a restart that sets ready at a clk_ls
+    edge, up to the bench's end five clk periods after por_n returns."""
+    time = np.arange(0, pulse + 3e-9 + 5 * 5e-9, 10e-12)
     restart = 1010e-9
     por_n = np.where((time > 100e-9) & ~((time >= pulse) & (time < pulse + 3e-9)), 1.8, 0.0)
     again = restart + (ready_edges - 1) * 5e-9 + 1e-9
@@ -273,11 +274,11 @@ def powerup_bench():
     return load(ROOT / "benches" / "powerup.py", "powerup")
 
 
-def test_por_pulse_cuts_the_high_phase_and_restarts_through_the_count():
+def test_por_pulse_cuts_the_high_phase_and_holds_clk_low():
     powerup = powerup_bench()
     cut_pct, edges, delay = powerup.por_pulse(*pulse_waves(), 0.9, 5e-9)
     assert cut_pct == pytest.approx(24.0, abs=0.5)
-    assert edges == 82
+    assert edges == 4
     assert delay == pytest.approx(0.2e-9, abs=20e-12)
 
 
@@ -293,10 +294,10 @@ def test_clk_running_through_the_pulse_fails():
         powerup.por_pulse(*pulse_waves(clk_stops=False), 0.9, 5e-9)
 
 
-def test_ready_before_the_count_fails():
+def test_ready_back_before_a_whole_count_fails():
     powerup = powerup_bench()
-    with pytest.raises(bench.BenchError, match="40 clk_ls edges"):
-        powerup.por_pulse(*pulse_waves(ready_edges=40), 0.9, 5e-9)
+    with pytest.raises(bench.BenchError, match="ready rose again"):
+        powerup.por_pulse(*pulse_waves(ready_edges=3), 0.9, 5e-9)
 
 
 def test_por_n_gets_a_series_source_for_the_pulse(tmp_path):
@@ -313,7 +314,8 @@ def test_pulse_steps_pull_por_n_low_and_back():
     powerup = powerup_bench()
     steps = powerup.pulse_steps(0.9, 1.8)
     high, low = steps.index("alter vpor_pulse dc = 1.8"), steps.index("alter vpor_pulse dc = 0")
-    assert high < low < steps.index("stop when v(ready) > 0.9")
+    assert high < low < steps.index("let ctl_end = time[length(time) - 1] + 5 * ctl_period")
+    assert "stop when v(ready) > 0.9" not in steps
     assert steps[-1] == "resume"
 
 

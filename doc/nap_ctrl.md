@@ -64,7 +64,7 @@ The ring therefore stops with every flop at its reset value and with each flop's
 
 ## por_n while clk runs
 
-The power-up bench checks a por_n pulse while clk runs. Its first run, with the level shifter's latch and the clock gate's latch waking high, runs on from the release until clk has run 25 periods past ready, as before, and its figures are taken up to that point. The control block then measures the next clk high phase from the run's own edges and pulls por_n low for 3 ns, starting a tenth of the way into the high phase that follows. The pulse is placed early in the phase because the phase that remains is the pulse's start plus the delay from por_n to clk. The bench fails unless por_n falls inside a clk high phase, clk falls before por_n returns and stays low until ready is back, ready falls while por_n is low, and ready rises once more only after 82 or more clk_ls edges from the return of por_n, which is a clean count from reset. It prints por_cut_phase_pct, the shortest clk phase from the pulse to the end of the run, five clk periods after ready, in percent of the settled period. The figure has no limit.
+The power-up bench checks a por_n pulse while clk runs. Its first run, with the level shifter's latch and the clock gate's latch waking high, runs on from the release until clk has run 25 periods past ready, as before, and its figures are taken up to that point. The control block then measures the next clk high phase from the run's own edges and pulls por_n low for 3 ns, starting a tenth of the way into the high phase that follows. The pulse is placed early in the phase because the phase that remains is the pulse's start plus the delay from por_n to clk. The run ends five clk periods after por_n returns. The bench fails unless por_n falls inside a clk high phase, clk falls before por_n returns and stays low to the end, ready falls while por_n is low and stays low, and clk_ls runs on. ready's return after a whole count from reset is the logic bench's case of por_n while running, on the RTL. The clean-clone run of a45a2e2 also waited for it in the co-simulated run and saw it after 82 clk_ls edges at each corner, which cost a quarter of the bench's CPU. It prints por_cut_phase_pct, the shortest clk phase from the pulse to the end of the run, in percent of the settled period. The figure has no limit.
 
 The figures below come from one `signoff sim signoff/nap_ring.toml powerup --corner typical` of the circuit committed here, with the extracted nap_core, the regulator, tapdec and clkbuf as schematics and the routed nap_ctrl co-simulated.
 
