@@ -7,9 +7,6 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from napring import bench, measure  # noqa: E402
 
-# Code 15 runs near 120 MHz with slow edges, where 60 ps moves the frequency 0.01% from 40 ps
-# against a 40% margin, and saves a fifth of its CPU.
-SLOW_STEP_PS = 60
 
 
 def swings(trimmer, vdd):
@@ -33,7 +30,7 @@ def main():
 
     fast = trimmer.run(0)
     swing = swings(trimmer, corner.vdd)
-    slow = trimmer.run(15, step_ps=SLOW_STEP_PS)
+    slow = trimmer.run(15)
     swing = min(swing, swings(trimmer, corner.vdd))
 
     bench.cpu_note()

@@ -48,11 +48,12 @@ def main():
     if not found:
         sys.exit(f"supply_response.py: no ramp.csv under {runs / 'ramp'}; run the ramp bench first")
 
-    # steps at one corner
-    path = runs / "step" / STEP_CORNER / "step.csv"
-    if not path.is_file():
-        sys.exit(f"supply_response.py: no {path}; run the step bench first")
-    for case, step in read(path).items():
+    # steps at one corner, one run a case
+    paths = sorted((runs / "step").glob(f"{STEP_CORNER}_case_*/step.csv"))
+    if not paths:
+        sys.exit(f"supply_response.py: no step.csv under {runs / 'step'} at {STEP_CORNER}; run the step bench first")
+    cases = {case: step for path in paths for case, step in read(path).items()}
+    for case, step in cases.items():
         style = "--" if "1.8 V" in case else "-"
         axes[0, 1].plot(step["time"], step["rail"], style, linewidth=1, label=case)
         axes[1, 1].plot(step["time"], step["deviation"], style, linewidth=1, label=case)

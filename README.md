@@ -167,7 +167,7 @@ The startup, powerup and current benches run the routed nap_ctrl from enable or 
 | drift | command | drift_pct | the code search at 27 C, then the largest \|f(T)/f(27 C) - 1\| at -40, -15, 10, 35, 60 and 85 C |
 | supply | command | shift_pct | code 8 at 1.62 and 1.98 V, at -40, 27 and 85 C |
 | ramp | command | ramp_pct | code 8 settled at 1.62 V, then vdd ramping to 1.98 V in 1 us, held 150 ns, back in 1 us and held 150 ns in the same transient. The largest deviation of a clk period from the settled one, rise to rise through half of the instantaneous vdd |
-| step | command | step_pct | code 8, vdd stepping by 100 mV in 10 ns and back 400 ns later, up from 1.62 V, down from 1.98 V and both ways from 1.8 V, each from its own settled state and run on 120 ns after the return. The largest deviation of a clk period from its case's settled one. Where the table has no 1.8 V row, those cases start midway between its 1.62 and 1.98 V states |
+| step | command | step_pct | code 8, vdd stepping by 100 mV in 10 ns and back 400 ns later, up from 1.62 V, down from 1.98 V and both ways from 1.8 V (cases 0 to 3 of the row, one run each), each from its own settled state and run on 120 ns after the return. The largest deviation of a clk period from its case's settled one. Where the table has no 1.8 V row, those cases start midway between its 1.62 and 1.98 V states |
 | mismatch | command | f_code0_mhz, f_code15_mhz, swing_pct | codes 0 and 15 at slow_cold for each of 40 seeds, swing of n0 over the rail and of clk over vdd |
 | cosim | command | ready_diff_periods | typical only: the start-up from en at the table tap and code 8, once co-simulated and once with the whole routed nap_ctrl as transistors, both up to ready, side by side |
 | startup | command | settle_us, min_phase_pct, stop_pulse_ns, after_ready_pct | the circuit with the co-simulated nap_ctrl from por_n and en rising at code 8, taps 0 and 7, until 40 clk periods after ready, then en falling and on to the stop. after_ready_pct is the largest deviation of a clk period after ready from the final period. It fails if clk rises before ready or runs on after reg_en falls |
