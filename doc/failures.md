@@ -113,6 +113,14 @@ The new regulator integrates the rail's error into its driver gate oa, so oa now
 
 That run held oa to 5 uV. The table starts ran on once each, to 228 ns, because oa still moved 11 to 12 uV across the first window, and the offset starts ran on to 624 ns, the last window refused for oa alone (8.8 uV). In the first clean-clone run on this regulator nearly every table start of every settled bench ran on once in the same way, which pushed the co-simulated runs late and the run past 30 minutes. oa now takes 20 uV, which the check's late windows show moving about a fifth as much as the rail. This check was not rerun at 20 uV.
 
+To save CPU the window then went to ten periods, with every state node's limit halved (rail, pass gate and Miller node 25 uV, oa 10 uV) so that it bounds the same rate of move, and runs on in 25 ns steps. The same check gave the figures below in 197 s of CPU (`make settled-check` on commit 1e571f9 before KLU went into the settled decks, which changes no figure). Both table starts ran on once, to 102 ns, and the offset starts to 474 and 450 ns.
+
+| Figure | From the table | From the offset table | Difference |
+|---|---|---|---|
+| frequency at 1.62 V | 195.661 MHz | 195.667 MHz | +0.0030% |
+| frequency at 1.98 V | 195.383 MHz | 195.388 MHz | +0.0024% |
+| shift_pct | 0.14192% | 0.14252% | +0.0006 points |
+
 ## Co-simulated runs whose logic had no ports
 
 Every co-simulated run in some run folders printed ngspice's warning of mismatched co-simulator port counts (10 inputs against 0) and ran with the logic unconnected. The cosim bench then failed on the logic's known flag, and a power-up run went on to its 4 us limit before its measure failed. The same deck passed in other folders. The cause was the length of the vvp file's absolute path in the d_cosim model: 66, 67 and 68 characters failed every time, while 18, 26, 61, 69, 70, 74 and 78 worked, so CI would have passed or failed by where the clone lies.
