@@ -115,7 +115,7 @@ The plan was reviewed before any design work, by reading and hand calculation, a
    * - B2
      - One ``.ci/run`` took 46 to 50 minutes on 8 cores, and a clean clone run on a shared machine passed the 40-minute time-out of one start-up run and ended in SIGNOFF FAIL after 90 minutes and 365 CPU-minutes. The routed nap_ctrl's 770 transistors made twelve runs cost 6 to 17 minutes each.
      - Serious
-     - The startup, powerup and current benches co-simulate nap_ctrl's inner cells in Icarus through ngspice's d_cosim and keep the ten cells at the analog pins as kit transistors. The cosim bench checks the co-simulated ready time against the whole routed nap_ctrl as transistors. Settled runs start from trim/settled.csv, the short configuration runs beside the long one, and each planted fault runs only the bench that catches it. With the ramp, step and after-ready benches and the slower regulator, the last clean-clone run took 41.6 minutes and 258.8 CPU-minutes, over the 30 minutes and 200 CPU-minutes that CI must fit, so the case stays open. The README gives its five dearest benches.
+     - The startup, powerup and current benches co-simulate nap_ctrl's inner cells in Icarus through ngspice's d_cosim and keep the ten cells at the analog pins as kit transistors. The cosim bench checks the co-simulated ready time against the whole routed nap_ctrl as transistors. Settled runs start from trim/settled.csv, the short configuration runs beside the long one, and each planted fault runs only the bench that catches it. With the ramp, step and after-ready benches and the slower regulator, a clean-clone run took 41.6 minutes and 258.8 CPU-minutes. Settled windows of ten periods, KLU in the settled decks and shorter power-up and step runs brought the next one to 38.8 minutes and 249.8 CPU-minutes, on a machine that gave the unchanged start-up runs 22 to 31% more CPU seconds. Both are over the 30 minutes and 200 CPU-minutes that CI must fit, so the case stays open. Every run costs about the same per simulated nanosecond, and 77 of the circuit's 240 transistors are the bank's unit switches, so the next cut is a bank with one switch per bit and node (doc/failures.md). The README gives the five dearest benches.
      - cosim bench at typical (cosim_ready); CI time in the README
    * - B5
      - The rail did not follow the supply. A 1 us ramp of vdd from 1.62 to 1.98 V held the rail 14.7 mV high and moved clk 2.8%, and a 100 mV step in 10 ns moved the rail 76 to 81 mV and clk 14 to 17% for about 116 ns. The Miller capacitor tied the pass gate to the rail above the loop's dominant pole.

@@ -50,23 +50,23 @@ Every block is hand-written SPICE on the kit's 1.8 V devices. The core (ring, ba
 
 ## Results
 
-Every figure below comes from one `signoff run signoff/nap_ring.toml` of the circuit and benches as committed here, in a `.ci/run` on a clean clone, copied from its spec/table.md. nap_core is its Magic extraction in every row. The regulator, tapdec and clkbuf are schematics and nap_ctrl is its routed netlist of kit cells, so signoff labels each status "met on the schematic", which we write as "met, extracted core". The rows from the power-up one on are the project's own, on nap_ctrl and on the rail through supply ramps, steps and the start. The supply step row misses at slow_cold and stands in signoff/pending with its analysis (doc/failures.md), so the run's spec group ended OPEN with every other row met. Its faults group failed, for the reason given under the CI time below, and the run ended in SIGNOFF FAIL. The benches changed after that run only in how a ramp or step run that never recovers is reported, which leaves every figure of the table as it was. The logic and flow rows come from Icarus and the stock flow, not from a transistor corner. The corners are typical (tt, 1.8 V, 27 C), slow_cold (ss, res and cap high, 1.62 V, -40 C) and fast_hot (ff, res and cap low, 1.98 V, 85 C).
+Every figure below comes from one `signoff run signoff/nap_ring.toml` of the circuit and benches as committed here, in a `.ci/run` on a clean clone of commit 219ff39, copied from its spec/table.md. nap_core is its Magic extraction in every row. The regulator, tapdec and clkbuf are schematics and nap_ctrl is its routed netlist of kit cells, so signoff labels each status "met on the schematic", which we write as "met, extracted core". The rows from the co-simulation one on are the project's own, on nap_ctrl and on the rail through supply ramps, steps and the start. The supply step row misses at slow_cold and stands in signoff/pending with its analysis (doc/failures.md), so the run ended in SIGNOFF OPEN, with every other row met and all four planted faults caught. The step row runs each of its four cases (0 up from 1.62 V, 1 down from 1.98 V, 2 and 3 up and down from 1.8 V) as a run of its own. The logic and flow rows come from Icarus and the stock flow, not from a transistor corner. The corners are typical (tt, 1.8 V, 27 C), slow_cold (ss, res and cap high, 1.62 V, -40 C) and fast_hot (ff, res and cap low, 1.98 V, 85 C).
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| trimmed clock within 2% of 200 MHz at typical | at most 2 | 1.1706 | % | typical | 1.1706 | 1.1706 | met, extracted core |
-| some code within 2% of 200 MHz (extracted core) | at most 2 | 1.1706 | % | typical | 0.23101 | 1.1706 | met, extracted core |
-| duty cycle at the trimmed code (extracted core) | at least 45, at most 55 | 47.925 | % | slow_cold | 47.925 | 49.303 | met, extracted core |
-| drift from -40 to 85 C after trim (extracted core) | at most 2 | 0.58256 | % | typical | 0.20603 | 0.58256 | met, extracted core |
-| drift from -40 to 85 C after trim, stretch | at most 1 | 0.58256 | % | typical | 0.20603 | 0.58256 | met, extracted core (stretch) |
-| frequency shift from 1.62 to 1.98 V | at most 0.5 | 0.28741 | % | slow_cold temp=85 | 0.042872 | 0.28741 | met, extracted core |
-| ring node and output swing, share of their rails | at least 90 | 101.27 | % | slow_cold sample 38 | 101.27 | 101.32 | met, extracted core |
-| code 0 frequency | at least 200 | 203.28 | MHz | slow_cold sample 5 | 203.28 | 214.04 | met, extracted core |
-| code 15 frequency | at most 200 | 121.3 | MHz | slow_cold sample 9 | 114.92 | 121.3 | met, extracted core |
+| trimmed clock within 2% of 200 MHz at typical | at most 2 | 1.1712 | % | typical | 1.1712 | 1.1712 | met, extracted core |
+| some code within 2% of 200 MHz (extracted core) | at most 2 | 1.1712 | % | typical | 0.23015 | 1.1712 | met, extracted core |
+| duty cycle at the trimmed code (extracted core) | at least 45, at most 55 | 47.928 | % | slow_cold | 47.928 | 49.303 | met, extracted core |
+| drift from -40 to 85 C after trim (extracted core) | at most 2 | 0.57755 | % | typical | 0.20173 | 0.57755 | met, extracted core |
+| drift from -40 to 85 C after trim, stretch | at most 1 | 0.57755 | % | typical | 0.20173 | 0.57755 | met, extracted core (stretch) |
+| frequency shift from 1.62 to 1.98 V | at most 0.5 | 0.28665 | % | slow_cold temp=85 | 0.042673 | 0.28665 | met, extracted core |
+| ring node and output swing, share of their rails | at least 90 | 101.27 | % | slow_cold sample 18 | 101.27 | 101.33 | met, extracted core |
+| code 0 frequency | at least 200 | 203.29 | MHz | slow_cold sample 5 | 203.29 | 214.04 | met, extracted core |
+| code 15 frequency | at most 200 | 121.32 | MHz | slow_cold sample 9 | 114.94 | 121.32 | met, extracted core |
 | enable to output within 1% of its final frequency | at most 2 | 1.6744 | us | slow_cold tap=0 | 0.57683 | 1.6744 | met, extracted core |
 | regulator loop with the ring as its averaged load | at least 50 | 60.366 | deg | fast_hot tap=0 | 60.366 | 71.97 | met, extracted core |
 | supply current with the 100 fF load | at most 400 | 385.57 | uA | typical | 385.57 | 385.57 | met, extracted core |
-| model frequency against the transistors | at most 1 | 0.6606 | % | typical temp=-40 | 0.40859 | 0.6606 | met, extracted core |
+| model frequency against the transistors | at most 1 | 0.65872 | % | typical temp=-40 | 0.40595 | 0.65872 | met, extracted core |
 | estimated period jitter from .noise | at most 5 | 4.2125 | ps | fast_hot | 3.2592 | 4.2125 | met, extracted core (stretch) |
 | drawn core area | no limit | 9366.1 | um2 | the bounding box of nap_core | 9366.1 | 9366.1 | measured (stretch) |
 | self-checking bench failures | at most 0 | 0 |  | typical | 0 | 0 | met |
@@ -74,13 +74,13 @@ Every figure below comes from one `signoff run signoff/nap_ring.toml` of the cir
 | routing violations of the stock flow | at most 0 | 0 |  | typical | 0 | 0 | met |
 | worst setup slack, slow and fast, 5% derate | at least 0 | 0 | ns | typical | 0 | 0 | met |
 | worst hold slack, slow and fast, 5% derate | at least 0 | 0.0815 | ns | typical | 0.0815 | 0.0815 | met |
+| ready of the co-simulated nap_ctrl against the all-transistor one, table tap, code 8 | at most 1 | 0.0050057 | periods | typical | 0.0050057 | 0.0050057 | met, extracted core |
 | en tied high through the supply ramp, por_n release to clk within 1% of its final frequency | at most 2 | 0.98774 | us | slow_cold | 0.61357 | 0.98774 | met, extracted core |
 | shortest clk high or low phase through en rising and falling, share of the period | at least 45 | 46.925 | % | slow_cold tap=0 | 46.925 | 49.803 | met, extracted core |
 | clk rising edges before the por_n release, from every wake state of the level shifter and clock gate latches | at most 0 | 0 |  | typical | 0 | 0 | met, extracted core |
-| ready of the co-simulated nap_ctrl against the all-transistor one, table tap, code 8 | at most 1 | 0.0050057 | periods | typical | 0.0050057 | 0.0050057 | met, extracted core |
 | shortest clk high or low phase after the por_n release, share of the period | at least 45 | 47.663 | % | slow_cold | 47.663 | 49.082 | met, extracted core |
-| clk period deviation while vdd ramps from 1.62 to 1.98 V and back, 1 us each way | at most 1 | 0.65551 | % | slow_cold | 0.3734 | 0.65551 | met, extracted core |
-| clk period deviation through 100 mV steps of vdd in 10 ns and back | at most 2 | 2.3229 | % | slow_cold | 0.88576 | 2.3229 | missed, extracted core, pending |
+| clk period deviation while vdd ramps from 1.62 to 1.98 V and back, 1 us each way | at most 1 | 0.61737 | % | slow_cold | 0.3513 | 0.61737 | met, extracted core |
+| clk period deviation through 100 mV steps of vdd in 10 ns and back | at most 2 | 2.3802 | % | slow_cold case=0 | 0.75867 | 2.3802 | missed, extracted core, pending |
 | clk period deviation after ready from the final period | at most 1 | 0.75483 | % | fast_hot tap=7 | 0.0093874 | 0.75483 | met, extracted core |
 
 The trim bench kept code 7 at typical, 1 at slow_cold and 13 at fast_hot. `signoff run signoff/nap_core.toml` passes DRC (the kit's KLayout deck and Magic's full rules), LVS and its own rows on nap_core alone:
@@ -98,7 +98,7 @@ Both ends of the range are held by the extracted core. The code 0 figures come f
 |---|---|---|---|
 | code 0 at slow_cold, 40 samples | mean | 209.50 MHz | +4.8% |
 | | sigma | 2.59 MHz | 1.3% |
-| | lowest sample | 203.28 MHz | +1.6% |
+| | lowest sample | 203.29 MHz | +1.6% |
 | code 15 at fast_hot | nominal | 191.37 MHz | -4.3% |
 | code 14 at fast_hot | nominal | 196.60 MHz | -1.7% |
 
@@ -108,15 +108,19 @@ The first step is large, 5.3% between codes 0 and 1 at slow_cold and 4.5% at fas
 
 The tuning curves above are from the extracted core with the other blocks as schematics, drawn by doc/plots/tuning.py from the tuning bench at each corner's table tap, before nap_ctrl's clock gate took the place of the NAND in clkbuf. The trim bench's frequency at each kept code has moved by under 0.01% since. The slow_cold and fast_hot curves come from one `make plots`. The typical curve comes from a later `signoff sim signoff/nap_ring.toml tuning --corner typical` after the table moved typical to tap 4, because the taps of the other two corners did not change.
 
-One settled 200 ns transient of the whole circuit takes 75 CPU seconds per simulated microsecond at typical with the extracted core and nap_ctrl idle (the cpu bench, run by `make review`, before nap_ctrl was put in). The `.ci/run` that made the table above (a clean clone of commit a45a2e2 on this 8-core machine, timed by GNU time) took 41.6 minutes of wall time and 258.8 CPU-minutes (15428 s user and 101 s system), over the 30 minutes and 200 CPU-minutes that CI must fit. signoff starts the runs in the order of their rows, so the co-simulated runs began only after 16 minutes, behind the frequency benches. The four planted faults took another 644 s at the end. In that run the fault regulator_damping_to_vdd was not caught, because the ramp bench refused the faulty runs instead of printing their figure. The bench now prints it. In a `signoff run signoff/nap_ring.toml --only faults` on a clean clone of commit 39b9e1a, the patched ramp runs printed 4.39% (fast_hot), 5.29% (typical) and 6.46% (slow_cold) against the clean run's 0.37 to 0.66%, so the row fails with the fault. That rerun was still running its clean baseline when this was written, so its verdict is not recorded here. The dearest benches, by the wall time of their runs summed:
+One settled 200 ns transient of the whole circuit takes 75 CPU seconds per simulated microsecond at typical with the extracted core and nap_ctrl idle (the cpu bench, run by `make review`, before nap_ctrl was put in). Every bench costs about that per simulated nanosecond, because ngspice spends most of each time point in the models of about 240 transistors, 77 of them the bank's unit switches, and the ring's edges set the time points.
+
+The `.ci/run` that made the table above (a clean clone of commit 219ff39 on this 8-core machine, timed by GNU time) took 38.8 minutes of wall time and 249.8 CPU-minutes (14875 s user and 115 s system). This is still over the 30 minutes and 200 CPU-minutes that CI must fit. The spec group took 1614 s and the four planted faults 679 s after it. The same start-up runs, which did not change, took 22 to 31% more CPU than in the run of commit a45a2e2 (447 against 341 s at typical and tap 0), so a CPU second bought less simulation this time, and the CPU figure moves by that much from run to run. Against that run of a45a2e2 (41.6 minutes, 258.8 CPU-minutes) the settled window of ten periods, KLU in the settled decks, the shorter power-up and step runs and the step cases as separate runs took the mismatch bench from 2438 to 1553 CPU seconds, drift from 829 to 487, supply from 513 to 345 and power-up from 1695 to 1473, even so (doc/failures.md gives what else we tried). The dearest benches, by the wall time of their runs summed:
 
 | Bench | Runs | Summed wall time (s) | Longest run (s) |
 |---|---|---|---|
-| mismatch | 40 | 2467 | 85 |
-| startup | 6 | 2074 | 511 |
-| powerup | 3 | 1910 | 677 |
-| step | 3 | 1241 | 490 |
-| ramp | 3 | 1221 | 412 |
+| startup | 6 | 2648 | 638 |
+| powerup | 3 | 1645 | 587 |
+| mismatch | 40 | 1597 | 55 |
+| step | 12 | 1370 | 127 |
+| ramp | 3 | 1275 | 450 |
+
+The faults ran their 16 runs side by side, but the ramp fault's fast_hot run started only 6 minutes in, behind the model fault's runs, so that group took 11 minutes for 6 minutes of its longest run.
 
 
 ## Drawn core

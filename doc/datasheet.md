@@ -10,11 +10,11 @@ Every figure below names where it comes from. "Extracted" means the whole circui
 |---|---|---|---|---|
 | frequency after trim | three sign-off corners, code from the search at each corner's own temperature (27, -40 and 85 C) | 0.23 to 1.17% from 200 MHz | within 2% | extracted, trim bench |
 | duty cycle at clk | trimmed, 100 fF | 47.9 to 49.3% | 45 to 55% | extracted, trim bench |
-| drift, -40 to 85 C | after trim at 27 C, three corners | 0.21 to 0.58% | 2% (stretch 1%) | extracted, drift bench |
+| drift, -40 to 85 C | after trim at 27 C, three corners | 0.20 to 0.58% | 2% (stretch 1%) | extracted, drift bench |
 | drift, -40 to 85 C, every 5 C | after trim, five processes at their table taps | 0.25 to 0.61% | 2% | model |
 | supply shift, 1.62 to 1.98 V | code 8, -40, 27 and 85 C at each corner | 0.29% or less | 0.5% | extracted, supply bench |
-| clk period through a supply ramp | vdd 1.62 to 1.98 V in 1 us and back, code 8, ready high | 0.37 to 0.66% from settled | 1% | extracted, ramp bench |
-| clk period through a supply step | 100 mV in 10 ns and back 400 ns later, four cases, code 8 | 0.89% (fast_hot), 1.49% (typical), 2.32% (slow_cold) | 2%, missed at slow_cold | extracted, step bench |
+| clk period through a supply ramp | vdd 1.62 to 1.98 V in 1 us and back, code 8, ready high | 0.35 to 0.62% from settled | 1% | extracted, ramp bench |
+| clk period through a supply step | 100 mV in 10 ns and back 400 ns later, four cases, code 8 | 0.86% (fast_hot), 1.40% (typical), 2.38% (slow_cold) | 2%, missed at slow_cold | extracted, step bench |
 | start-up, en to clk within 1% | code 8, taps 0 and 7, every corner | 0.58 to 1.67 us | 2 us | extracted, startup bench |
 | clk period after ready | code 8, taps 0 and 7, every corner, against the final period | 0.75% or less | 1% | extracted, startup bench |
 | start-up, por_n release to clk within 1% | en tied high through a 0.5 us ramp, table tap, code 8 | 0.61 to 0.99 us | 2 us | extracted, powerup bench |
@@ -22,7 +22,7 @@ Every figure below names where it comes from. "Extracted" means the whole circui
 | supply current | typical, trimmed, after ready, 100 fF on clk | 385.6 uA | 400 uA | extracted, current bench |
 | regulator phase margin | ring as its averaged load, taps 0 and 7 | 60.4 to 72.0 deg | 50 deg | extracted, loop bench |
 | code 0 at low supply | ss, 1.62 V, -40 C, 40 mismatch samples | 203.3 MHz lowest, 209.5 MHz mean | above 200 MHz | extracted, mismatch bench |
-| code 15 at low supply | same samples | 121.3 MHz highest | below 200 MHz | extracted, mismatch bench |
+| code 15 at low supply | same samples | 121.32 MHz highest | below 200 MHz | extracted, mismatch bench |
 | swing of ring node and clk | same samples | 101.3% of their rails or more | 90% | extracted, mismatch bench |
 | relative tuning range f(0)/f(15) | table tap, -40 to 85 C | 1.64 to 1.77 | | model |
 | period jitter | three corners | 3.26 to 4.21 ps rms | stretch 5 ps | estimate from .noise |
@@ -95,12 +95,12 @@ The regulator holds the rail at 1.00 V + 50 mV x tap from the 0.9 V reference. I
 |---|---|---|---|
 | rejection from vdd to the rail | ring as its averaged load, taps 0 and 7, three corners | -25 to -36 dB at 1 MHz, -22 to -31 dB at 10 MHz, -38 to -48 dB at 100 MHz, worst -19.4 dB (3.5 MHz, slow_cold, tap 7) | extracted, loop bench |
 | crossover and phase margin | same | 1.27 to 1.93 MHz, 60.4 to 72.0 deg | extracted, loop bench |
-| rail through the supply ramp | code 8, table tap | 1.6 to 2.2 mV from settled, clk period 0.37 to 0.66% | extracted, ramp bench |
-| rail through a 100 mV step | code 8, table tap, four cases | 3.8 to 4.9 mV, clk period 0.76 to 2.32% | extracted, step bench |
+| rail through the supply ramp | code 8, table tap | 1.6 to 2.2 mV from settled, clk period 0.35 to 0.62% | extracted, ramp bench |
+| rail through a 100 mV step | code 8, table tap, four cases | 3.8 to 4.9 mV, clk period 0.76 to 2.38% | extracted, step bench |
 | rail offset sigma | slow_cold, tap 0, 30 regulator samples | 3.6 mV | schematic, a Monte Carlo design deck that is not committed |
 | own current | typical, tap 4, 250 uA load, enabled and disabled | 54.5 uA and 5.0 uA | schematic, benches/blocks/regulator_dc.sp |
 
-The step's worst period at slow_cold comes within 10 ns of the supply's edge, where the level shifter's output stage and clkbuf, which run on vdd, change their delay as well (doc/failures.md).
+The step's worst period at slow_cold ends within 12 ns of one of the supply's edges (the return edge in the latest run, the first in the run before), where the level shifter's output stage and clkbuf, which run on vdd, change their delay as well (doc/failures.md).
 
 ![Rejection](plots/rejection.png)
 
@@ -176,11 +176,11 @@ The period jitter is an estimate from .noise, because ngspice has no periodic no
 - The regulator, tap decoder and clock buffer are not drawn. Their figures rest on schematics with estimated wire loads.
 - nap_ctrl draws 20.4 uA at typical after ready (17.6 to 24.7 uA at the three corners, ctrl_idle bench of `make review`), against the plan's 3 uA, because its synchroniser, the control flops of its half-rate count, its enable latch and its clock gates stay clocked.
 - nap_ctrl is timed for clk_ls up to 444 MHz, which covers every tap and code at fast_hot. The fastest bench's start at fast_hot, tap 7 and code 0 peaked 0.06% above its settled 442.3 MHz on the first sizing of the new regulator (commit 3fcb5e9). It was not rerun on the final sizing, whose start at tap 7 overshoots by under 0.1 mV in the regulator's block deck. An ff die at -40 C runs tap 7 at code 0 at 491.5 MHz (fastest bench), beyond the timed clock. The trim table gives ff dies tap 2, where code 0 runs at 318.0 MHz at -40 C.
-- Supply step: a 100 mV step of vdd in 10 ns moves a clk period by 2.32% at slow_cold, over the 2% row. The rail moves under 5 mV, and the level shifter and clkbuf on vdd add the rest. The row stands on the pending list.
+- Supply step: a 100 mV step of vdd in 10 ns moves a clk period by 2.38% at slow_cold, over the 2% row (2.32% in the run before, where the step fell at another point of the period). The rail moves under 5 mV, and the level shifter and clkbuf on vdd add the rest. The row stands on the pending list.
 - The jitter figure is an estimate, and its stage part is low (see Jitter).
 - A second ring on the shared regulator (two-ring mode) is not built.
 - Mismatch was run at slow_cold only, 40 fixed-seed samples, on the whole circuit.
 
 ## Source of the figures
 
-The extracted and estimated figures come from `signoff run signoff/nap_ring.toml` in a `.ci/run` on a clean clone of commit a45a2e2, whose circuits and benches are those of this release. Its rows were all met except the supply step at slow_cold, which is on the pending list. One planted fault went uncaught there, because the ramp bench refused the faulty runs, so nap_ring ended in SIGNOFF FAIL (the README gives the repair). nap_core ended in SIGNOFF PASS. The model figures come from `make sweeps` and the model bench. The regulator, tapdec and clkbuf are schematics with estimated wire loads, and nap_ctrl is its routed netlist of kit cells without extracted wiring. The nap_ctrl timing row comes from the flow bench of the same run. nap_ctrl's current and the enable timing at the trimmed settings come from the ctrl_idle and edges benches of `make review`, recorded in doc/nap_ctrl.md, before this regulator. Mismatch was run only at slow_cold, as the specification asks. The frequency benches start from trim/settled.csv, rewritten by `make settled` for this regulator, and a run still refuses any window in which a regulator state node moves.
+The extracted and estimated figures come from `signoff run signoff/nap_ring.toml` in a `.ci/run` on a clean clone of commit 219ff39, whose circuits and benches are those of this release. Its rows were all met except the supply step at slow_cold, which is on the pending list, and all four planted faults were caught, so nap_ring ended in SIGNOFF OPEN. nap_core ended in SIGNOFF PASS. The model figures come from `make sweeps` and the model bench. The regulator, tapdec and clkbuf are schematics with estimated wire loads, and nap_ctrl is its routed netlist of kit cells without extracted wiring. The nap_ctrl timing row comes from the flow bench of the same run. nap_ctrl's current and the enable timing at the trimmed settings come from the ctrl_idle and edges benches of `make review`, recorded in doc/nap_ctrl.md, before this regulator. Mismatch was run only at slow_cold, as the specification asks. The frequency benches start from trim/settled.csv, rewritten by `make settled` for this regulator, and a run still refuses any window in which a regulator state node moves.

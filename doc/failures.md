@@ -142,4 +142,18 @@ The price is a slower loop (crossover 1.3 to 2 MHz against 2.5 to 4.2 MHz), abou
 
 ## Supply step at slow_cold set by the output path
 
-With the new regulator the 100 mV step in 10 ns moves the rail by under 5 mV at slow_cold, yet the step bench found a clk period 2.32% short there, over the 2% row (up from 1.62 V, code 8, 148 MHz, 80 ps steps). That period ends 9 ns after the step starts, inside the supply's edge. The rail's 4.9 mV accounts for about 1.1% of it through the ring (0.23%/mV at slow_cold, from the mismatch runs). The rest, about 80 ps, is the level shifter's output stage and clkbuf, which run on vdd and whose delay at 1.62 V and -40 C falls with vdd while the step rises inside one 6.7 ns period. That share is an estimate from the two figures, not a separate run. The other cases at slow_cold gave 0.97 to 1.23%. The old regulator moved the rail by 76 to 81 mV and clk by 14 to 19%, and the first sizing of the new one gave 1.94% at typical. The row stays pending with its best figure at slow_cold. Closing it needs both a rail that moves less (more decoupling or a faster loop, each of which cost phase margin or noise here) and an output path whose delay depends less on vdd, which changes the level shifter and clkbuf.
+With the new regulator the 100 mV step in 10 ns moves the rail by under 5 mV at slow_cold, yet the step bench found a clk period 2.32% short there, over the 2% row (up from 1.62 V, code 8, 148 MHz, 80 ps steps). That period ends 9 ns after the step starts, inside the supply's edge. The rail's 4.9 mV accounts for about 1.1% of it through the ring (0.23%/mV at slow_cold, from the mismatch runs). The rest, about 80 ps, is the level shifter's output stage and clkbuf, which run on vdd and whose delay at 1.62 V and -40 C falls with vdd while the step rises inside one 6.7 ns period. That share is an estimate from the two figures, not a separate run. The other cases at slow_cold gave 0.97 to 1.23%. The old regulator moved the rail by 76 to 81 mV and clk by 14 to 19%, and the first sizing of the new one gave 1.94% at typical. In the clean-clone run of 219ff39, with each case a run of its own, the same case gave 2.38%, its worst period 2.38% long and ending 11.5 ns after the return edge began, where vdd falls back and the output path slows. The two edges give about the same deviation, and which one is worst depends on where in the period each falls. The row stays pending with its best figure at slow_cold. Closing it needs both a rail that moves less (more decoupling or a faster loop, each of which cost phase margin or noise here) and an output path whose delay depends less on vdd, which changes the level shifter and clkbuf.
+
+## CI over its budget
+
+The clean-clone `.ci/run` of a45a2e2 took 41.6 minutes and 258.8 CPU-minutes on 8 cores, against the 30 minutes and 200 CPU-minutes that CI must fit. Every bench costs about the same per simulated nanosecond of the whole circuit, because ngspice spends about 70% of each time point loading the models of some 240 transistors (one mismatch deck with `.options acct`), and the ring's edges, not the step limit, set most time points. We tried these at one corner each and dropped them:
+
+- reltol 1e-3 in the start-up, power-up, ramp and step runs. A settled deck took 37% less CPU and read 0.011% slower, but at slow_cold the step bench's window halves then differed by 0.01 to 0.13% from one window to the next, and its 1.98 V case had not settled after 768 ns. Each period carries that much scatter.
+- 80 ps steps in the settled runs. Code 7 at typical read 202.200 MHz against 202.341 MHz at 40 ps, and its windows ran on for 0.02% between their halves.
+- 80 ps steps in the co-simulated start-up. It took 25% less CPU at typical and tap 7, but after_ready_pct read 0.340% against 0.225%.
+- ngspice's device bypass (bypass=1). No gain, and the deck's frequency moved by 0.2%.
+- trtol 12 or 20, reltol 2e-4, and 50 or 60 ps steps, on settled decks at typical and slow_cold. They cost 4 to 13% less, but trtol 12 put 0.077% of scatter into each period of code 0 at slow_cold (0.0006% at the default), three of the others 0.014 to 0.02% at typical, and 60 ps read 0.034% slow.
+
+What we kept, each checked at one corner against the run of a45a2e2: windows of ten periods with every state node's limit halved, 25 ns run-ons, KLU in the settled decks (9% less CPU on one deck, two runs of each side by side, the same figures), code 15 of the mismatch samples at 40 ps, whose windows had run on for the 60 ps step's scatter, a power-up pulse case that ends five periods after por_n returns, 120 ns after a step's return, the step cases as four runs, and 200 ns of lead from guessed voltages. In the clean-clone run of 219ff39 the mismatch bench fell from 2438 to 1553 CPU seconds, drift from 829 to 487, supply from 513 to 345 and power-up from 1695 to 1473, while the unchanged start-up runs took 22 to 31% more CPU than before. The whole run took 38.8 minutes and 249.8 CPU-minutes, still over.
+
+The bank's 77 unit switches are a third of the transistors. Replacing them in one settled deck (slow_cold sample 1, code 0, 100 ns) by 1 GOhm and 0.5 fF each cut its analysis time from 10.6 to 7.3 s, 30%. A bank with one switch per bit and node, 20 in all, would keep most of that, and is the cut that the budget still needs. It changes the drawn bank and the settled table, so it goes with the fine bank's layout.
