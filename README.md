@@ -120,7 +120,7 @@ The `.ci/run` that made the table above (a clean clone of commit 219ff39 on this
 | step | 12 | 1370 | 127 |
 | ramp | 3 | 1275 | 450 |
 
-The faults ran their 16 runs side by side, but the ramp fault's fast_hot run started only 6 minutes in, behind the model fault's runs, so that group took 11 minutes for 6 minutes of its longest run.
+The faults ran their 16 runs side by side, seven at a time, but the ramp fault's fast_hot run started only 6 minutes in, behind most of the model fault's runs, although signoff/nap_ring.toml lists that fault first. So that group took 11 minutes for 6 minutes of its longest run.
 
 
 ## Drawn core
