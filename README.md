@@ -120,7 +120,7 @@ The `.ci/run` that made the table above (a clean clone of commit 219ff39 on this
 | step | 12 | 1370 | 127 |
 | ramp | 3 | 1275 | 450 |
 
-The faults ran their 16 runs side by side, seven at a time, but the ramp fault's fast_hot run started only 6 minutes in, behind most of the model fault's runs, although signoff/nap_ring.toml lists that fault first. So that group took 11 minutes for 6 minutes of its longest run.
+signoff gave each of the four faults two of the eight cores, so the ramp fault's fast_hot run waited for its typical and slow_cold runs (379 and 374 s) and the faults group took 679 s, twice its longest run, while the logic fault's cores stood idle after a second. The faults group can end no sooner than two ramp runs.
 
 
 ## Drawn core
