@@ -120,7 +120,7 @@ The `.ci/run` that made the table above (a clean clone of commit 219ff39 on this
 | step | 12 | 1370 | 127 |
 | ramp | 3 | 1275 | 450 |
 
-signoff gave each of the four faults two of the eight cores, so the ramp fault's fast_hot run waited for its typical and slow_cold runs (379 and 374 s) and the faults group took 679 s, twice its longest run, while the logic fault's cores stood idle after a second. The faults group can end no sooner than two ramp runs.
+In the faults group each of the four faults ran two of its runs at a time (the run folders' times show each next run starting as one of the same fault's ended), so the ramp fault's fast_hot run waited for its typical and slow_cold runs (379 and 374 s) and the group took 679 s, about two ramp runs, while the logic fault was done in a second.
 
 
 ## Drawn core
