@@ -236,9 +236,9 @@ In the benches the code is found by a bisection over the 16 codes within one ngs
 
 ## Open items
 
-signoff/pending lists everything that is not met or not built, and CI prints it after every run. Every row of the specification is met, with the extracted core, and both configurations end SIGNOFF PASS. The pending list holds only the two-ring mode, which comes after the specification's rows. The trim step at the low codes is larger than the 2% row allows for a die that falls midway between two codes (see Margins above), and the design review keeps that case open.
+signoff/pending lists everything that is not met or not built, and CI prints it after every run. Every row of the specification is met, with the extracted core, and signoff/nap_core.toml ends SIGNOFF PASS. The pending list holds the two-ring mode, which comes after the specification's rows, and the project's supply step row, missed at slow_cold with its analysis, so signoff/nap_ring.toml ends SIGNOFF OPEN. The trim step at the low codes is larger than the 2% row allows for a die that falls midway between two codes (see Margins above), and the design review keeps that case open.
 
-The four planted faults are patches in tests/faults/, each applied by signoff to a copy of the project:
+The five planted faults are patches in tests/faults/, each applied by signoff to a copy of the project:
 
 | Fault | Slip | Caught by |
 |---|---|---|
@@ -246,6 +246,7 @@ The four planted faults are patches in tests/faults/, each applied by signoff to
 | divider_segment_length | one divider segment typed 3.87 um long in place of 8.37 um, so the rail sits 8 mV high at tap 4 | model_agreement at typical, where the model keeps the designed rail |
 | layout_switch_via | a bank switch loses its via to the middle node in layout/nap_core.tcl | LVS of nap_core |
 | ctrl_running_sync_clear | nap_ctrl's running flop gets a synchronous clear, so reg_en is unknown after power-up with en low | the reset test in Icarus (logic_reset) |
+| regulator_damping_to_vdd | the regulator's 20 kOhm damping resistor xra returns to vdd in place of vss, so the driver gate takes vdd's moves through the 2 pF damping capacitors | supply_ramp at every corner: 4.36 to 6.48% in the run above, against 0.35 to 0.62% |
 
 ## Layout of the repository
 
