@@ -246,7 +246,7 @@ The five planted faults are patches in tests/faults/, each applied by signoff to
 | divider_segment_length | one divider segment typed 3.87 um long in place of 8.37 um, so the rail sits 8 mV high at tap 4 | model_agreement at typical, where the model keeps the designed rail |
 | layout_switch_via | a bank switch loses its via to the middle node in layout/nap_core.tcl | LVS of nap_core |
 | ctrl_running_sync_clear | nap_ctrl's running flop gets a synchronous clear, so reg_en is unknown after power-up with en low | the reset test in Icarus (logic_reset) |
-| regulator_damping_to_vdd | the regulator's 20 kOhm damping resistor xra returns to vdd in place of vss, so the driver gate takes vdd's moves through the 2 pF damping capacitors | supply_ramp at every corner: 4.36 to 6.48% in the run above, against 0.35 to 0.62% |
+| regulator_damping_to_vdd | the regulator's 20 kOhm damping resistor xra returns to vdd in place of vss, so the driver gate takes vdd's moves through its 2 pF of damping capacitance | supply_ramp at every corner: 4.36 to 6.48% in the run above, against 0.35 to 0.62% |
 
 ## Layout of the repository
 
