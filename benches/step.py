@@ -28,8 +28,8 @@ def main():
 
     Prints step_pct, the magnitude of the largest deviation of any clk period from the
     case's settled period, in percent. Periods run rise to rise through half of the
-    instantaneous vdd. The case runs on for 120 ns after the return step and says so when
-    its last ten periods do not lie within 1%. nap_ctrl stands as its idle state after
+    instantaneous vdd. The case runs on for 120 ns after the return step and fails unless
+    its last ten periods lie within 1%, which a 2% row would not catch by itself. nap_ctrl stands as its idle state after
     ready, because from then on only its clock gate switches, and the co-simulator's
     bridges would hold output levels that do not follow vdd. Each case is a run of its
     own, so that the four share CI's cores.
@@ -56,7 +56,7 @@ def main():
     points = [(start, supply), (start + EDGE_NS, supply + step), (back, supply + step),
               (back + EDGE_NS, supply)]
     waves = bench.move_supply(trimmer, points, back + EDGE_NS + RUN_ON_NS)
-    response = bench.supply_response(waves, settled_hz, settled_rail, start * 1e-9)
+    response = bench.supply_response(waves, settled_hz, settled_rail, start * 1e-9, must_recover=True)
     table = corner.workdir / "step.csv"
     table.unlink(missing_ok=True)
     bench.write_response(table, response, start * 1e-9, case)

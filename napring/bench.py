@@ -253,8 +253,10 @@ SAVE = ("clk",) + STATE_NODES
 # Ratios of two runs at one step (drift, supply shift) lose most of that offset.
 STEP_PS = 40
 # Ten periods with each state node's limit half what twenty periods had bound the same rate
-# of move, at about 40% less CPU. The halves keep their 0.01%: means of five periods scatter
-# by up to 0.009%, and the rail's 25 uV already bounds the frequency's move to 0.005%.
+# of move, at about 40% less CPU. The halves keep their 0.01%, so they pass twice the rate of
+# frequency drift that halves of ten periods did. The rail's 25 uV bounds the drift that
+# comes through the rail to 0.005% (0.18%/mV at typical), and the settled check agreed
+# within 0.003% on this window.
 LEAD_PERIODS = 3          # run before the window from a table start
 PERIODS = 10              # measured
 WINDOW_PERIODS = 12       # planned after the run-in, two more than measured
@@ -720,14 +722,15 @@ def move_supply(trimmer, points, stop_ns):
     return waves
 
 
-def supply_response(waves, settled_hz, settled_rail, start):
+def supply_response(waves, settled_hz, settled_rail, start, must_recover=False):
     """Every clk period that ends after start against the settled period, and the rail.
 
     Periods run rise to rise through half of the instantaneous vdd. Returns a dict of
     arrays (end of each period, its deviation and its vdd and rail means) and the worst
     of each. A clock that does not end within RECOVERED_LIMIT over its last
-    RECOVERED_PERIODS is noted, not refused: those periods are in the worst figure, so a
-    circuit that never recovers still prints a figure that fails its row.
+    RECOVERED_PERIODS fails the run with must_recover. Without it the clock is noted:
+    those periods are in the worst figure, so where the row's limit is RECOVERED_LIMIT
+    (the ramp) a circuit that never recovers still prints a figure that fails it.
     """
     time, vdd, rail = waves["time"], waves["vdd"], waves["rail"]
     try:
@@ -743,9 +746,12 @@ def supply_response(waves, settled_hz, settled_rail, start):
 
     tail = deviation[-RECOVERED_PERIODS:]
     if np.abs(tail).max() > RECOVERED_LIMIT:
-        print(f"# clk is not back within {100 * RECOVERED_LIMIT:g}% at the end of the run: "
-              f"its last {RECOVERED_PERIODS} periods deviate up to "
-              f"{100 * tail[np.abs(tail).argmax()]:+.3f}%", flush=True)
+        text = (f"clk is not back within {100 * RECOVERED_LIMIT:g}% at the end of the run: "
+                f"its last {RECOVERED_PERIODS} periods deviate up to "
+                f"{100 * tail[np.abs(tail).argmax()]:+.3f}%")
+        if must_recover:
+            raise BenchError(text)
+        print(f"# {text}", flush=True)
     worst = int(np.abs(deviation).argmax())
     moved = int(np.abs(excursion).argmax())
     return {"end": ends, "deviation": deviation, "vdd": vdd_mean, "rail": excursion,

@@ -409,6 +409,11 @@ def test_supply_response_notes_a_clock_that_does_not_recover(capsys):
     assert abs(response["worst_pct"]) >= 3 * 0.999
 
 
+def test_supply_response_refuses_a_clock_that_must_recover():
+    with pytest.raises(bench.BenchError, match="not back within 1%"):
+        bench.supply_response(disturbed(0.015, recovered=False), 200e6, 1.2, 40e-9, must_recover=True)
+
+
 def test_supply_response_table(tmp_path):
     response = bench.supply_response(disturbed(-0.02), 200e6, 1.2, 40e-9)
     path = tmp_path / "step.csv"

@@ -159,7 +159,7 @@ napring/model.py gives f = 1/(2 N tp), with N = 5 and an alpha-power stage delay
 
 Every bench runs the whole circuit with the 100 fF load on clk. The reference arrives through 10 kOhm and 1 pF, the bias from a current source with 10 MOhm and 1 pF, and en and por_n each through a kit inverter driven by a 100 ps edge. Frequency and duty are measured at clk over the last 10 periods of a settled window, and over the last 20 in the start-up runs.
 
-The frequency benches run with nap_ctrl idle after ready. There only its clock gate switches, so those decks keep that kit cell, drive reg_en and ready from en through kit buffers and put nap_ctrl's other clock pins on clk_ls as 18.4 fF (napring/bench.py). Each run starts from the rail, pass gate, Miller node and driver gate that trim/settled.csv gives for its corner, tap, supply, temperature, code and mismatch sample, and from alternate ring nodes. These regulator state nodes are listed once, in `STATE` in napring/bench.py, which the table's columns, the deck's `.ic` and the settle test follow. Its window of 10 periods must have halves that agree within 0.01%, and between them the rail, the pass gate and the Miller node must move less than 25 uV and the driver gate less than 10 uV. These limits are half of what the earlier window of 20 periods had, so they bound the same rate of move. The rail stands still at a turn of the regulator's ringing, but the driver gate, where the OTA integrates the rail's error, moves fastest there. A window that misses this runs on in 25 ns steps, and the bench fails after 600 ns, so a stale table costs time and never a figure. The table carries a stamp of the circuit it was made from, a hash of the netlists that nap_ring includes, layout/nap_core.tcl, the cells, SPICE settings and corners of the sign-off configuration and the settled deck's own parts, leaving out the solver (KLU, which gives the same states to its round-off). A run whose circuit has another stamp ignores the table, says so in one comment line and settles from guessed voltages, and a table without a stamp fails. `make settled-check` runs the supply bench at typical from the table and from the table offset by +15 mV of rail, -30 mV of every other state node and +3% of frequency, and fails when any of its figures differ by more than 0.01% (doc/failures.md). These runs take 40 ps steps, which put code 8 at typical 0.02% below its 20 ps frequency. The ramp and step benches take 80 ps steps, because they compare periods within one run, and the settled period there lies 0.06% below its 40 ps value at typical. The code search starts at the code whose tabulated frequency lies nearest 200 MHz and steps until two neighbouring codes bracket it, then keeps the nearer by measured frequency.
+The frequency benches run with nap_ctrl idle after ready. There only its clock gate switches, so those decks keep that kit cell, drive reg_en and ready from en through kit buffers and put nap_ctrl's other clock pins on clk_ls as 18.4 fF (napring/bench.py). Each run starts from the rail, pass gate, Miller node and driver gate that trim/settled.csv gives for its corner, tap, supply, temperature, code and mismatch sample, and from alternate ring nodes. These regulator state nodes are listed once, in `STATE` in napring/bench.py, which the table's columns, the deck's `.ic` and the settle test follow. Its window of 10 periods must have halves that agree within 0.01%, and between them the rail, the pass gate and the Miller node must move less than 25 uV and the driver gate less than 10 uV. The state nodes' limits are half of what the earlier window of 20 periods had, so they bound the same rate of move. The halves kept their 0.01%, so they pass twice the rate of frequency drift that they did, and the rail's limit bounds the drift that comes through the rail to 0.005%. The rail stands still at a turn of the regulator's ringing, but the driver gate, where the OTA integrates the rail's error, moves fastest there. A window that misses this runs on in 25 ns steps, and the bench fails after 600 ns, so a stale table costs time and never a figure. The table carries a stamp of the circuit it was made from, a hash of the netlists that nap_ring includes, layout/nap_core.tcl, the cells, SPICE settings and corners of the sign-off configuration and the settled deck's own parts, leaving out the solver (KLU, which gives the same states to its round-off). A run whose circuit has another stamp ignores the table, says so in one comment line and settles from guessed voltages, and a table without a stamp fails. `make settled-check` runs the supply bench at typical from the table and from the table offset by +15 mV of rail, -30 mV of every other state node and +3% of frequency, and fails when any of its figures differ by more than 0.01% (doc/failures.md). These runs take 40 ps steps, which put code 8 at typical 0.02% below its 20 ps frequency. The ramp and step benches take 80 ps steps, because they compare periods within one run, and the settled period there lies 0.06% below its 40 ps value at typical. The code search starts at the code whose tabulated frequency lies nearest 200 MHz and steps until two neighbouring codes bracket it, then keeps the nearer by measured frequency.
 
 The startup, powerup and current benches run the routed nap_ctrl from enable or power-up. spice/make_nap_ctrl.py writes two views of the same routed netlist: spice/nap_ctrl.spice with every cell as kit transistors, and spice/nap_ctrl_logic.v, the gate-level Verilog of the cells that neither drive an output port nor take clk_ls. napring/cosim.py keeps the other ten cells (the clock gates, the flops and the latch on clk_ls, which also drive gclk, ready and reg_en) as kit transistors and runs the 71 cells of the Verilog in Icarus through ngspice's d_cosim, with the kit's cell models. Bridges switch at half of vdd with an inv_1 delay, and each output into a transistor cell takes the Liberty edge of its driving cell into its real load, at the corner. The cosim bench checks the co-simulated ready time against the all-transistor netlist.
 
@@ -171,7 +171,7 @@ The startup, powerup and current benches run the routed nap_ctrl from enable or 
 | drift | command | drift_pct | the code search at 27 C, then the largest \|f(T)/f(27 C) - 1\| at -40, -15, 10, 35, 60 and 85 C |
 | supply | command | shift_pct | code 8 at 1.62 and 1.98 V, at -40, 27 and 85 C |
 | ramp | command | ramp_pct | code 8 settled at 1.62 V, then vdd ramping to 1.98 V in 1 us, held 150 ns, back in 1 us and held 150 ns in the same transient. The largest deviation of a clk period from the settled one, rise to rise through half of the instantaneous vdd |
-| step | command | step_pct | code 8, vdd stepping by 100 mV in 10 ns and back 400 ns later, up from 1.62 V, down from 1.98 V and both ways from 1.8 V (cases 0 to 3 of the row, one run each), each from its own settled state and run on 120 ns after the return. The largest deviation of a clk period from its case's settled one. Where the table has no 1.8 V row, those cases start midway between its 1.62 and 1.98 V states |
+| step | command | step_pct | code 8, vdd stepping by 100 mV in 10 ns and back 400 ns later, up from 1.62 V, down from 1.98 V and both ways from 1.8 V (cases 0 to 3 of the row, one run each), each from its own settled state and run on 120 ns after the return. The largest deviation of a clk period from its case's settled one. A case fails unless its last ten periods lie within 1% of the settled one. Since the run of 219ff39 this is a failure again, where that run only noted it. No step case of that run printed the note, only two of the damping fault's ramp runs. Where the table has no 1.8 V row, those cases start midway between its 1.62 and 1.98 V states |
 | mismatch | command | f_code0_mhz, f_code15_mhz, swing_pct | codes 0 and 15 at slow_cold for each of 40 seeds, swing of n0 over the rail and of clk over vdd |
 | cosim | command | ready_diff_periods | typical only: the start-up from en at the table tap and code 8, once co-simulated and once with the whole routed nap_ctrl as transistors, both up to ready, side by side |
 | startup | command | settle_us, min_phase_pct, stop_pulse_ns, after_ready_pct | the circuit with the co-simulated nap_ctrl from por_n and en rising at code 8, taps 0 and 7, until 40 clk periods after ready, then en falling and on to the stop. after_ready_pct is the largest deviation of a clk period after ready from the final period. It fails if clk rises before ready or runs on after reg_en falls |
