@@ -121,7 +121,7 @@ The plan was reviewed before any design work, by reading and hand calculation, a
      - The rail did not follow the supply. A 1 us ramp of vdd from 1.62 to 1.98 V held the rail 14.7 mV high and moved clk 2.8%, and a 100 mV step in 10 ns moved the rail 76 to 81 mV and clk 14 to 17% for about 116 ns. The Miller capacitor tied the pass gate to the rail above the loop's dominant pole.
      - Serious
      - The pass gate sits on a pfet diode to vdd, driven by an nfet from a symmetrical OTA whose output is referred to vss, so the pass device's Vsg does not see vdd. The compensation current enters the OTA's nfet mirror, and 10.9 pF of MIM and 40 pF of nfet gate hold the rail through the first nanoseconds of a step (doc/failures.md gives the drives that did not work). The supply current grew by about 42 uA.
-     - ramp bench (supply_ramp) and step bench (supply_step) at every corner; loop bench's rejection figures; planted fault regulator_damping_to_vdd
+     - ramp bench (supply_ramp) and step bench (supply_step) at every corner; loop bench's worst rejection at taps 0 and 7 (supply_rejection, at most -15 dB), which catches the planted fault regulator_damping_to_vdd
    * - D1
      - The rail overshot 32 mV at its own start, so clk_ls peaked 7 to 24% over its final frequency, clk's first periods after ready ran 4.6% fast at fast_hot and tap 7, and nap_ctrl was timed at the settled clock, not at that peak.
      - Moderate

@@ -176,7 +176,8 @@ The startup, powerup and current benches run the routed nap_ctrl from enable or 
 | cosim | command | ready_diff_periods | typical only: the start-up from en at the table tap and code 8, once co-simulated and once with the whole routed nap_ctrl as transistors, both up to ready, side by side |
 | startup | command | settle_us, min_phase_pct, stop_pulse_ns, after_ready_pct | the circuit with the co-simulated nap_ctrl from por_n and en rising at code 8, taps 0 and 7, until 40 clk periods after ready, then en falling and on to the stop. after_ready_pct is the largest deviation of a clk period after ready from the final period. It fails if clk rises before ready or runs on after reg_en falls |
 | powerup | command | clk_before_por, settle_us, min_phase_pct, por_cut_phase_pct | vdd and references ramping from 0 in 0.5 us with en tied high, tap and code loaded at 0.55 us, por_n released at 0.6 us, table tap and code 8, co-simulated nap_ctrl. Four runs start the level shifter's latch and the clock gate's latch in each of their states (.ic), and count clk edges through half of the instantaneous vdd before the release. One of them runs on for the times from the release, then takes a 3 ns por_n pulse inside a settled clk high phase and runs five clk periods past its return, with clk and ready low (por_cut_phase_pct, no row). ready's return after a whole count is the logic bench's case of por_n while running |
-| loop | deck | pm_deg, psr_1m_db, psr_10m_db, psr_100m_db, psr_worst_db, psr_worst_mhz | a running copy gives the ring's average current and capacitance, a second regulator carries them in an .ac loop with the signal injected at vref. A second .ac drives that copy's supply alone for the rail's rejection of vdd (no row) |
+| loop | deck | pm_deg, psr_1m_db, psr_10m_db, psr_100m_db, psr_worst_db, psr_worst_mhz | a running copy gives the ring's average current and capacitance, a second regulator carries them in an .ac loop with the signal injected at vref. A second .ac drives that copy's supply alone for the rail's rejection of vdd, whose worst from 100 kHz to 300 MHz is the supply_rejection row |
+| rails | deck | rail0_v, rail7_v, offset_mv, rail_error_mv, step_error_mv | the regulator and tap decoder at DC at each of the eight taps, loaded with the ring's current from the square law of the loop bench's first guess. step_error_mv is the tap_step row, the largest error of a step between neighbouring taps against 50 mV, and rail_error_mv the largest error against the divider's design rail (no row) |
 | current | command | idd_ua | the code search, then the co-simulated start-up from en at the kept code, mean vdd current over 200 ns from 50 ns after ready |
 | logic | command, no corners | failures, reset_unknowns | nap_ctrl's self-checking testbench around a behavioural ring and its reset test, both in Icarus on the RTL (doc/nap_ctrl.md) |
 | flow | command, no corners | route_violations, setup_slack_ns, hold_slack_ns, latch_borrow_ns, after_latch_slack_ns | nap_ctrl through the kit's stock OpenROAD flow, timed one corner at a time at slow and fast with a 5% derate, with the time that reg_en's latch borrows and the slack of the path after it (no row), and a check that spice/nap_ctrl.spice matches the routed netlist |
@@ -242,11 +243,11 @@ The five planted faults are patches in tests/faults/, each applied by signoff to
 
 | Fault | Slip | Caught by |
 |---|---|---|
-| tapdec_t3_parallel_nfets | the T3 gate of the tap decoder has its TAP1 and TAP0 nfets in parallel | clock_trimmed at fast_hot |
-| divider_segment_length | one divider segment typed 3.87 um long in place of 8.37 um, so the rail sits 8 mV high at tap 4 | model_agreement at typical, where the model keeps the designed rail |
+| tapdec_t3_parallel_nfets | the T3 gate of the tap decoder has its TAP1 and TAP0 nfets in parallel, so taps 1 and 2 give the rail of tap 3 | tap_step at every corner (99 mV against 0.53 mV, the rails bench on a patched copy at the three corners) |
+| divider_segment_length | one divider segment typed 3.87 um long in place of 8.37 um, so the rail sits 8 mV high at tap 4 | tap_step at every corner (9.1 mV against 0.53 mV, the same way) |
 | layout_switch_via | a bank switch loses its via to the middle node in layout/nap_core.tcl | LVS of nap_core |
 | ctrl_running_sync_clear | nap_ctrl's running flop gets a synchronous clear, so reg_en is unknown after power-up with en low | the reset test in Icarus (logic_reset) |
-| regulator_damping_to_vdd | the regulator's 20 kOhm damping resistor xra returns to vdd in place of vss, so the driver gate takes vdd's moves through its 2 pF of damping capacitance | supply_ramp at every corner: 4.36 to 6.48% in the run above, against 0.35 to 0.62% |
+| regulator_damping_to_vdd | the regulator's 20 kOhm damping resistor xra returns to vdd in place of vss, so the driver gate takes vdd's moves through its 2 pF of damping capacitance | supply_rejection, +2.2 and +3.6 dB at typical against -21.7 and -22.9 dB (loop bench at taps 7 and 0, one run each way). In the run of 219ff39, where it was aimed at supply_ramp, the ramp read 4.36 to 6.48% against 0.35 to 0.62% |
 
 ## Layout of the repository
 
