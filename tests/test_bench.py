@@ -48,6 +48,25 @@ def test_crossing_of_known_curves():
     assert make_taps.crossing(cold, hot) == pytest.approx(1.20, abs=1e-9)
 
 
+def test_crossing_just_past_the_top_rail_is_extrapolated():
+    make_taps = load_make_taps()
+    rails = make_taps.RAILS
+    # hot is 0.4% fast at 1.35 V and falls 0.4% every 10 mV, so the curves meet at 1.36 V
+    cold = {rail: 200e6 for rail in rails}
+    hot = {rail: 200e6 * (1 + 0.004 - 0.4 * (rail - 1.35)) for rail in rails}
+    assert make_taps.crossing(cold, hot) == pytest.approx(1.36, abs=1e-9)
+
+
+def test_crossing_over_half_a_tap_past_the_ends_fails():
+    make_taps = load_make_taps()
+    rails = make_taps.RAILS
+    # the same slope from 2% fast at 1.35 V meets at 1.40 V, a whole tap past the top
+    cold = {rail: 200e6 for rail in rails}
+    hot = {rail: 200e6 * (1 + 0.02 - 0.4 * (rail - 1.35)) for rail in rails}
+    with pytest.raises(SystemExit):
+        make_taps.crossing(cold, hot)
+
+
 def test_curves_that_never_cross_fail():
     make_taps = load_make_taps()
     flat = {rail: 200e6 for rail in make_taps.RAILS}

@@ -54,11 +54,20 @@ def characterise(job):
 
 
 def crossing(cold, hot):
-    """Rail where f(-40 C) = f(85 C), by linear interpolation of the difference."""
+    """Rail where f(-40 C) = f(85 C), by linear interpolation of the difference.
+
+    A crossing up to half a tap beyond the end rails is extrapolated from the end
+    segment, since the end tap is still the nearest one.
+    """
     diff = [(rail, hot[rail] / cold[rail] - 1) for rail in RAILS]
     for (r0, d0), (r1, d1) in zip(diff, diff[1:]):
         if d0 >= 0 > d1:
             return r0 + (r1 - r0) * d0 / (d0 - d1)
+    for (r0, d0), (r1, d1) in (diff[:2], diff[-2:]):
+        if d0 > d1:
+            rail = r0 + (r1 - r0) * d0 / (d0 - d1)
+            if RAILS[0] - RAIL_STEP / 2 <= rail <= RAILS[-1] + RAIL_STEP / 2 and not RAILS[0] <= rail <= RAILS[-1]:
+                return rail
     raise SystemExit("make_taps: the curves do not cross between "
                      f"{RAILS[0]} and {RAILS[-1]} V: {diff}")
 
