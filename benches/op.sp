@@ -28,12 +28,12 @@ xr vdd 0 en por_n tap0 tap1 tap2 c0 c1 c2 c3 vref ibias clk ready nap_ring
 cload clk 0 100f
 cready ready 0 10f   $ one gate and its wire
 
-* the ring sits at its metastable middle, so only the rail and an open pair's middle node are printed
+* the ring sits at its metastable middle, so only the rail and an open bit's middle net are printed
 .control
 op
 let rail_v = v(xr.rail)
-* the extraction names the pair's middle node xb0_xp0_mid
-let bank_mid_v = v(xr.xcore.xb0_xp0_mid)
+* the extraction names bit 0's middle net in the n0 bank xb0_mid0
+let bank_mid_v = v(xr.xcore.xb0_mid0)
 print rail_v bank_mid_v
 .endc
 .end

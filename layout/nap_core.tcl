@@ -57,8 +57,10 @@ proc mos {key model w l gate {extra {}}} {
     set cell [magic::gencell_makecell sky130::sky130_fd_pr__$model w $w l $l {*}$opts {*}$extra]
     dict set cells $key [list $cell $model $w $l $gate]
 }
-mos nsw nfet_01v8 0.42 0.15 down
-mos nswup nfet_01v8 0.42 0.15 up
+# bank switches, one a bit, widths as in spice/capbank.spice, gates facing the code lines
+foreach bit {0 1 2 3} w {0.42 0.72 1.26 2.4} gate {up up down up} {
+    mos switch$bit nfet_01v8 $w 0.15 $gate
+}
 # The ring stage draws met1 over a fifth of its drain and source only, which
 # takes about 0.4 fF of rail and vss coupling off every ring node.
 mos ninv nfet_01v8_lvt 2.52 0.15 up {viasrc 20 viadrn 20}
@@ -126,12 +128,16 @@ set left 0.6
 set right [expr {$nslices * $slicew + 3.0}]
 set top [expr {9 * $pitchy}]
 
-# common centroid of the four bits, -1 is the dummy pair
+# Bits of pairs 0 to 3 in columns 1 to 4, -1 is the dummy pair.  The pairs of
+# a bit sit together, so their upper units share one met3 sheet.  The trim
+# absorbs gradients as long as the codes stay monotonic, so no common centroid
+# is needed.  The dummy must end its row, because the node's met4 row wire
+# would short to its tied top plate.
 set pattern {
-    {3 2 3 1}
-    {2 3 0 3}
-    {3 -1 3 2}
-    {1 3 2 3}
+    {3 3 1 -1}
+    {3 3 1 0}
+    {3 3 2 2}
+    {3 3 2 2}
 }
 
 # ring node tracks and the rows below the bank
@@ -150,6 +156,7 @@ set strapx 23.8
 set dropx 11.9
 set platey 0.73 ;# top plate centre above the unit's origin
 set inputx 6.0
+set spinex 7.86 ;# bit 3's middle spine, from the slice's left edge
 
 # BANK
 proc unit_x {sx i} {
@@ -203,11 +210,13 @@ proc bank {sx columns} {
                 # upper unit: bottom plate contact straight on to the lower unit's top plate
                 set ly [expr {$uy - $turn * $pitchy}]
                 vwire metal4 $ux [expr {$ly + $turn * 1.2}] [expr {$uy - $turn * 1.5}] 0.6
-                if {$bit < 0} {tie $ux $uy $turn}
+                if {$bit < 0} {
+                    tie $ux $uy $turn
+                } else {
+                    join_plates $sx $i $j $turn $upper
+                }
             } elseif {$bit < 0} {
                 tie $ux $uy $turn
-            } else {
-                switch_device $ux $uy $bit [expr {$i >= 3 ? 1 : -1}] $turn
             }
         }
     }
@@ -218,84 +227,123 @@ proc bank {sx columns} {
     foreach j $upper {
         set y [expr {$pitchy * $j + [dict get $turns $j] * $platey}]
         set droptop [expr {max($droptop, $y)}]
-        set groups {}
-        set group {}
+        set active {}
         for {set i 1} {$i < 5} {incr i} {
-            if {[bit_at $i $j] < 0} {
-                if {[llength $group]} {lappend groups $group}
-                set group {}
-            } else {
-                lappend group $i
-            }
+            if {[bit_at $i $j] >= 0} {lappend active [unit_x $sx $i]}
         }
-        if {[llength $group]} {lappend groups $group}
-        foreach group $groups {
-            set first [unit_x $sx [lindex $group 0]]
-            set last [unit_x $sx [lindex $group end]]
-            if {$first < $drop && $last > $drop} {
-                hwire metal4 $first $last $y 0.3
-                continue
-            }
-            # a group cut off by the dummy joins the facing upper row's plate in its column
-            if {$first < $last} {hwire metal4 $first $last $y 0.3}
-            set facing [expr {$j % 2 ? $j - 1 : $j + 1}]
-            vwire metal4 $first $y [expr {$pitchy * $facing + [dict get $turns $facing] * $platey}] 0.3
-        }
+        hwire metal4 [lindex $active 0] [lindex $active end] $y 0.3
     }
     vwire metal4 $drop $foot $droptop 0.3
+    middles $sx
 }
 
-# switch in the gap between the pair's units: drain into the upper unit's
-# bottom plate, source onto the vss strip beside the lower unit's MIM (capm.8)
-# Columns 1 and 2 put their switch left of the unit and columns 3 and 4 right,
-# because the strip between columns 2 and 3 is cut under the node drop and a
-# source pad there would face the other column's MIM (capm.11).
-proc switch_device {ux ly bit side turn} {
-    global cells
-    set cell [lindex [dict get $cells [expr {$turn > 0 ? "nsw" : "nswup"}]] 0]
-    set x [expr {$ux + $side * 1.1}]
+# MIDDLE SHEETS
+# Upper units of one bit share their bottom plates through met3 straps, across
+# the row gap to the unit above and along the contact edge to the unit on the
+# right.  The straps are narrow and stay off the node drop, because met3 beside
+# the drop or a top plate adds to the node.
+proc join_plates {sx i j turn upper} {
+    global pitchx pitchy dropx
+    set ux [unit_x $sx $i]
+    set uy [expr {$pitchy * $j}]
+    set bit [bit_at $i $j]
+    if {($j + 1) in $upper && [bit_at $i [expr {$j + 1}]] == $bit} {
+        set x [expr {$ux + ($i >= 3 ? 1.1 : -1.1)}]
+        rect metal3 [expr {$x - 0.3}] [expr {$uy + 1.8}] [expr {$x + 0.3}] [expr {$uy + $pitchy - 1.8}]
+    }
+    set next [expr {$ux + $pitchx}]
+    set drop [expr {$sx + $dropx}]
+    if {$i < 4 && [bit_at [expr {$i + 1}] $j] == $bit && ($next < $drop || $ux > $drop)} {
+        set edge [expr {$uy - $turn * 1.93}]
+        set inner [expr {$uy - $turn * 1.33}]
+        rect metal3 [expr {$ux + 1.2}] [expr {min($edge, $inner)}] [expr {$next - 1.2}] [expr {max($edge, $inner)}]
+    }
+}
+
+# MIDDLE TAPS AND SWITCHES
+# Code lines sit in the band between the two middle lower rows, under their
+# joined vss strips.
+proc code_y {bit} {
+    global pitchy
+    expr {$pitchy * 4.5 + 0.3 + 0.44 * $bit}
+}
+
+# Bits 0 to 2 have their switch in the gap between an upper unit next to the
+# band and its lower row, so the drain rises straight into the bottom plate
+# contact.  Wiring on a middle net adds to the off state, so the long run to
+# the code line is left to the gate.  Columns 3 and 4 put the switch right of
+# the unit, so its source pad stays off the vss cut under the node drop.
+proc gap_switch {sx i p bit} {
+    global cells pitchy codeend
+    lassign [dict get $cells switch$bit] cell model w
+    lassign [pair_rows $p] lower up turn
+    set ly [expr {$pitchy * $lower}]
+    set side [expr {$i >= 3 ? 1 : -1}]
+    set x [expr {[unit_x $sx $i] + $side * 1.1}]
     set y [expr {$ly + $turn * 2.5}]
     place $cell $x [expr {$y - $turn * 0.155}]
     set tie [list [expr {$x + $side * 0.215}] [expr {$x + $side * 0.775}]]
     rect locali [tcl::mathfunc::min {*}$tie] [expr {$y - 0.1}] [tcl::mathfunc::max {*}$tie] [expr {$y + 0.1}]
+
     set drain [expr {$x - $side * 0.22}]
-    set top [expr {$ly + $turn * 3.35}]
-    vwire metal1 $drain $y $top 0.23
-    via1 $drain $top
-    via2 $drain $top
+    set tap [expr {$ly + $turn * 3.35}]
+    vwire metal1 $drain $y $tap 0.23
+    via1 $drain $tap
+    via2 $drain $tap
+
     set source [expr {$x + $side * 0.22}]
     via1 $source $y
     vwire metal2 $source [expr {$ly + $turn * 1.6}] $y 0.3
     via2 $source [expr {$ly + $turn * 1.6}]
-    set ty [code_y $ly $bit $turn]
-    vwire metal1 $x [expr {$y - $turn * 0.485}] $ty 0.2
-    via1 $x $ty
+
+    vwire metal1 $x [expr {$y - $turn * ($w / 2.0 + 0.275)}] [code_y $bit] 0.2
+    via1 $x [code_y $bit]
+    dict set codeend $bit $x
 }
 
-# CODE TRACKS
-# The code lines run under the lower unit, shielded from the plates by its vss bottom plate.
-proc code_y {ly bit turn} {
-    expr {$ly + $turn * (1.05 - 0.48 * $bit)}
-}
-
-proc code_tracks {} {
-    global pitchy right
-    for {set p 0} {$p < 4} {incr p} {
+# Bit 3 has a block on each side of the band.  A met1 spine joins their taps,
+# on the contact side of the upper rows next to the band, and takes them to
+# the switch in the band, whose source lands on the vss strip above.
+proc band_switch {sx} {
+    global pitchy spinex cells codeend
+    set spine [expr {$sx + $spinex}]
+    set w [lindex [dict get $cells switch3] 2]
+    set y [expr {[code_y 3] - $w / 2.0 - 1.2}]
+    set ends [list $y]
+    foreach p {1 2} {
         lassign [pair_rows $p] lower up turn
-        set ly [expr {$pitchy * $lower}]
-        for {set b 0} {$b < 4} {incr b} {
-            set ty [code_y $ly $b $turn]
-            set bx [expr {-1.0 - 0.8 * $b}]
-            hwire metal2 $bx $right $ty 0.34
-            via1 $bx $ty
-            lappend ys($b) $ty
+        set tap [expr {$pitchy * $lower + $turn * 3.35}]
+        via2 $spine $tap
+        via1 $spine $tap
+        lappend ends $tap
+    }
+    vwire metal1 $spine [tcl::mathfunc::min {*}$ends] [tcl::mathfunc::max {*}$ends] 0.17
+    lassign [device switch3 [expr {$spine - 0.75}] $y] source drain gate
+    supply $source $y
+    dict set codeend 3 $gate
+}
+
+# bits 0 to 2 at their rightmost unit next to the band, bit 3 in the band
+proc middles {sx} {
+    global pattern
+    for {set bit 0} {$bit < 3} {incr bit} {
+        foreach p {1 2} {
+            set i [lsearch -exact -all [lindex $pattern $p] $bit]
+            if {[llength $i]} {
+                gap_switch $sx [expr {[lindex $i end] + 1}] $p $bit
+                break
+            }
         }
     }
+    band_switch $sx
+}
+
+# CODE LINES
+proc code_lines {} {
+    global codeend
     for {set b 0} {$b < 4} {incr b} {
-        set bx [expr {-1.0 - 0.8 * $b}]
-        set ylist [lsort -real $ys($b)]
-        vwire metal1 $bx [lindex $ylist 0] [lindex $ylist end] 0.3
-        label_at c$b metal1 $bx [expr {[lindex $ylist end] - 1.0}]
+        hwire metal2 -1.0 [dict get $codeend $b] [code_y $b] 0.2
+        label_at c$b metal2 -1.0 [code_y $b]
     }
 }
 
@@ -514,7 +562,7 @@ vss_strips
 for {set pos 0} {$pos < $nslices} {incr pos} {
     slice $pos [lindex $order $pos]
 }
-code_tracks
+code_lines
 ring_tracks
 # the last slice's stage reaches past the bank
 set rowend [expr {($nslices - 1) * $slicew + 24.5}]

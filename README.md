@@ -125,7 +125,7 @@ In the faults group each of the four faults ran two of its runs at a time (the r
 
 ## Drawn core
 
-layout/nap_core.tcl draws nap_core in Magic from the kit's device generators, and `make layout` writes build/layout/nap_core.gds. The five stages sit in a row in the folded order n0, n4, n1, n3, n2, so no ring track spans more than two slices. Each slice holds one stage, the level shifter's input devices (the real ones on n0, load copies elsewhere) and the node's bank above them. The bank is a 4 x 4 grid of pairs in a common-centroid pattern of its four bits, with the sixteenth pair and a ring of units around the grid as dummies on vss. Units are turned a quarter, so the top plates of a row join in met4 and one drop per slice takes the node down to its stage. The code lines run under the lower units' vss plates. The level shifter's latch and output stage sit below the n0 slice.
+layout/nap_core.tcl draws nap_core in Magic from the kit's device generators, and `make layout` writes build/layout/nap_core.gds. The five stages sit in a row in the folded order n0, n4, n1, n3, n2, so no ring track spans more than two slices. Each slice holds one stage, the level shifter's input devices (the real ones on n0, load copies elsewhere) and the node's bank above them. The bank is a 4 x 4 grid of pairs, with the sixteenth pair and a ring of units around the grid as dummies on vss. The pairs of a bit sit together: bit 3 fills the two columns left of the node drop, bit 2 the right half of the two upper pair rows, and bits 1 and 0 and the dummy the right half of the two lower ones. Units are turned a quarter, so the top plates of a row join in met4 and one drop per slice takes the node down to its stage. Each bit of a bank has one switch. The upper units of a bit share their bottom plates through narrow met3 straps, so a middle net needs no track. The switches of bits 0 to 2 sit in the gap beside one of their upper units, with the drain straight on its bottom plate contact. A met1 spine joins the two blocks of bit 3 to its switch in the band between the two middle rows of lower units, where the code lines run. The level shifter's latch and output stage sit below the n0 slice.
 
 The figures below are from `signoff extract signoff/nap_core.toml nap_core` of the committed script, summing each net's extracted capacitors.
 
@@ -133,9 +133,9 @@ The figures below are from `signoff extract signoff/nap_core.toml nap_core` of t
 |---|---|
 | area | 110.3 x 84.9 um, 9366 um2 |
 | MIM units | 300, of which 150 are dummies |
-| wiring a ring node (extracted) | 30.0 to 30.8 fF, of which 16.0 to 16.8 fF to vss, rail, code lines and other nodes |
+| wiring a ring node (extracted) | 29.7 to 30.5 fF, of which 15.3 to 16.1 fF to vss, rail, code lines and other nodes |
 | estimate that the schematic carried | 8 fF a node |
-| middle node of a pair (extracted) | about 1.7 fF to vss and 0.9 fF to its ring node |
+| middle net of bits 0 to 3 (extracted), a pair | 2.0, 1.5, 1.5 and 1.6 fF to vss, 0.1 to 0.4 fF to the other middle nets, 0.7, 1.1, 0.9 and 0.9 fF to the ring node |
 
 The rest of each node's wiring (about 14 fF) couples it to its own middle nodes and switches with the code. The five nodes agree within 2.8%. The wiring is almost four times the schematic's estimate, which is why the bank's upper unit and the ring stage grew (see doc/failures.md).
 
@@ -245,7 +245,7 @@ The five planted faults are patches in tests/faults/, each applied by signoff to
 |---|---|---|
 | tapdec_t3_parallel_nfets | the T3 gate of the tap decoder has its TAP1 and TAP0 nfets in parallel, so taps 1 and 2 give the rail of tap 3 | tap_step at every corner (99 mV against 0.53 mV, the rails bench on a patched copy at the three corners) |
 | divider_segment_length | one divider segment typed 3.87 um long in place of 8.37 um, so the rail sits 8 mV high at tap 4 | tap_step at every corner (9.1 mV against 0.53 mV, the same way) |
-| layout_switch_via | a bank switch loses its via to the middle node in layout/nap_core.tcl | LVS of nap_core |
+| layout_spine_via | bit 3's middle spine loses its via1 onto the sheet taps in layout/nap_core.tcl | LVS of nap_core |
 | ctrl_running_sync_clear | nap_ctrl's running flop gets a synchronous clear, so reg_en is unknown after power-up with en low | the reset test in Icarus (logic_reset) |
 | regulator_damping_to_vdd | the regulator's 20 kOhm damping resistor xra returns to vdd in place of vss, so the driver gate takes vdd's moves through its 2 pF of damping capacitance | supply_rejection, +2.2 and +3.6 dB at typical against -21.7 and -22.9 dB (loop bench at taps 7 and 0, one run each way). In the run of 219ff39, where it was aimed at supply_ramp, the ramp read 4.36 to 6.48% against 0.35 to 0.62% |
 

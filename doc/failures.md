@@ -144,6 +144,12 @@ The price is a slower loop (crossover 1.3 to 2 MHz against 2.5 to 4.2 MHz), abou
 
 With the new regulator the 100 mV step in 10 ns moves the rail by under 5 mV at slow_cold, yet the step bench found a clk period 2.32% short there, over the 2% row (up from 1.62 V, code 8, 148 MHz, 80 ps steps). That period ends 9 ns after the step starts, inside the supply's edge. The rail's 4.9 mV accounts for about 1.1% of it through the ring (0.23%/mV at slow_cold, from the mismatch runs). The rest, about 80 ps, is the level shifter's output stage and clkbuf, which run on vdd and whose delay at 1.62 V and -40 C falls with vdd while the step rises inside one 6.7 ns period. That share is an estimate from the two figures, not a separate run. The other cases at slow_cold gave 0.97 to 1.23%. The old regulator moved the rail by 76 to 81 mV and clk by 14 to 19%, and the first sizing of the new one gave 1.94% at typical. In the clean-clone run of 219ff39, with each case a run of its own, the same case gave 2.38%, its worst period 2.38% long and ending 11.5 ns after the return edge began, where vdd falls back and the output path slows. The two edges give about the same deviation, and which one is worst depends on where in the period each falls. The row stays pending with its best figure at slow_cold. Closing it needs both a rail that moves less (more decoupling or a faster loop, each of which cost phase margin or noise here) and an output path whose delay depends less on vdd, which changes the level shifter and clkbuf.
 
+## One switch a bit first cost 3.3% at code 0
+
+To cut the bank's 75 unit switches to one per bit and node, the first drawing kept the common-centroid pattern and took each pair's middle node on met1 to a met2 track of its bit under the lower units' vss plates, with a met1 spine per bit to a switch between the middle rows. The middle nets then carried 2.1, 4.2, 3.0 and 2.8 fF a pair to vss for bits 0 to 3, against 1.4 to 1.8 fF before, and bit 1, whose two pairs sat at opposite corners, the most. With every switch off that wiring sits beside the lower unit, so the off state of every node grew, and the tuning bench at slow_cold read 203.2 MHz at code 0 against 210.0 MHz, while code 15 stayed at 118.9 MHz. The code 0 margin of the slowest mismatch sample was 1.6%.
+
+The pairs of a bit now sit together (bit 3 in the two columns left of the node drop, bit 2 and then bits 1 and 0 with the dummy on the right), and the upper units of a bit share their bottom plates through narrow met3 straps, so no middle net needs a track. Bits 0 to 2 have their switch beside one of their upper units with the drain straight on its plate contact, and only bit 3 keeps a spine. The middle nets carry 1.5 to 2.0 fF a pair to vss, and the same tuning run read 212.2 MHz at code 0 and 119.1 MHz at code 15, with all sixteen codes in order. The common centroid went because the trim takes out gradients between bits, as long as the codes stay monotonic.
+
 ## CI over its budget
 
 The clean-clone `.ci/run` of a45a2e2 took 41.6 minutes and 258.8 CPU-minutes on 8 cores, against the 30 minutes and 200 CPU-minutes that CI must fit. Every bench costs about the same per simulated nanosecond of the whole circuit, because ngspice spends about 70% of each time point loading the models of some 240 transistors (one mismatch deck with `.options acct`), and the ring's edges, not the step limit, set most time points. We tried these at one corner each and dropped them:
