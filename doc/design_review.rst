@@ -25,17 +25,17 @@ The plan was reviewed before any design work, by reading and hand calculation, a
    * - R3
      - About 160 whole-circuit transients from enable make one CI pass take about an hour.
      - Serious
-     - Frequency benches start from the settled state and run 0.2 to 0.5 us, with nap_ctrl idle (its clock gate cell only). Code searches run in one ngspice session through its shared library. One settled transient costs 75 CPU seconds per simulated microsecond at typical with the extracted core, against the plan's 40. The routed nap_ctrl had 770 transistors, not 500 (932 since B4), and made a 2.5 us start-up run take 19 minutes alone on a core. With KLU and 50 ps steps it took 11 minutes, with the same settle time within 0.2 ns. In the ``.ci/run`` of the README one start-up run took 6.4 to 16.8 minutes with 8 runs on 8 cores, and the whole ``.ci/run`` 45.9 minutes, over the 30 minutes aimed at. The case stays open for CI time.
+     - Frequency benches start from the settled state and run 0.2 to 0.5 us, with nap_ctrl idle (its clock gate cell only). Code searches run in one ngspice session through its shared library. One settled transient costs 75 CPU seconds per simulated microsecond at typical with the extracted core, against the plan's 40. The routed nap_ctrl had 770 transistors, not 500 (932 since B4), and made a 2.5 us start-up run take 19 minutes alone on a core. With KLU and 50 ps steps it took 11 minutes, with the same settle time within 0.2 ns. With nap_ctrl co-simulated (B2) and the bank's 20 switches, the longest run of the README's ``.ci/run`` took 8.1 minutes and the whole run 15.5 minutes on 8 cores, inside the 30 minutes aimed at, so the case is closed.
      - cpu bench at typical; CI wall time in the README
    * - R4
      - A cap-high MIM unit makes the first trim step over 4% at slow_cold, so half a step can exceed the 2% row.
      - Serious
-     - Every step is an identical pair of MIM units with the switch across the lower one, so C0 follows the MIM corner. This does not close the case. On the drawn core the upper unit is 2 x 2.5 um to hold the code range against the wiring (see C1), and the first step is 5.3% at slow_cold and 4.5% at fast_hot. The three corners trim within 0.03 to 1.49% at codes 7, 1 and 13, but a die midway between two low codes would trim to about 2.6%. A finer least significant step needs a fifth bit, which changes the pins. The case stays open.
-     - range bench at slow_cold and fast_hot (step0_pct, range_ratio); trim bench at every corner (clock_trimmed); mismatch bench (mismatch_code0, mismatch_code15)
+     - Every step is an identical pair of MIM units, and each bit has one switch across the lower units of its pairs, so C0 follows the MIM corner. This does not close the case. On the drawn core the upper unit is 2 x 2.5 um to hold the code range against the wiring (see C1), and the steps from code 0 to 1 and from 1 to 2 are 4.9 and 5.3% at slow_cold and 4.1 and 4.6% at fast_hot (tuning bench of ``make plots``). The three corners trim within 1.10 to 1.19% at codes 8, 1 and 13, but a die midway between two low codes would trim to about 2.6%. A finer least significant step needs a fifth bit, which changes the pins. The case stays open.
+     - range bench at slow_cold and fast_hot (step0_pct, range_ratio) and tuning bench of ``make plots``; trim bench at every corner (clock_trimmed); mismatch bench (mismatch_code0, mismatch_code15)
    * - R5
      - Two MIM units in series leave a middle node with no DC path, so every operating point is singular.
      - Moderate
-     - The pair structure of R4 gives the middle node the switch's drain. The operating point of the whole circuit converges with the rail at 1.1499 V and an open pair's middle node at 0 V.
+     - The pair structure of R4 gives each bit's middle net its switch's drain. The operating point of the whole circuit converges with the rail at 1.1491 V and an open bit's middle net at 0 V.
      - op bench at typical; loop bench, which needs an operating point
    * - R6
      - A bisection of four probes cannot return "no code fits" and can report code 0 without simulating it.
@@ -115,8 +115,8 @@ The plan was reviewed before any design work, by reading and hand calculation, a
    * - B2
      - One ``.ci/run`` took 46 to 50 minutes on 8 cores, and a clean clone run on a shared machine passed the 40-minute time-out of one start-up run and ended in SIGNOFF FAIL after 90 minutes and 365 CPU-minutes. The routed nap_ctrl's 770 transistors made twelve runs cost 6 to 17 minutes each.
      - Serious
-     - The startup, powerup and current benches co-simulate nap_ctrl's inner cells in Icarus through ngspice's d_cosim and keep the ten cells at the analog pins as kit transistors. The cosim bench checks the co-simulated ready time against the whole routed nap_ctrl as transistors. Settled runs start from trim/settled.csv, the short configuration runs beside the long one, and each planted fault runs only the bench that catches it. With the ramp, step and after-ready benches and the slower regulator, a clean-clone run took 41.6 minutes and 258.8 CPU-minutes. Settled windows of ten periods, KLU in the settled decks and shorter power-up and step runs brought the next one to 38.8 minutes and 249.8 CPU-minutes, on a machine that gave the unchanged start-up runs 22 to 31% more CPU seconds. Both are over the 30 minutes and 200 CPU-minutes that CI must fit, so the case stays open. Every run costs about the same per simulated nanosecond, and 77 of the circuit's 240 transistors are the bank's unit switches, so the next cut is a bank with one switch per bit and node (doc/failures.md). The README gives the five dearest benches.
-     - cosim bench at typical (cosim_ready); CI time in the README
+     - The startup, powerup and current benches co-simulate nap_ctrl's inner cells in Icarus through ngspice's d_cosim and keep the ten cells at the analog pins as kit transistors. The cosim bench checks the co-simulated ready time against the whole routed nap_ctrl as transistors. Settled runs start from trim/settled.csv, and the short configuration runs beside the long one. The bank has one switch per bit and node, 20 in place of 75, which took the extracted core from 116 to 61 transistors. Each planted fault reruns a short bench, the rails deck and the loop bench for the regulator's faults. The clean-clone run of f8708b8 took 15.5 minutes and 96.0 CPU-minutes, inside the 30 minutes and 200 CPU-minutes that CI must fit, so the case is closed. doc/failures.md gives what else was tried.
+     - cosim bench at typical (cosim_ready); CI time and the five dearest benches in the README
    * - B5
      - The rail did not follow the supply. A 1 us ramp of vdd from 1.62 to 1.98 V held the rail 14.7 mV high and moved clk 2.8%, and a 100 mV step in 10 ns moved the rail 76 to 81 mV and clk 14 to 17% for about 116 ns. The Miller capacitor tied the pass gate to the rail above the loop's dominant pole.
      - Serious

@@ -50,77 +50,79 @@ Every block is hand-written SPICE on the kit's 1.8 V devices. The core (ring, ba
 
 ## Results
 
-Every figure below comes from one `signoff run signoff/nap_ring.toml` of the circuit and benches as committed here, in a `.ci/run` on a clean clone of commit 219ff39, copied from its spec/table.md. nap_core is its Magic extraction in every row. The regulator, tapdec and clkbuf are schematics and nap_ctrl is its routed netlist of kit cells, so signoff labels each status "met on the schematic", which we write as "met, extracted core". The rows from the co-simulation one on are the project's own, on nap_ctrl and on the rail through supply ramps, steps and the start. The supply step row misses at slow_cold and stands in signoff/pending with its analysis (doc/failures.md), so the run ended in SIGNOFF OPEN, with every other row met and all four planted faults caught. The step row runs each of its four cases (0 up from 1.62 V, 1 down from 1.98 V, 2 and 3 up and down from 1.8 V) as a run of its own. The logic and flow rows come from Icarus and the stock flow, not from a transistor corner. The corners are typical (tt, 1.8 V, 27 C), slow_cold (ss, res and cap high, 1.62 V, -40 C) and fast_hot (ff, res and cap low, 1.98 V, 85 C).
+Every figure below comes from one `signoff run signoff/nap_ring.toml` of the circuit and benches as committed here, in a `.ci/run` on a clean clone of commit f8708b8, copied from its spec/table.md. nap_core is its Magic extraction in every row but the tap step, whose deck holds only the regulator and the tap decoder. The regulator, tapdec and clkbuf are schematics and nap_ctrl is its routed netlist of kit cells, so signoff labels each status "met on the schematic", which we write as "met, extracted core". The rows from the co-simulation one on are the project's own, on nap_ctrl, on the rail through supply ramps, steps and the start, and on the regulator's tap steps and supply rejection. The supply step row misses at slow_cold and stands in signoff/pending with its analysis (doc/failures.md), so the run ended in SIGNOFF OPEN, with every other row met and all four planted faults caught. The step row runs each of its four cases (0 up from 1.62 V, 1 down from 1.98 V, 2 and 3 up and down from 1.8 V) as a run of its own. The logic and flow rows come from Icarus and the stock flow, not from a transistor corner. The corners are typical (tt, 1.8 V, 27 C), slow_cold (ss, res and cap high, 1.62 V, -40 C) and fast_hot (ff, res and cap low, 1.98 V, 85 C).
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| trimmed clock within 2% of 200 MHz at typical | at most 2 | 1.1712 | % | typical | 1.1712 | 1.1712 | met, extracted core |
-| some code within 2% of 200 MHz (extracted core) | at most 2 | 1.1712 | % | typical | 0.23015 | 1.1712 | met, extracted core |
-| duty cycle at the trimmed code (extracted core) | at least 45, at most 55 | 47.928 | % | slow_cold | 47.928 | 49.303 | met, extracted core |
-| drift from -40 to 85 C after trim (extracted core) | at most 2 | 0.57755 | % | typical | 0.20173 | 0.57755 | met, extracted core |
-| drift from -40 to 85 C after trim, stretch | at most 1 | 0.57755 | % | typical | 0.20173 | 0.57755 | met, extracted core (stretch) |
-| frequency shift from 1.62 to 1.98 V | at most 0.5 | 0.28665 | % | slow_cold temp=85 | 0.042673 | 0.28665 | met, extracted core |
-| ring node and output swing, share of their rails | at least 90 | 101.27 | % | slow_cold sample 18 | 101.27 | 101.33 | met, extracted core |
-| code 0 frequency | at least 200 | 203.29 | MHz | slow_cold sample 5 | 203.29 | 214.04 | met, extracted core |
-| code 15 frequency | at most 200 | 121.32 | MHz | slow_cold sample 9 | 114.94 | 121.32 | met, extracted core |
-| enable to output within 1% of its final frequency | at most 2 | 1.6744 | us | slow_cold tap=0 | 0.57683 | 1.6744 | met, extracted core |
-| regulator loop with the ring as its averaged load | at least 50 | 60.366 | deg | fast_hot tap=0 | 60.366 | 71.97 | met, extracted core |
-| supply current with the 100 fF load | at most 400 | 385.57 | uA | typical | 385.57 | 385.57 | met, extracted core |
-| model frequency against the transistors | at most 1 | 0.65872 | % | typical temp=-40 | 0.40595 | 0.65872 | met, extracted core |
-| estimated period jitter from .noise | at most 5 | 4.2125 | ps | fast_hot | 3.2592 | 4.2125 | met, extracted core (stretch) |
+| trimmed clock within 2% of 200 MHz at typical | at most 2 | 1.1922 | % | typical | 1.1922 | 1.1922 | met, extracted core |
+| some code within 2% of 200 MHz (extracted core) | at most 2 | 1.1922 | % | typical | 1.1015 | 1.1922 | met, extracted core |
+| duty cycle at the trimmed code (extracted core) | at least 45, at most 55 | 47.964 | % | slow_cold | 47.964 | 49.199 | met, extracted core |
+| drift from -40 to 85 C after trim (extracted core) | at most 2 | 0.4682 | % | typical | 0.21587 | 0.4682 | met, extracted core |
+| drift from -40 to 85 C after trim, stretch | at most 1 | 0.4682 | % | typical | 0.21587 | 0.4682 | met, extracted core (stretch) |
+| frequency shift from 1.62 to 1.98 V | at most 0.5 | 0.29321 | % | slow_cold temp=85 | 0.087562 | 0.29321 | met, extracted core |
+| ring node and output swing, share of their rails | at least 90 | 101.27 | % | slow_cold sample 10 | 101.27 | 101.33 | met, extracted core |
+| code 0 frequency | at least 200 | 205.63 | MHz | slow_cold sample 31 | 205.63 | 217.69 | met, extracted core |
+| code 15 frequency | at most 200 | 122.32 | MHz | slow_cold sample 32 | 115.25 | 122.32 | met, extracted core |
+| enable to output within 1% of its final frequency | at most 2 | 1.664 | us | slow_cold tap=0 | 0.57363 | 1.664 | met, extracted core |
+| regulator loop with the ring as its averaged load | at least 50 | 60.393 | deg | fast_hot tap=0 | 60.393 | 71.972 | met, extracted core |
+| supply current with the 100 fF load | at most 400 | 384.16 | uA | typical | 384.16 | 384.16 | met, extracted core |
+| model frequency against the transistors | at most 1 | 0.55806 | % | fast_hot temp=27 | 0.18639 | 0.55806 | met, extracted core |
+| estimated period jitter from .noise | at most 5 | 4.1986 | ps | fast_hot | 3.2142 | 4.1986 | met, extracted core (stretch) |
 | drawn core area | no limit | 9366.1 | um2 | the bounding box of nap_core | 9366.1 | 9366.1 | measured (stretch) |
 | self-checking bench failures | at most 0 | 0 |  | typical | 0 | 0 | met |
 | unknown outputs after reset in Icarus | at most 0 | 0 |  | typical | 0 | 0 | met |
 | routing violations of the stock flow | at most 0 | 0 |  | typical | 0 | 0 | met |
 | worst setup slack, slow and fast, 5% derate | at least 0 | 0 | ns | typical | 0 | 0 | met |
 | worst hold slack, slow and fast, 5% derate | at least 0 | 0.0815 | ns | typical | 0.0815 | 0.0815 | met |
-| ready of the co-simulated nap_ctrl against the all-transistor one, table tap, code 8 | at most 1 | 0.0050057 | periods | typical | 0.0050057 | 0.0050057 | met, extracted core |
-| en tied high through the supply ramp, por_n release to clk within 1% of its final frequency | at most 2 | 0.98774 | us | slow_cold | 0.61357 | 0.98774 | met, extracted core |
-| shortest clk high or low phase through en rising and falling, share of the period | at least 45 | 46.925 | % | slow_cold tap=0 | 46.925 | 49.803 | met, extracted core |
+| ready of the co-simulated nap_ctrl against the all-transistor one, table tap, code 8 | at most 1 | 0.0050288 | periods | typical | 0.0050288 | 0.0050288 | met, extracted core |
+| en tied high through the supply ramp, por_n release to clk within 1% of its final frequency | at most 2 | 0.9824 | us | slow_cold | 0.60922 | 0.9824 | met, extracted core |
+| shortest clk high or low phase through en rising and falling, share of the period | at least 45 | 46.965 | % | slow_cold tap=0 | 46.965 | 49.823 | met, extracted core |
 | clk rising edges before the por_n release, from every wake state of the level shifter and clock gate latches | at most 0 | 0 |  | typical | 0 | 0 | met, extracted core |
-| shortest clk high or low phase after the por_n release, share of the period | at least 45 | 47.663 | % | slow_cold | 47.663 | 49.082 | met, extracted core |
-| clk period deviation while vdd ramps from 1.62 to 1.98 V and back, 1 us each way | at most 1 | 0.61737 | % | slow_cold | 0.3513 | 0.61737 | met, extracted core |
-| clk period deviation through 100 mV steps of vdd in 10 ns and back | at most 2 | 2.3802 | % | slow_cold case=0 | 0.75867 | 2.3802 | missed, extracted core, pending |
-| clk period deviation after ready from the final period | at most 1 | 0.75483 | % | fast_hot tap=7 | 0.0093874 | 0.75483 | met, extracted core |
+| shortest clk high or low phase after the por_n release, share of the period | at least 45 | 47.687 | % | slow_cold | 47.687 | 49.096 | met, extracted core |
+| clk period deviation while vdd ramps from 1.62 to 1.98 V and back, 1 us each way | at most 1 | 0.65179 | % | slow_cold | 0.35752 | 0.65179 | met, extracted core |
+| clk period deviation through 100 mV steps of vdd in 10 ns and back | at most 2 | 2.2546 | % | slow_cold case=0 | 0.76577 | 2.2546 | missed, extracted core, pending |
+| clk period deviation after ready from the final period | at most 1 | 0.82168 | % | fast_hot tap=7 | 0.0074697 | 0.82168 | met, extracted core |
+| largest error of a rail step between neighbouring taps against the divider's 50 mV, at DC | at most 2 | 0.53327 | mV | fast_hot | 0.51645 | 0.53327 | met, schematic regulator and tap decoder |
+| worst rail over vdd from 100 kHz to 300 MHz, with the ring as its averaged load | at most -15 | -19.356 | dB | slow_cold tap=7 | -22.929 | -19.356 | met, extracted core |
 
-The trim bench kept code 7 at typical, 1 at slow_cold and 13 at fast_hot. `signoff run signoff/nap_core.toml` passes DRC (the kit's KLayout deck and Magic's full rules), LVS and its own rows on nap_core alone:
+The trim bench kept code 8 at typical, 1 at slow_cold and 13 at fast_hot. `signoff run signoff/nap_core.toml` passes DRC (the kit's KLayout deck and Magic's full rules), LVS and its own rows on nap_core alone:
 
 | Row of nap_core | Limit | typical | slow_cold | fast_hot |
 |---|---|---|---|---|
-| f(code 0)/f(code 15) on a bench rail at the table tap | at least 1.44 | 1.70 | 1.77 | 1.64 |
+| f(code 0)/f(code 15) on a bench rail at the table tap | at least 1.44 | 1.71 | 1.78 | 1.65 |
 | n0 swing, share of the rail | at least 90% | 101.2 | 101.3 | 100.9 |
 
 ### Margins at the ends of the code range
 
-Both ends of the range are held by the extracted core. The code 0 figures come from the mismatch rows of the run above, and the fast_hot figures from `make plots` (tuning bench, nominal sample) before nap_ctrl was put in.
+Both ends of the range are held by the extracted core. The code 0 figures come from the mismatch rows of the run above, and the fast_hot figures from `make plots` on commit f8708b8 (tuning bench, nominal sample).
 
 | End | Figure | Value | From 200 MHz |
 |---|---|---|---|
-| code 0 at slow_cold, 40 samples | mean | 209.50 MHz | +4.8% |
-| | sigma | 2.59 MHz | 1.3% |
-| | lowest sample | 203.29 MHz | +1.6% |
-| code 15 at fast_hot | nominal | 191.37 MHz | -4.3% |
-| code 14 at fast_hot | nominal | 196.60 MHz | -1.7% |
+| code 0 at slow_cold, 40 samples | mean | 211.81 MHz | +5.9% |
+| | sigma | 2.78 MHz | 1.4% |
+| | lowest sample | 205.63 MHz | +2.8% |
+| code 15 at fast_hot | nominal | 191.33 MHz | -4.3% |
+| code 14 at fast_hot | nominal | 196.23 MHz | -1.9% |
 
-The first step is large, 5.3% between codes 0 and 1 at slow_cold and 4.5% at fast_hot (range bench, `make review`). A die whose frequency falls midway between two low codes therefore trims to about 2.6%, over the 2% row. The three corners trim to 0.23 to 1.17%. This is the trim-step case of the design review, and it stays open.
+The low steps are large. At slow_cold the step from code 0 to 1 is 4.9% and from 1 to 2 5.3%, and at fast_hot 4.1% and 4.6% (the same tuning runs). A die whose frequency falls midway between two low codes therefore trims to about 2.6%, over the 2% row. The three corners trim to 1.10 to 1.19%. This is the trim-step case of the design review, and it stays open.
 
 ![Tuning curves](doc/plots/tuning.png)
 
-The tuning curves above are from the extracted core with the other blocks as schematics, drawn by doc/plots/tuning.py from the tuning bench at each corner's table tap, before nap_ctrl's clock gate took the place of the NAND in clkbuf. The trim bench's frequency at each kept code has moved by under 0.01% since. The slow_cold and fast_hot curves come from one `make plots`. The typical curve comes from a later `signoff sim signoff/nap_ring.toml tuning --corner typical` after the table moved typical to tap 4, because the taps of the other two corners did not change.
+The tuning curves above are from the extracted core with the other blocks as schematics, drawn by doc/plots/tuning.py from one `make plots` on commit f8708b8, the tuning bench at each corner's table tap.
 
-One settled 200 ns transient of the whole circuit takes 75 CPU seconds per simulated microsecond at typical with the extracted core and nap_ctrl idle (the cpu bench, run by `make review`, before nap_ctrl was put in). Every bench costs about that per simulated nanosecond, because ngspice spends most of each time point in the models of about 240 transistors, 77 of them the bank's unit switches, and the ring's edges set the time points.
+Every bench costs about the same per simulated nanosecond, because ngspice spends most of each time point in the models of the circuit's transistors, and the ring's edges set the time points. The bank's one switch per bit and node took the extracted nap_core from 116 to 61 transistors, and with it every run that carries the core.
 
-The `.ci/run` that made the table above (a clean clone of commit 219ff39 on this 8-core machine, timed by GNU time) took 38.8 minutes of wall time and 249.8 CPU-minutes (14875 s user and 115 s system). This is still over the 30 minutes and 200 CPU-minutes that CI must fit. The spec group took 1614 s and the four planted faults 679 s after it. The same start-up runs, which did not change, took 22 to 31% more CPU than in the run of commit a45a2e2 (447 against 341 s at typical and tap 0), so a CPU second bought less simulation this time, and the CPU figure moves by that much from run to run. Against that run of a45a2e2 (41.6 minutes, 258.8 CPU-minutes) the settled window of ten periods, KLU in the settled decks, the shorter power-up and step runs and the step cases as separate runs took the mismatch bench from 2438 to 1553 CPU seconds, drift from 829 to 487, supply from 513 to 345 and power-up from 1695 to 1473, even so (doc/failures.md gives what else we tried). The dearest benches, by the wall time of their runs summed:
+The `.ci/run` that made the table above (a clean clone of commit f8708b8 on this 8-core machine, timed by GNU time) took 15.5 minutes of wall time and 96.0 CPU-minutes (5676 s user and 85 s system), inside the 30 minutes and 200 CPU-minutes that CI must fit. The spec group took 815 s and the four planted faults 84 s after it. Against the run of 219ff39 (38.8 minutes and 249.8 CPU-minutes) two changes made the difference. The bank with 20 switches in place of 75 took the start-up bench's runs from 2648 to 1082 s summed and the mismatch bench's from 1597 to 704 s. The faults on the regulator and the tap decoder are caught by the rails deck and the loop bench's rejection in place of the ramp, trim and model benches, so the faults group fell from 679 to 84 s, the six loop runs of the damping fault. The CPU of unchanged runs has moved by up to 31% between runs on this machine, and a 2-core machine would need about 48 minutes for the same CPU, inside CI's 120. The dearest benches, by the wall time of their runs summed:
 
 | Bench | Runs | Summed wall time (s) | Longest run (s) |
 |---|---|---|---|
-| startup | 6 | 2648 | 638 |
-| powerup | 3 | 1645 | 587 |
-| mismatch | 40 | 1597 | 55 |
-| step | 12 | 1370 | 127 |
-| ramp | 3 | 1275 | 450 |
+| startup | 6 | 1082 | 342 |
+| powerup | 3 | 913 | 306 |
+| mismatch | 40 | 704 | 25 |
+| ramp | 3 | 540 | 200 |
+| step | 12 | 529 | 53 |
 
-In the faults group each of the four faults ran two of its runs at a time (the run folders' times show each next run starting as one of the same fault's ended), so the ramp fault's fast_hot run waited for its typical and slow_cold runs (379 and 374 s) and the group took 679 s, about two ramp runs, while the logic fault was done in a second.
+The longest single run is the cosim bench's (484 s), the start-up to ready with the routed nap_ctrl as transistors beside the co-simulated one, which signoff starts first.
 
 
 ## Drawn core

@@ -142,7 +142,7 @@ The price is a slower loop (crossover 1.3 to 2 MHz against 2.5 to 4.2 MHz), abou
 
 ## Supply step at slow_cold set by the output path
 
-With the new regulator the 100 mV step in 10 ns moves the rail by under 5 mV at slow_cold, yet the step bench found a clk period 2.32% short there, over the 2% row (up from 1.62 V, code 8, 148 MHz, 80 ps steps). That period ends 9 ns after the step starts, inside the supply's edge. The rail's 4.9 mV accounts for about 1.1% of it through the ring (0.23%/mV at slow_cold, from the mismatch runs). The rest, about 80 ps, is the level shifter's output stage and clkbuf, which run on vdd and whose delay at 1.62 V and -40 C falls with vdd while the step rises inside one 6.7 ns period. That share is an estimate from the two figures, not a separate run. The other cases at slow_cold gave 0.97 to 1.23%. The old regulator moved the rail by 76 to 81 mV and clk by 14 to 19%, and the first sizing of the new one gave 1.94% at typical. In the clean-clone run of 219ff39, with each case a run of its own, the same case gave 2.38%, its worst period 2.38% long and ending 11.5 ns after the return edge began, where vdd falls back and the output path slows. The two edges give about the same deviation, and which one is worst depends on where in the period each falls. The row stays pending with its best figure at slow_cold. Closing it needs both a rail that moves less (more decoupling or a faster loop, each of which cost phase margin or noise here) and an output path whose delay depends less on vdd, which changes the level shifter and clkbuf.
+With the new regulator the 100 mV step in 10 ns moves the rail by under 5 mV at slow_cold, yet the step bench found a clk period 2.32% short there, over the 2% row (up from 1.62 V, code 8, 148 MHz, 80 ps steps). That period ends 9 ns after the step starts, inside the supply's edge. The rail's 4.9 mV accounts for about 1.1% of it through the ring (0.23%/mV at slow_cold, from the mismatch runs). The rest, about 80 ps, is the level shifter's output stage and clkbuf, which run on vdd and whose delay at 1.62 V and -40 C falls with vdd while the step rises inside one 6.7 ns period. That share is an estimate from the two figures, not a separate run. The other cases at slow_cold gave 0.97 to 1.23%. The old regulator moved the rail by 76 to 81 mV and clk by 14 to 19%, and the first sizing of the new one gave 1.94% at typical. In the clean-clone run of 219ff39, with each case a run of its own, the same case gave 2.38%, its worst period 2.38% long and ending 11.5 ns after the return edge began, where vdd falls back and the output path slows. The two edges give about the same deviation, and which one is worst depends on where in the period each falls. In the clean-clone run of f8708b8, with the bank of one switch a bit, the same case gave 2.25%, its worst period ending 8.9 ns after the first edge. The row stays pending with its best figure at slow_cold. Closing it needs both a rail that moves less (more decoupling or a faster loop, each of which cost phase margin or noise here) and an output path whose delay depends less on vdd, which changes the level shifter and clkbuf.
 
 ## One switch a bit first cost 3.3% at code 0
 
@@ -162,4 +162,4 @@ The clean-clone `.ci/run` of a45a2e2 took 41.6 minutes and 258.8 CPU-minutes on 
 
 What we kept, each checked at one corner against the run of a45a2e2: windows of ten periods with every state node's limit halved, 25 ns run-ons, KLU in the settled decks (9% less CPU on one deck, two runs of each side by side, the same figures), code 15 of the mismatch samples at 40 ps, whose windows had run on for the 60 ps step's scatter, a power-up pulse case that ends five periods after por_n returns, 120 ns after a step's return, the step cases as four runs, and 200 ns of lead from guessed voltages. In the clean-clone run of 219ff39 the mismatch bench fell from 2438 to 1553 CPU seconds, drift from 829 to 487, supply from 513 to 345 and power-up from 1695 to 1473, while the unchanged start-up runs took 22 to 31% more CPU than before. The whole run took 38.8 minutes and 249.8 CPU-minutes, still over.
 
-The bank's 77 unit switches are a third of the transistors. Replacing them in one settled deck (slow_cold sample 1, code 0, 100 ns) by 1 GOhm and 0.5 fF each cut its analysis time from 10.6 to 7.3 s, 30%. A bank with one switch per bit and node, 20 in all, would keep most of that, and is the cut that the budget still needs. It changes the drawn bank and the settled table, so it goes with the fine bank's layout.
+The bank's 77 unit switches were a third of the transistors. Replacing them in one settled deck (slow_cold sample 1, code 0, 100 ns) by 1 GOhm and 0.5 fF each cut its analysis time from 10.6 to 7.3 s, 30%. The bank is now drawn with one switch per bit and node, 20 in all (see "One switch a bit first cost 3.3% at code 0"), which took the extracted nap_core from 116 to 61 transistors. Its first drawing ran the co-simulated start-up at typical and tap 0 in 190 s of CPU against 318 s for the old bank, side by side. The three planted faults on the regulator, the tap decoder and the divider had rerun the ramp, trim and model benches at every corner. They are now caught by a DC deck of the regulator at its eight taps (tap_step) and by the loop bench's worst rejection (supply_rejection), which run in seconds and in under a minute. The clean-clone `.ci/run` of f8708b8 took 15.5 minutes and 96.0 CPU-minutes, inside the budget.
