@@ -20,11 +20,11 @@ The model's rail is the divider's design ratio times vref, 1.00 V + 50 mV x tap 
 
 | Process | tp0 (ps) | s | aV (1/V) | aT (1/K) | Vt0 (V) | k (mV/K) | q | alpha | m |
 |---|---|---|---|---|---|---|---|---|---|
-| tt | 370.1 | 0.0468 | 0.178 | 3.61e-4 | 0.522 | 0.845 | 0.41 | 1.91 | 0.66 |
-| ss | 464.9 | 0.0475 | 0.189 | 3.63e-4 | 0.578 | 0.902 | 0.41 | 1.91 | 0.67 |
-| ff | 297.3 | 0.0461 | 0.165 | 3.44e-4 | 0.464 | 0.817 | 0.34 | 1.91 | 0.67 |
-| sf | 410.8 | 0.0479 | 0.171 | 3.55e-4 | 0.566 | 1.094 | 0.38 | 1.87 | 0.73 |
-| fs | 357.3 | 0.0458 | 0.181 | 3.64e-4 | 0.554 | 0.717 | 0.39 | 1.83 | 0.65 |
+| tt | 365.4 | 0.0475 | 0.193 | 3.87e-4 | 0.528 | 0.830 | 0.42 | 1.90 | 0.64 |
+| ss | 458.9 | 0.0484 | 0.189 | 3.69e-4 | 0.584 | 0.891 | 0.41 | 1.89 | 0.66 |
+| ff | 293.7 | 0.0466 | 0.191 | 3.82e-4 | 0.472 | 0.798 | 0.35 | 1.91 | 0.64 |
+| sf | 405.8 | 0.0485 | 0.190 | 3.88e-4 | 0.570 | 1.078 | 0.38 | 1.87 | 0.71 |
+| fs | 352.7 | 0.0467 | 0.187 | 3.80e-4 | 0.561 | 0.705 | 0.40 | 1.81 | 0.63 |
 
 ## Agreement with the transistors
 
@@ -32,19 +32,19 @@ The model bench fits the law at its corner to 48 block runs (rails 1.00, 1.15, 1
 
 | Corner | Temperature (C) | Code | Model (MHz) | Circuit (MHz) | Error (%) | Rail offset (mV) | Error at the circuit's rail (%) |
 |---|---|---|---|---|---|---|---|
-| typical | -40 | 8 | 197.893 | 196.973 | 0.467 | -1.28 | +0.193 |
-| typical | 27 | 8 | 196.824 | 196.094 | 0.372 | -0.87 | +0.211 |
-| typical | 85 | 8 | 195.754 | 195.182 | 0.293 | -0.46 | +0.217 |
-| slow_cold | -40 | 1 | 200.580 | 200.061 | 0.259 | -1.46 | -0.058 |
-| slow_cold | 27 | 1 | 201.166 | 200.672 | 0.246 | -1.08 | +0.045 |
-| slow_cold | 85 | 1 | 200.948 | 200.616 | 0.165 | -0.68 | +0.051 |
-| fast_hot | -40 | 13 | 201.554 | 201.086 | 0.233 | -0.75 | +0.062 |
-| fast_hot | 27 | 13 | 201.976 | 201.658 | 0.158 | -0.29 | +0.100 |
-| fast_hot | 85 | 13 | 201.526 | 201.398 | 0.064 | +0.07 | +0.077 |
+| typical | -40 | 8 | 199.137 | 198.541 | 0.300 | -2.37 | -0.206 |
+| typical | 27 | 8 | 198.171 | 197.616 | 0.281 | -2.50 | -0.184 |
+| typical | 85 | 8 | 197.175 | 196.702 | 0.241 | -2.58 | -0.193 |
+| slow_cold | -40 | 1 | 202.580 | 202.203 | 0.186 | -2.65 | -0.389 |
+| slow_cold | 27 | 1 | 203.182 | 202.640 | 0.267 | -2.80 | -0.257 |
+| slow_cold | 85 | 1 | 202.965 | 202.419 | 0.270 | -2.91 | -0.219 |
+| fast_hot | -40 | 14 | 196.836 | 195.795 | 0.531 | -1.81 | +0.115 |
+| fast_hot | 27 | 14 | 197.480 | 196.384 | 0.558 | -1.88 | +0.182 |
+| fast_hot | 85 | 14 | 197.233 | 196.230 | 0.511 | -1.96 | +0.157 |
 
-The rail offset is the whole circuit's rail, averaged over the last 100 ns, less the design rail. It lies between -1.5 and +0.1 mV and rises by about 0.8 mV from -40 to 85 C at every corner. Taken at the circuit's own rail, the model is within 0.22%, and what remains is the fit's bow at codes 7 and 8 at typical. The regulator's offset therefore accounts for up to 0.27% of the error.
+The rail offset is the whole circuit's rail, averaged over the last 100 ns, less the design rail. It lies between -2.9 and -1.8 mV and falls by 0.15 to 0.26 mV from -40 to 85 C at every corner, in line with the rails deck's -2.5 to -2.8 mV mean offset at DC. Taken at the circuit's own rail, the model is within 0.39%, which is the fit's own residual at the kept codes. The regulator's offset moves the comparison by 0.4 to 0.6%.
 
-The fits left 0.41% (typical), 0.40% (slow_cold) and 0.48% (fast_hot) on their own runs. Each bench run took 64 to 122 s of CPU for the block runs and 42 to 49 s for the whole circuit. The model picks code 8 at typical, where the code search on the transistors keeps code 7. The two codes lie 1.49% and 1.95% from 200 MHz on the transistors, so 0.4% of model error is enough to swap them.
+The fits left 0.25% (typical), 0.43% (slow_cold) and 0.19% (fast_hot) on their own runs. Each bench run took 14 to 18 s of CPU for the block runs and 7 to 12 s for the whole circuit. The model picks code 14 at fast_hot, where the code search on the transistors keeps code 13. The two codes lie 1.12% and 1.89% from 200 MHz on the transistors, so 0.5% of model error is enough to swap them.
 
 ## Trim table
 
@@ -52,13 +52,13 @@ The fits left 0.41% (typical), 0.40% (slow_cold) and 0.48% (fast_hot) on their o
 
 | Process | Largest residual (%) | Crossing of the runs (V) | Model (V) | Model tap | Table tap |
 |---|---|---|---|---|---|
-| tt | 0.355 | 1.1774 | 1.1775 | 4 | 4 |
-| ss | 0.413 | 1.2695 | 1.2677 | 5 | 5 |
-| ff | 0.357 | 1.0989 | 1.0988 | 2 | 2 |
-| sf | 0.489 | 1.3457 | 1.3363 | 7 | 7 |
-| fs | 0.389 | 1.0938 | 1.0947 | 2 | 2 |
+| tt | 0.306 | 1.1796 | 1.1794 | 4 | 4 |
+| ss | 0.282 | 1.2700 | 1.2683 | 5 | 5 |
+| ff | 0.402 | 1.1017 | 1.1015 | 2 | 2 |
+| sf | 0.405 | 1.3511 | 1.3402 | 7 | 7 |
+| fs | 0.304 | 1.0942 | 1.0951 | 2 | 2 |
 
-The model keeps every tap of the table. The crossings of the runs agree with the table's within 0.2 mV. The model's rail is 9 mV low at sf, where the crossing lies at the top of the fitted range, and within 2 mV elsewhere. Note that the typical rail lies only 2.5 mV past the middle of taps 3 and 4, so a model error of that size would move it.
+The model keeps every tap of the table. At sf the runs' curves cross 1 mV above the top rail, 1.35 V, and the crossing is extrapolated from the last segment (make_taps accepts up to half a tap beyond the ends, where the end tap is still the nearest). The model's rail there is 11 mV low, and within 2 mV elsewhere. Note that the typical rail lies only 4.4 mV past the middle of taps 3 and 4, so a model error of that size would move it.
 
 The temperature-independent rail depends on the code. In the 240 runs at typical it lies at 1.150 V for code 0, 1.177 V for code 8 and 1.188 V for code 15, so a die trimmed at code 0 sits 28 mV from its own point.
 
@@ -68,24 +68,24 @@ Each process is trimmed on the model at 27 C at its table tap, then run every 5 
 
 | Process | Tap | Code | f at 27 C (MHz) | Trim error (%) | Drift (%) | Worst at (C) | 2% row | 1% stretch |
 |---|---|---|---|---|---|---|---|---|
-| tt | 4 | 8 | 196.64 | 1.68 | 0.529 | 85 | met | met |
-| ss | 5 | 4 | 199.57 | 0.22 | 0.368 | -40 | met | met |
-| ff | 2 | 9 | 198.56 | 0.72 | 0.253 | -40 | met | met |
-| sf | 7 | 12 | 201.10 | 0.55 | 0.303 | 85 | met | met |
-| fs | 2 | 3 | 200.68 | 0.34 | 0.610 | 85 | met | met |
+| tt | 4 | 8 | 198.30 | 0.85 | 0.484 | 85 | met | met |
+| ss | 5 | 4 | 201.46 | 0.73 | 0.373 | -40 | met | met |
+| ff | 2 | 9 | 200.23 | 0.12 | 0.332 | -40 | met | met |
+| sf | 7 | 12 | 202.69 | 1.34 | 0.210 | 85 | met | met |
+| fs | 2 | 3 | 202.80 | 1.40 | 0.611 | 85 | met | met |
 
-The same sweep at the three sign-off corners, with each corner's own fit, is set against the drift bench below, in percent from 27 C. For the comparison the model runs at the code that the drift bench kept on the transistors (code 7 at typical), at the drift bench's temperatures.
+The same sweep at the three sign-off corners, with each corner's own fit, is set against the drift bench below, in percent from 27 C. For the comparison the model runs at the code that the drift bench kept on the transistors (8, 1 and 13), at the drift bench's temperatures.
 
 | Corner | Code | Source | -40 C | -15 C | 10 C | 35 C | 60 C | 85 C | Drift (%) |
 |---|---|---|---|---|---|---|---|---|---|
-| typical | 7 | model | +0.606 | +0.391 | +0.163 | -0.078 | -0.332 | -0.596 | 0.606 |
-| typical | 7 | drift bench | +0.512 | +0.327 | +0.145 | -0.061 | -0.320 | -0.639 | 0.639 |
-| slow_cold | 1 | model | -0.292 | -0.117 | -0.024 | +0.001 | -0.030 | -0.108 | 0.292 |
-| slow_cold | 1 | drift bench | -0.278 | -0.122 | -0.028 | -0.002 | -0.046 | -0.152 | 0.278 |
-| fast_hot | 13 | model | -0.209 | -0.053 | +0.005 | -0.013 | -0.093 | -0.222 | 0.222 |
-| fast_hot | 13 | drift bench | -0.322 | -0.162 | -0.039 | +0.015 | -0.027 | -0.182 | 0.322 |
+| typical | 8 | model | +0.488 | +0.318 | +0.134 | -0.065 | -0.277 | -0.502 | 0.502 |
+| typical | 8 | drift bench | +0.468 | +0.280 | +0.113 | -0.056 | -0.242 | -0.462 | 0.468 |
+| slow_cold | 1 | model | -0.296 | -0.120 | -0.025 | +0.002 | -0.028 | -0.107 | 0.296 |
+| slow_cold | 1 | drift bench | -0.216 | -0.093 | -0.022 | -0.000 | -0.028 | -0.109 | 0.216 |
+| fast_hot | 13 | model | -0.280 | -0.098 | -0.013 | -0.005 | -0.059 | -0.164 | 0.280 |
+| fast_hot | 13 | drift bench | -0.255 | -0.133 | -0.037 | +0.008 | -0.015 | -0.114 | 0.255 |
 
-The model follows the transistors within 0.12% at every point. Part of the difference is the rail, which the model holds at its design value while the regulator's rail moves by 0.8 mV over the range.
+The model follows the transistors within 0.09% at every point. Part of the difference is the rail, which the model holds at its design value while the regulator's rail moves by up to 0.26 mV over the range.
 
 ## Tuning range
 
@@ -93,12 +93,12 @@ The relative tuning range f(0)/f(15) at the table tap falls by about 2% from -40
 
 | Temperature (C) | tt | ss | ff | sf | fs | typical | slow_cold | fast_hot |
 |---|---|---|---|---|---|---|---|---|
-| -40 | 1.719 | 1.723 | 1.719 | 1.717 | 1.717 | 1.718 | 1.765 | 1.667 |
-| -15 | 1.713 | 1.716 | 1.713 | 1.711 | 1.710 | 1.712 | 1.758 | 1.660 |
-| 10 | 1.706 | 1.710 | 1.707 | 1.705 | 1.704 | 1.705 | 1.752 | 1.654 |
-| 35 | 1.700 | 1.703 | 1.701 | 1.699 | 1.697 | 1.699 | 1.745 | 1.648 |
-| 60 | 1.693 | 1.697 | 1.695 | 1.693 | 1.691 | 1.693 | 1.739 | 1.642 |
-| 85 | 1.687 | 1.691 | 1.689 | 1.687 | 1.685 | 1.687 | 1.733 | 1.637 |
+| -40 | 1.732 | 1.738 | 1.731 | 1.726 | 1.732 | 1.732 | 1.781 | 1.681 |
+| -15 | 1.724 | 1.731 | 1.724 | 1.719 | 1.725 | 1.725 | 1.774 | 1.674 |
+| 10 | 1.717 | 1.724 | 1.717 | 1.712 | 1.718 | 1.718 | 1.767 | 1.668 |
+| 35 | 1.711 | 1.718 | 1.710 | 1.706 | 1.711 | 1.711 | 1.760 | 1.661 |
+| 60 | 1.704 | 1.711 | 1.703 | 1.699 | 1.705 | 1.705 | 1.753 | 1.655 |
+| 85 | 1.697 | 1.705 | 1.696 | 1.693 | 1.698 | 1.698 | 1.747 | 1.648 |
 
 The table shows every fifth step of the sweep. The least ratio over all steps is the 85 C value in each column.
 
@@ -108,22 +108,22 @@ The spread bench runs nap_core alone at its corner's table tap and temperature, 
 
 | Corner | Sigma at code 0 (%) | Sigma at code 15 (%) | Correlation | Code 0 (MHz) | Code 15 (MHz) | Code 0 margin (sigma) | Samples in range | Dies in range (%) | Trimmed within 2% (%) | Worst trim (%) |
 |---|---|---|---|---|---|---|---|---|---|---|
-| slow_cold | 0.667 | 0.699 | 1.00 | 210.81 | 119.43 | 8.1 | 40 of 40 | 100.000 | 98.36 | 2.32 |
-| typical | 0.533 | 0.564 | 1.00 | 270.40 | 158.98 | 66.0 | 40 of 40 | 100.000 | 100.00 | 1.73 |
+| slow_cold | 0.704 | 0.733 | 1.00 | 213.12 | 119.69 | 9.3 | 40 of 40 | 100.000 | 77.81 | 2.36 |
+| typical | 0.574 | 0.605 | 1.00 | 273.59 | 159.66 | 64.1 | 40 of 40 | 100.000 | 100.00 | 1.76 |
 
-The predicted low-supply yield is 100% of the drawn dies, with code 0 8.1 sigma above 200 MHz and code 15 far below. Note that the block spread leaves out the regulator's mismatch. The whole circuit's 40 samples at slow_cold (the mismatch rows) have a code 0 sigma of 1.0%, half as much again as the block's 0.67%, and put the nominal code 0 margin at about 5.5 sigma.
+The predicted low-supply yield is 100% of the drawn dies, with code 0 9.3 sigma above 200 MHz and code 15 far below. Note that the block spread leaves out the regulator's mismatch. The whole circuit's 40 samples at slow_cold (the mismatch rows) have a code 0 sigma of 1.3%, almost twice the block's 0.70%, and put the nominal code 0 margin at about 4.4 sigma.
 
 ## Misses and open points
 
-- At slow_cold, 1.6% of the drawn dies trim to more than 2% from 200 MHz, the worst to 2.32%. The trimmed code there is 1, where a step is about 5%, so a die whose frequency falls between two low codes misses the clock row. This is the trim-step case of the design review.
+- At slow_cold, 22.2% of the drawn dies trim to more than 2% from 200 MHz, the worst to 2.36% (1.6% and 2.32% with the bank before one switch a bit). The trimmed code there is 1, where the steps are 4.9 and 5.3%, and the nominal die sits 1.6% above 200 MHz at code 1 at 27 C, so a die 0.4% faster misses the clock row. This is the trim-step case of the design review.
 - The block-level spread underestimates the die spread (see above), so both yields are optimistic.
-- The model's temperature-independent rail at sf is 9 mV below the runs' crossing. The tap does not change.
-- The fits leave up to 0.49% on their own runs (sf), mostly the bow in the code.
-- At typical the model and the code search keep neighbouring codes (8 and 7).
+- The model's temperature-independent rail at sf is 11 mV below the runs' crossing, which lies just above 1.35 V. The tap does not change.
+- The fits leave up to 0.41% on their own runs (sf), mostly the bow in the code.
+- At fast_hot the model and the code search keep neighbouring codes (14 and 13).
 
 ## What was run
 
-The model bench was run at the three sign-off corners at -40, 27 and 85 C (nine runs, two at a time), with the extracted core and the other blocks as schematics. The tables of the long sweeps come from the steps of `make sweeps` run one after the other: trim/make_taps.py with two workers (7.7 minutes), the spread bench's nominal runs at typical, slow_cold and fast_hot (2.7 minutes), its 40 samples at typical and slow_cold (3.4 minutes), and doc/sweeps.py. The drift bench was run at the three corners for the comparison. The 240 runs at typical that chose the law's form were a one-off sweep on an equivalent block deck, outside the make targets. A later `make sweeps`, run whole after nap_ctrl's clock pins (19.4 fF with the wire estimate) replaced clkbuf's input pair as the block decks' load on clk_ls, gave the same tables and the same trim table. No mismatch samples were run at fast_hot, and no sweep covers the supply, which the model does not carry because the ring runs from the regulated rail.
+The model bench ran at the three sign-off corners at -40, 27 and 85 C in the clean-clone `.ci/run` of f8708b8, with the extracted core and the other blocks as schematics, and so did the drift bench for the comparison. The tables of the long sweeps come from the steps of `make sweeps` on the same commit, run by hand one after the other: trim/make_taps.py with three workers, the spread bench's nominal runs at typical, slow_cold and fast_hot beside its 40 samples at typical and slow_cold, and doc/sweeps.py. The 240 runs at typical that chose the law's form were a one-off sweep on an equivalent block deck, outside the make targets, on the bank before one switch a bit, and so are the figures taken from them (the choice of the law's form and the temperature-independent rail at codes 0, 8 and 15). No mismatch samples were run at fast_hot, and no sweep covers the supply, which the model does not carry because the ring runs from the regulated rail.
 
 | Command | What it does |
 |---|---|
