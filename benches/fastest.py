@@ -182,7 +182,7 @@ def main():
               f"low {low * 1e9:.3f} ns, n0 to clk_ls {delay * 1e9:.3f} ns")
 
     # the sweep starts every run from the top tap's settled window
-    state = trimmer.states[(trimmer.supply, trimmer.temperature, 0)]
+    state = trimmer.states[(trimmer.supply, trimmer.temperature, (0, 0))]
     trimmer.set(**{f"{name}0": f"{volt:.6f}" for name, volt in zip(bench.STATE_NAMES, state.volts)})
     lead, _ = stop_sweep(trimmer, corner.vdd)
 

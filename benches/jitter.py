@@ -52,7 +52,7 @@ def core_deck(corner, code, rail):
     lines += core_pins(code)
     lines += ["",
               "* CORE AND ITS NEXT STAGE",
-              "xc vdd 0 rail reg_en c0 c1 c2 c3 clk_ls nap_core",
+              "xc vdd 0 rail reg_en c0 c1 c2 c3 0 0 0 0 clk_ls nap_core $ fine bits off",
               CLK_LS_LOAD,
               "",
               "* RUNNING START",
@@ -72,7 +72,7 @@ def core_with_nodes(netlist):
         raise bench.BenchError(f"no nap_core subcircuit in {netlist}")
     header, _, body = match.group(1).partition("\n")
     ports = header.split()
-    if ports != ["vdd", "vss", "rail", "reg_en", "c0", "c1", "c2", "c3", "clk_ls"]:
+    if ports != ["vdd", "vss", "rail", "reg_en", "c0", "c1", "c2", "c3", "f0", "f1", "f2", "f3", "clk_ls"]:
         raise bench.BenchError(f"nap_core has ports {ports}, not those of spice/nap_core.spice")
     nets = set(re.findall(r"\S+", body))
     missing = [node for node in RING_NODES if node not in nets]
@@ -101,7 +101,7 @@ def stage_deck(corner, code, rail, switching):
     lines += core_pins(code)
     lines += ["",
               "* CORE WITH n1 TO n4 HELD",
-              "xc vdd 0 rail reg_en c0 c1 c2 c3 clk_ls n0 n1 n2 n3 n4 nap_core_nodes",
+              "xc vdd 0 rail reg_en c0 c1 c2 c3 0 0 0 0 clk_ls n0 n1 n2 n3 n4 nap_core_nodes $ fine bits off",
               "vm1 n1 0 {vm}",
               "vm2 n2 0 {vm}",
               "vm3 n3 0 {vm}",

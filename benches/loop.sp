@@ -39,7 +39,7 @@ rbias1 ibias1 0 10meg
 cbias1 ibias1 0 1p
 xreg vdd_reg 0 reg_en vref1 ibias1 t1 t2 t3 t4 t5 t6 t7 rail regulator
 cwire1 rail 0 20f                 $ wire estimate, regulator to ring
-xcore vdd 0 rail reg_en c0 c1 c2 c3 clk_ls nap_core
+xcore vdd 0 rail reg_en c0 c1 c2 c3 0 0 0 0 clk_ls nap_core $ fine bits off
 cls clk_ls 0 27.6f                $ nap_ctrl's ten clock pins (22.6 fF in the kit's Liberty) and the 5 fF wire estimate
 
 .ic v(rail)={1+0.05*tap} v(xreg.mil)={1+0.05*tap} v(xreg.pg)={pass_gate_start} v(xreg.oa)={drive_start}

@@ -24,7 +24,7 @@ vc1 c1 0 0
 vc2 c2 0 0
 vc3 c3 0 {vdd}
 
-xr vdd 0 en por_n tap0 tap1 tap2 c0 c1 c2 c3 vref ibias clk ready nap_ring
+xr vdd 0 en por_n tap0 tap1 tap2 c0 c1 c2 c3 0 0 0 0 vref ibias clk ready nap_ring $ fine bits off
 cload clk 0 100f
 cready ready 0 10f   $ one gate and its wire
 

@@ -30,7 +30,7 @@ def main():
     trimmer.step_ps = STEP_PS
     trimmer.tail_ns = LEAD_NS + 2 * (RAMP_NS + HOLD_NS) + 1
     settled_hz = trimmer.run(CODE)
-    settled_rail = trimmer.states[(LOW, trimmer.temperature, CODE)].rail
+    settled_rail = trimmer.states[(LOW, trimmer.temperature, (CODE, 0))].rail
     print(f"# settled at {LOW} V: {settled_hz / 1e6:.4f} MHz, rail {settled_rail:.5f} V")
 
     # ramp up, hold, ramp down, hold

@@ -6,7 +6,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from benches.drift import TEMPS as DRIFT_TEMPS  # noqa: E402
 from benches.supply import CODE as SUPPLY_CODE, SUPPLIES  # noqa: E402
-from napring import bench  # noqa: E402
+from napring import bench, search  # noqa: E402
 
 ROOM = 27
 SUPPLY_TEMPS = (-40, 27, 85)   # the supply row's temperatures
@@ -19,7 +19,10 @@ NEW_CONDITION_LEAD_NS = 200   # from an estimate at another supply or temperatur
 
 
 def points(corner, trimmed):
-    """(supply, temperature, codes) that the settled benches start from at this corner."""
+    """(supply, temperature, codes) that the settled benches start from at this corner.
+
+    trimmed is the code of the setting that the drift bench keeps at 27 C.
+    """
     if corner.seed:
         return [(corner.vdd, corner.temp, (0, 15))]
     near = tuple(code for code in (trimmed - 1, trimmed, trimmed + 1) if code in CODES)
@@ -63,6 +66,20 @@ def seed_condition(trimmer, supply, temp):
     return True
 
 
+def kept_code(trimmer, room):
+    """The code of the setting that the search keeps at 27 C, from the room sweep at fine 0.
+
+    The fine settings that the search asks for are run here but not written, because the
+    table holds fine 0 alone.
+    """
+    def frequency(code, fine):
+        return room[code] if fine == 0 else trimmer.run(code, fine)
+
+    found = search.search_setting(frequency, bench.TARGET_HZ, codes=len(CODES), span=bench.FINE_SPAN)
+    print(f"# kept {bench.name_of(*found.setting)} at {ROOM} C", flush=True)
+    return found.code
+
+
 def main():
     """Settled states for trim/settled.csv, written to settled.csv in the run folder.
 
@@ -84,7 +101,7 @@ def main():
         estimated = seed_condition(trimmer, supply, temp)
         trimmer.kept_lead_ns = NEW_CONDITION_LEAD_NS if estimated else KEPT_LEAD_NS
         freq = trimmer.run(code)
-        state = trimmer.states[(supply, temp, code)]
+        state = trimmer.states[(supply, temp, (code, 0))]
         rows.append({"corner": corner.name, "tap": tap, "vdd": f"{supply:g}", "temp": f"{temp:g}",
                      "seed": corner.seed, "code": code, "f_mhz": f"{freq / 1e6:.4f}",
                      **{name: f"{volt:.6f}" for name, volt in zip(bench.STATE_NAMES, state.volts)}})
@@ -92,11 +109,11 @@ def main():
               f"pass gate {state.pg:.6f} V", flush=True)
         return freq
 
-    # the room sweep first, for the drift bench's trimmed code
+    # the room sweep first, for the drift bench's kept setting
     trimmed = 8
     if not corner.seed:
         room = {code: run(corner.vdd, ROOM, code) for code in CODES}
-        trimmed = min(room, key=lambda code: abs(room[code] - bench.TARGET_HZ))
+        trimmed = kept_code(trimmer, room)
     for supply, temp, codes in points(corner, trimmed):
         for code in codes:
             if not any(row["vdd"] == f"{supply:g}" and row["temp"] == f"{temp:g}" and row["code"] == code

@@ -48,7 +48,7 @@ def main():
     trimmer.tail_ns = LEAD_NS + HELD_NS + EDGE_NS + RUN_ON_NS + 1
     trimmer.supply = supply
     settled_hz = trimmer.run(CODE)
-    settled_rail = trimmer.states[(supply, trimmer.temperature, CODE)].rail
+    settled_rail = trimmer.states[(supply, trimmer.temperature, (CODE, 0))].rail
 
     # step, hold, step back, run on
     start = float(trimmer.session.vector("time")[-1]) * 1e9 + LEAD_NS

@@ -16,11 +16,11 @@ def main():
     lines = ["code,f_mhz,duty_pct"]
     for code in range(16):
         freq = trimmer.run(code)
-        lines.append(f"{code},{freq / 1e6:.4f},{trimmer.results[code][1]:.3f}")
+        lines.append(f"{code},{freq / 1e6:.4f},{trimmer.results[(code, 0)][1]:.3f}")
     (corner.workdir / "tuning.csv").write_text("\n".join(lines) + "\n")
 
-    bench.figure("f_code0_mhz", trimmer.results[0][0] / 1e6)
-    bench.figure("f_code15_mhz", trimmer.results[15][0] / 1e6)
+    bench.figure("f_code0_mhz", trimmer.results[(0, 0)][0] / 1e6)
+    bench.figure("f_code15_mhz", trimmer.results[(15, 0)][0] / 1e6)
 
 
 if __name__ == "__main__":

@@ -61,6 +61,10 @@ proc mos {key model w l gate {extra {}}} {
 foreach bit {0 1 2 3} w {0.42 0.72 1.26 2.4} gate {up up down up} {
     mos switch$bit nfet_01v8 $w 0.15 $gate
 }
+# fine bank switches, as in spice/capbank.spice, gates facing down to the fine lines
+foreach bit {0 1 2 3} w {0.42 0.42 0.42 0.84} {
+    mos fine$bit nfet_01v8 $w 0.15 down
+}
 # The ring stage draws met1 over a fifth of its drain and source only, which
 # takes about 0.4 fF of rail and vss coupling off every ring node.
 mos ninv nfet_01v8_lvt 2.52 0.15 up {viasrc 20 viadrn 20}
@@ -75,8 +79,13 @@ mos pout pfet_01v8 1.68 0.15 down
 mos nmin nfet_01v8 0.42 0.15 up
 mos nlow nfet_01v8 1.0 0.15 up
 mos nout nfet_01v8 0.84 0.15 up
+set upperl 2.4 ;# upper unit length, as in spice/capbank.spice
 set mim(lower) [magic::gencell_makecell sky130::sky130_fd_pr__cap_mim_m3_1 w 2 l 2]
-set mim(upper) [magic::gencell_makecell sky130::sky130_fd_pr__cap_mim_m3_1 w 2 l 2.5]
+set mim(upper) [magic::gencell_makecell sky130::sky130_fd_pr__cap_mim_m3_1 w 2 l $upperl]
+# fine bank units by their length
+foreach l {1.9 2.2 2.3 2.35 2.5} {
+    set mim($l) [magic::gencell_makecell sky130::sky130_fd_pr__cap_mim_m3_1 w 2 l $l]
+}
 
 load nap_core
 box 0 0 0 0
@@ -140,6 +149,28 @@ set pattern {
     {3 3 2 2}
 }
 
+# FINE BANK
+# Every fine bit takes the dummy pair position of its own node's slice (column 4
+# of pair row 0) and the dummies beside it, where column 5 is the dummy column
+# that the slice shares with the next one.  An upper unit has its top plate on
+# the node and its own bottom plate as the middle net.  A lower unit sits on the
+# vss sheet with its top plate on the middle net.
+# node {bit {column row cell role ...}}
+set fine {
+    4 {2 {4 2 2.35 upper}}
+    1 {3 {4 2 2.3 upper 5 2 2.3 upper}}
+    3 {1 {4 2 2.2 upper 4 1 lower lower}}
+    2 {0 {4 2 1.9 upper 4 1 lower lower 5 1 2.5 lower}}
+}
+# units by grid column, counted from the left edge across all slices, and row
+set taken {}
+dict for {node entry} $fine {
+    lassign $entry bit units
+    foreach {c j size role} $units {
+        dict set taken "[expr {5 * [lsearch $order $node] + $c}] $j" $role
+    }
+}
+
 # ring node tracks and the rows below the bank
 # Neighbouring tracks carry nodes two stages apart, which switch nearly in phase.
 set foot -2.9 ;# the node drop turns into its met2 spine here
@@ -179,13 +210,23 @@ proc pair_rows {p} {
     return [list [expr {2 * $p + 1}] [expr {2 * $p + 2}] 1]
 }
 
+# top plate side of a row, 1 up and -1 down
+proc row_turn {j} {
+    for {set p 0} {$p < 4} {incr p} {
+        lassign [pair_rows $p] lower up turn
+        if {$j == $lower || $j == $up} {return $turn}
+    }
+    return 1
+}
+
 # dummy: top plate to its own bottom plate contact
 proc tie {ux uy turn} {
     vwire metal4 $ux [expr {$uy - $turn * 1.6}] [expr {$uy + $turn * 0.2}] 0.6
 }
 
-proc bank {sx columns} {
-    global pitchy mim foot dropx platey
+proc bank {pos columns} {
+    global pitchy mim foot dropx platey slicew taken order fine
+    set sx [expr {$pos * $slicew}]
     set turns [dict create 0 1 9 1]
     set upper {}
     for {set p 0} {$p < 4} {incr p} {
@@ -196,6 +237,7 @@ proc bank {sx columns} {
     }
     for {set i 0} {$i < $columns} {incr i} {
         for {set j 0} {$j < 10} {incr j} {
+            if {[dict exists $taken "[expr {5 * $pos + $i}] $j"]} continue
             set ux [unit_x $sx $i]
             set uy [expr {$pitchy * $j}]
             set turn [dict get $turns $j]
@@ -231,6 +273,13 @@ proc bank {sx columns} {
         for {set i 1} {$i < 5} {incr i} {
             if {[bit_at $i $j] >= 0} {lappend active [unit_x $sx $i]}
         }
+        set node [lindex $order $pos]
+        if {[dict exists $fine $node]} {
+            foreach {c row size role} [lindex [dict get $fine $node] 1] {
+                if {$row == $j && $role eq "upper"} {lappend active [unit_x $sx $c]}
+            }
+        }
+        set active [lsort -real $active]
         hwire metal4 [lindex $active 0] [lindex $active end] $y 0.3
     }
     vwire metal4 $drop $foot $droptop 0.3
@@ -273,9 +322,9 @@ proc code_y {bit} {
 # contact.  Wiring on a middle net adds to the off state, so the long run to
 # the code line is left to the gate.  Columns 3 and 4 put the switch right of
 # the unit, so its source pad stays off the vss cut under the node drop.
-proc gap_switch {sx i p bit} {
-    global cells pitchy codeend
-    lassign [dict get $cells switch$bit] cell model w
+proc gap_switch {sx i p key line} {
+    global cells pitchy
+    lassign [dict get $cells $key] cell model w
     lassign [pair_rows $p] lower up turn
     set ly [expr {$pitchy * $lower}]
     set side [expr {$i >= 3 ? 1 : -1}]
@@ -296,9 +345,9 @@ proc gap_switch {sx i p bit} {
     vwire metal2 $source [expr {$ly + $turn * 1.6}] $y 0.3
     via2 $source [expr {$ly + $turn * 1.6}]
 
-    vwire metal1 $x [expr {$y - $turn * ($w / 2.0 + 0.275)}] [code_y $bit] 0.2
-    via1 $x [code_y $bit]
-    dict set codeend $bit $x
+    vwire metal1 $x [expr {$y - $turn * ($w / 2.0 + 0.275)}] $line 0.2
+    via1 $x $line
+    return $x
 }
 
 # Bit 3 has a block on each side of the band.  A met1 spine joins their taps,
@@ -325,12 +374,13 @@ proc band_switch {sx} {
 
 # bits 0 to 2 at their rightmost unit next to the band, bit 3 in the band
 proc middles {sx} {
-    global pattern
+    global pattern codeend
     for {set bit 0} {$bit < 3} {incr bit} {
         foreach p {1 2} {
             set i [lsearch -exact -all [lindex $pattern $p] $bit]
             if {[llength $i]} {
-                gap_switch $sx [expr {[lindex $i end] + 1}] $p $bit
+                set column [expr {[lindex $i end] + 1}]
+                dict set codeend $bit [gap_switch $sx $column $p switch$bit [code_y $bit]]
                 break
             }
         }
@@ -338,12 +388,54 @@ proc middles {sx} {
     band_switch $sx
 }
 
+# FINE BITS
+# Lower units of a bit join on their top plates in met4, upper units on their
+# bottom plates through a met3 strap along the contact edge.  The switch sits in
+# the gap above its row 1 unit, as a coarse switch does, with its gate run down
+# to the fine lines between the two bottom vss rows.
+proc fine_y {bit} {
+    expr {1.84 + 0.44 * $bit}
+}
+
+proc fine_bit {pos node} {
+    global fine mim pitchy platey slicew fineend
+    if {![dict exists $fine $node]} return
+    set sx [expr {$pos * $slicew}]
+    lassign [dict get $fine $node] bit units
+    set kinds {}
+    foreach {c j size role} $units {dict set kinds "$c $j" $role}
+    foreach {c j size role} $units {
+        set ux [unit_x $sx $c]
+        set uy [expr {$pitchy * $j}]
+        set turn [row_turn $j]
+        place $mim($size) $ux $uy [expr {$turn > 0 ? 90 : 270}]
+        set left [expr {$c - 1}]
+        if {$role eq "upper"} {
+            set below [expr {$j - $turn}]
+            if {[dict exists $kinds "$c $below"] && [dict get $kinds "$c $below"] eq "lower"} {
+                set ly [expr {$uy - $turn * $pitchy}]
+                vwire metal4 $ux [expr {$ly + $turn * 1.2}] [expr {$uy - $turn * 1.5}] 0.6
+            }
+            if {[dict exists $kinds "$left $j"]} {
+                set edge [expr {$uy - $turn * 1.93}]
+                set inner [expr {$uy - $turn * 1.33}]
+                rect metal3 [expr {[unit_x $sx $left] + 1.2}] [expr {min($edge, $inner)}] [expr {$ux - 1.2}] [expr {max($edge, $inner)}]
+            }
+        } elseif {[dict exists $kinds "$left $j"]} {
+            hwire metal4 [unit_x $sx $left] $ux [expr {$uy + $turn * $platey}] 0.3
+        }
+    }
+    dict set fineend $bit [gap_switch $sx 4 0 fine$bit [fine_y $bit]]
+}
+
 # CODE LINES
 proc code_lines {} {
-    global codeend
+    global codeend fineend
     for {set b 0} {$b < 4} {incr b} {
         hwire metal2 -1.0 [dict get $codeend $b] [code_y $b] 0.2
         label_at c$b metal2 -1.0 [code_y $b]
+        hwire metal2 -1.0 [dict get $fineend $b] [fine_y $b] 0.2
+        label_at f$b metal2 -1.0 [fine_y $b]
     }
 }
 
@@ -356,7 +448,8 @@ proc label_at {name layer x y} {
 proc slice {pos node} {
     global slicew nslices foot ringy yp yn yn2 chan strapx inputx dropx
     set sx [expr {$pos * $slicew}]
-    bank $sx [expr {$pos == $nslices - 1 ? 6 : 5}]
+    bank $pos [expr {$pos == $nslices - 1 ? 6 : 5}]
+    fine_bit $pos $node
 
     # node from the drop down to the channel
     set spine [expr {$sx + $dropx}]
@@ -481,7 +574,7 @@ proc levelshift {sx la lb} {
 # strips.  The rows that the node drops cross are cut once a slice, under the
 # drop, and each piece still reaches an edge column.
 proc vss_strips {} {
-    global pitchx pitchy left right nslices slicew top dropx strapx
+    global pitchx pitchy left right nslices slicew top dropx strapx upperl taken
     set cut [expr {$pitchx / 2.0 - 1.2}] ;# out to the lower units' plates
     set edges [list $left]
     for {set pos 0} {$pos < $nslices} {incr pos} {
@@ -511,10 +604,23 @@ proc vss_strips {} {
     }
     # dummy columns, as wide as their upper units
     # Between two lower rows a column is widened past 3 um, so the large-metal
-    # halos of the two rows do not meet in it (met3.3c).
+    # halos of the two rows do not meet in it (met3.3c).  A fine upper unit in
+    # a column cuts it from the row below to the row above, and the rows on
+    # either side still reach vss through the other columns.
+    set half [expr {$upperl / 2.0 + 0.2}]
     for {set pos 0} {$pos <= $nslices} {incr pos} {
         set x [expr {$pos * $slicew + 1.8}]
-        rect metal3 [expr {$x - 1.45}] -1.93 [expr {$x + 1.45}] [expr {$top + 1.93}]
+        set ends [list -1.93]
+        for {set j 1} {$j < 9} {incr j} {
+            set key "[expr {5 * $pos}] $j"
+            if {[dict exists $taken $key] && [dict get $taken $key] eq "upper"} {
+                lappend ends [expr {$pitchy * ($j - 1) + 1.93}] [expr {$pitchy * ($j + 1) - 1.93}]
+            }
+        }
+        lappend ends [expr {$top + 1.93}]
+        foreach {y1 y2} $ends {
+            rect metal3 [expr {$x - $half}] $y1 [expr {$x + $half}] $y2
+        }
         foreach j $rows {
             if {($j + 1) in $rows} {
                 rect metal3 [expr {$x - 1.55}] [expr {$pitchy * $j}] [expr {$x + 1.55}] [expr {$pitchy * ($j + 1)}]
@@ -572,7 +678,7 @@ label_at rail metal3 -4.0 $yp
 label_at vss metal3 -4.0 $yn
 
 # LABELS, PORTS IN SCHEMATIC ORDER
-foreach name {vdd vss rail reg_en c0 c1 c2 c3 clk_ls n0 n1 n2 n3 n4} {
+foreach name {vdd vss rail reg_en c0 c1 c2 c3 f0 f1 f2 f3 clk_ls n0 n1 n2 n3 n4} {
     lassign [dict get $ports $name] layer x y
     box [format %.3fum [expr {$x - 0.1}]] [format %.3fum [expr {$y - 0.1}]] [format %.3fum [expr {$x + 0.1}]] [format %.3fum [expr {$y + 0.1}]]
     label $name c $layer
@@ -583,7 +689,7 @@ foreach name {vdd vss rail reg_en c0 c1 c2 c3 clk_ls n0 n1 n2 n3 n4} {
 # The generator gives every device cell an abutment box, which Magic writes as a prBoundary
 # shape. Flattened for extraction, the 450 devices then redefine one cell's boundary 450
 # times, so the boxes are dropped once the devices are placed.
-foreach generated [concat [lmap entry [dict values $cells] {lindex $entry 0}] $mim(lower) $mim(upper)] {
+foreach generated [concat [lmap entry [dict values $cells] {lindex $entry 0}] [lmap size [array names mim] {set mim($size)}]] {
     load $generated
     property FIXED_BBOX {}
 }

@@ -13,7 +13,7 @@ from pathlib import Path
 import numpy as np
 
 from napring import measure
-from napring.search import search_code
+from napring.search import neighbours, search_setting
 from napring.session import Session
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -155,10 +155,10 @@ def driver(pin, source):
 
 def deck(corner, tap, code=8, vdd=None, stop_ns=200, step_ps=20, save=("clk",),
          settled=None, enable_ns=None, disable_ns=None, ramp_ns=None, por_ns=None,
-         trim_ns=None, ic=None, title="nap_ring frequency bench"):
+         trim_ns=None, ic=None, title="nap_ring frequency bench", fine=0):
     """A transient of the whole circuit around the sign-off run's models and cells.
 
-    Code and supply are parameters, so one session can step them. Three starts:
+    Code, fine and supply are parameters, so one session can step them. Three starts:
     - settled (default): rail and ring from .ic, nap_ctrl idle with its gate open.
       settled maps the names of STATE to their voltages. Without it they start from
       guesses and the first run settles them.
@@ -206,7 +206,7 @@ def deck(corner, tap, code=8, vdd=None, stop_ns=200, step_ps=20, save=("clk",),
              top_subckt(idle=idle),
              "",
              "* SUPPLY AND REFERENCES",
-             f".param supply={vdd} code={code} tapval={tap} "
+             f".param supply={vdd} code={code} fine={fine} tapval={tap} "
              + " ".join(f"{name}0={start[name]}" for name in STATE_NAMES),
              f"vdd vdd 0 {supply}",
              "* bench supply for the bias source and the pin drivers, kept out of i(vdd)",
@@ -227,9 +227,10 @@ def deck(corner, tap, code=8, vdd=None, stop_ns=200, step_ps=20, save=("clk",),
     lines += ["", "* TRIM PINS"]
     lines += bits("tap", "tapval", 3, "supply", trim_ns)
     lines += bits("c", "code", 4, "supply", trim_ns)
+    lines += bits("f", "fine", 4, "supply", trim_ns)
     lines += ["",
               "* DEVICE UNDER TEST AND LOAD",
-              "xr vdd 0 en por_n tap0 tap1 tap2 c0 c1 c2 c3 vref ibias clk ready nap_ring",
+              "xr vdd 0 en por_n tap0 tap1 tap2 c0 c1 c2 c3 f0 f1 f2 f3 vref ibias clk ready nap_ring",
               "cload clk 0 100f",
               "cready ready 0 10f   $ one gate and its wire",
               ""]
@@ -264,10 +265,11 @@ EARLIEST_PERIODS = 2      # the window may not start before this
 HALVES_LIMIT = 1e-4       # first and last five periods of the window, relative
 EXTEND_NS = 25            # more after an unsettled window, in the same transient
 EXTENSIONS = 24
-KEPT_LEAD_NS = 100        # from an earlier run at another code
+KEPT_LEAD_NS = 100        # from an earlier run at another setting
 SAMPLE_LEAD_NS = 150      # a mismatch sample from the nominal state, for its regulator offset
 GUESS_LEAD_NS = 200       # from guessed voltages, and the window test runs on the slower starts
 GUESS_HZ = 150e6          # plans the first window when nothing better is known
+FINE_SPAN = 1.2           # fine range over a coarse step, about 6% over 5%, for the fine search's first guess
 
 
 @dataclass(frozen=True)
@@ -521,11 +523,12 @@ def still_reasons(moves, scale=1.0):
 
 
 class Trimmer:
-    """One ngspice session on a settled-start deck, run code by code.
+    """One ngspice session on a settled-start deck, run setting by setting (code and fine).
 
     A run starts from the settled-state table at its corner, tap, supply, temperature,
     seed and code, else from an earlier run at the same supply and temperature, else from
-    guessed voltages. A window that is not settled runs on in the same transient.
+    guessed voltages. The table holds fine 0 alone, and a fine setting starts from its
+    code's state there. A window that is not settled runs on in the same transient.
     """
 
     def __init__(self, session, deck_path, corner, tap, table=None, code=8, periods=PERIODS,
@@ -542,8 +545,8 @@ class Trimmer:
         self.halves_limit = HALVES_LIMIT
         self.still_scale = 1.0     # of every state node's limit
         self.kept_lead_ns = KEPT_LEAD_NS
-        self.results = {}      # code -> (Hz, duty %) of its last run
-        self.states = {}       # (supply, temp, code) -> State of its last run
+        self.results = {}      # (code, fine) -> (Hz, duty %) of its last run
+        self.states = {}       # (supply, temp, (code, fine)) -> State of its last run
         self.offsets = {}      # (supply, temp) -> found state minus the table's
         self.simulated_ns = 0.0
         self.tail_ns = 0.0     # room left in the transient after its window, for a later disturbance
@@ -583,7 +586,7 @@ class Trimmer:
                 return found, seed
         return None, ""
 
-    def _start(self, code):
+    def _start(self, code, fine=0):
         """Start state, lead before the window in ns, and where the state came from."""
         condition = (self.supply, self.temperature)
         found, seed = self._table_state(code)
@@ -594,9 +597,10 @@ class Trimmer:
 
         kept = [known for known in self.states if known[:2] == condition]
         if kept:
-            nearest = self.states[min(kept, key=lambda known: abs(known[2] - code))]
-            if code in self.results:
-                nearest = replace(nearest, f_hz=self.results[code][0])
+            nearest = self.states[min(kept, key=lambda known: (abs(known[2][0] - code),
+                                                               abs(known[2][1] - fine)))]
+            if (code, fine) in self.results:
+                nearest = replace(nearest, f_hz=self.results[(code, fine)][0])
             return nearest, self.kept_lead_ns, "earlier run"
 
         # a sample whose own states are not tabulated
@@ -610,11 +614,11 @@ class Trimmer:
                                 self.corner.seed):
             self.run(self.code)
 
-    def run(self, code, step_ps=None):
+    def run(self, code, fine=0, step_ps=None):
         """Frequency at clk over the last periods of a settled window, with the duty kept beside it."""
         step_ps = step_ps or self.step_ps
-        state, lead_ns, source = self._start(code)
-        self.set(code=code, supply=self.supply,
+        state, lead_ns, source = self._start(code, fine)
+        self.set(code=code, fine=fine, supply=self.supply,
                  **{f"{name}0": f"{volt:.6f}" for name, volt in zip(STATE_NAMES, state.volts)})
         stop_ns = lead_ns + WINDOW_PERIODS / state.f_hz * 1e9
         self._analyse(stop_ns, step_ps)
@@ -623,10 +627,10 @@ class Trimmer:
             if not window.reason:
                 break
             if extension == EXTENSIONS:
-                raise BenchError(f"code {code} at {self.where()} is not settled "
+                raise BenchError(f"{name_of(code, fine)} at {self.where()} is not settled "
                                  f"{stop_ns:.0f} ns after the {source} start: {window.reason}")
             stop_ns += EXTEND_NS
-            print(f"# code {code} at {self.where()}: {window.reason}, running on to {stop_ns:.0f} ns "
+            print(f"# {name_of(code, fine)} at {self.where()}: {window.reason}, running on to {stop_ns:.0f} ns "
                   f"from the {source} start", flush=True)
             self._extend(stop_ns)
         # the paused transient is left as it is, but its breakpoint must not stop a later deck
@@ -637,8 +641,8 @@ class Trimmer:
         table, _ = self._table_state(code)
         if table is not None:
             self.offsets[(self.supply, self.temperature)] = window.state.minus(table)
-        self.states[(self.supply, self.temperature, code)] = window.state
-        self.results[code] = (window.freq, window.duty)
+        self.states[(self.supply, self.temperature, (code, fine))] = window.state
+        self.results[(code, fine)] = (window.freq, window.duty)
         return window.freq
 
     def window(self):
@@ -674,13 +678,22 @@ class Trimmer:
         return Window(freq, duty, state, ", ".join(reasons))
 
     def search(self, target_hz=TARGET_HZ):
-        """The code search, started where the table puts the target."""
+        """The code search at fine 0, started where the table puts the target, then the fine search."""
         for seed in dict.fromkeys((self.corner.seed, "")):
             start = self.table.nearest_code(self.corner.name, self.tap, self.supply,
                                             self.temperature, target_hz, seed=seed)
             if start is not None:
                 break
-        return search_code(self.run, target_hz=target_hz, start=start)
+        return search_setting(self.run, target_hz=target_hz, start=start, span=FINE_SPAN)
+
+    def neighbours(self, found):
+        """The settings next to a search's kept one in frequency, at the search's supply and temperature."""
+        return neighbours(self.run, found.code, found.fine, known=dict(found.probed), span=FINE_SPAN)
+
+
+def name_of(code, fine=0):
+    """A setting as the notes print it, the code alone at fine 0."""
+    return f"code {code}" if fine == 0 else f"code {code} fine {fine}"
 
 
 # SUPPLY DISTURBANCES

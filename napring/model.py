@@ -303,7 +303,7 @@ def block_deck(models, vdd, title="nap_core block sweep"):
              "",
              "* CODE PINS", *bits("c", "code", 4, "supply"), "",
              "* CORE AND ITS LOAD",
-             "xc vdd 0 rail reg_en c0 c1 c2 c3 clk_ls nap_core",
+             "xc vdd 0 rail reg_en c0 c1 c2 c3 0 0 0 0 clk_ls nap_core $ fine bits off",
              "cls clk_ls 0 27.6f $ nap_ctrl's ten clock pins (22.6 fF in the kit's Liberty) and the 5 fF wire estimate",
              "",
              "* RUNNING START",

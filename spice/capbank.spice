@@ -1,6 +1,6 @@
 .subckt mimpair node mid vss
 * the lower unit is shorted while the bit's switch is on
-xcu node mid sky130_fd_pr__cap_mim_m3_1 w=2 l=2.5 $ 2.5 um raises the step against the drawn core's 30 fF of wiring a node
+xcu node mid sky130_fd_pr__cap_mim_m3_1 w=2 l=2.4 $ 2.4 um, not 2.5, wins back the fine bank's off state at code 0
 xcl mid vss sky130_fd_pr__cap_mim_m3_1 w=2 l=2   $ minimum unit, a small lower unit keeps the off state small
 .ends mimpair
 
@@ -32,3 +32,32 @@ xp13 node mid3 vss mimpair
 xp14 node mid3 vss mimpair
 xs3 mid3 c3 vss vss sky130_fd_pr__nfet_01v8 w=2.4 l=0.15 ad=0.696 as=0.696 pd=5.38 ps=5.38      $ 323 Ohm, not 3.36 um
 .ends capbank
+
+* A fine bit loads one ring node, so its step is a fifth of what the same units
+* give on all five nodes. n0 carries the level shifter and has no fine bit. The
+* two high bits are single MIMs switched from the bottom plate, whose off state
+* is only the middle net's wiring. The lengths set a 0.41% step at slow_cold,
+* code 0, with the middle nets' extracted wiring. Switches are 0.42 um (2.6 kOhm
+* at slow_cold) and 0.84 um for bit 3, which keeps every time constant under 30 ps.
+.subckt finebank n1 n2 n3 n4 vss f0 f1 f2 f3
+* BIT 0 ON n2
+* The 9 um2 lower side keeps the off state close to the on state. It is drawn as
+* two units because the pitch holds no 3 x 3 MIM.
+xfu0 n2 mid0 sky130_fd_pr__cap_mim_m3_1 w=2 l=1.9   $ the step itself
+xfl0 mid0 vss sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+xfm0 mid0 vss sky130_fd_pr__cap_mim_m3_1 w=2 l=2.5
+xfs0 mid0 f0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* BIT 1 ON n3
+xfu1 n3 mid1 sky130_fd_pr__cap_mim_m3_1 w=2 l=2.2   $ twice bit 0's step over a 2 x 2 lower unit
+xfl1 mid1 vss sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+xfs1 mid1 f1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* BIT 2 ON n4
+xfu2 n4 mid2 sky130_fd_pr__cap_mim_m3_1 w=2 l=2.35  $ four times bit 0's step
+xfs2 mid2 f2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* BIT 3 ON n1
+* Two units, as the pitch holds no single 3 x 3. They are kept a little under
+* twice bit 2, so the step from fine 7 to 8 is never the largest.
+xfu3 n1 mid3 sky130_fd_pr__cap_mim_m3_1 w=2 l=2.3
+xfv3 n1 mid3 sky130_fd_pr__cap_mim_m3_1 w=2 l=2.3
+xfs3 mid3 f3 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+.ends finebank

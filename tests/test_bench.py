@@ -93,10 +93,18 @@ def test_code_bits_decode_eleven():
 
 def test_settled_deck_sets_state_and_enable(tmp_path):
     text = bench.deck(corner(tmp_path), tap=3, code=7)
-    assert ".param supply=1.8 code=7 tapval=3" in text
+    assert ".param supply=1.8 code=7 fine=0 tapval=3" in text
     assert ".ic v(xr.rail)={rail0}" in text
     assert "ven en_src 0 0" in text
     assert not any(line.lower().startswith(".include") and "nap_core" in line for line in text.splitlines())
+
+
+def test_fine_pins_follow_their_parameter(tmp_path):
+    text = bench.deck(corner(tmp_path), tap=3, code=7, fine=9)
+    assert "code=7 fine=9 tapval=3" in text
+    assert " c0 c1 c2 c3 f0 f1 f2 f3 vref " in text
+    sources = [line for line in text.splitlines() if line.startswith("vf")]
+    assert len(sources) == 4 and all("{supply*(floor(fine/" in line for line in sources)
 
 
 def test_deck_follows_the_state_nodes(tmp_path, monkeypatch):
@@ -383,6 +391,17 @@ def test_run_without_table_starts_from_guesses(tmp_path):
     trimmer.run(8)
     assert session.runs[0]["pg0"] == pytest.approx(1.8 - 1.0)
     assert trimmer.simulated_ns >= bench.GUESS_LEAD_NS
+
+
+def test_fine_setting_starts_from_its_code_in_the_table(tmp_path):
+    session = RingSession()
+    trimmer = trimmer_on(session, one_state(1.2), tmp_path)
+    trimmer.run(8, 5)
+    assert session.runs[0]["fine"] == 5 and session.runs[0]["code"] == 8
+    assert session.runs[0]["rail0"] == pytest.approx(1.2)
+    assert trimmer.simulated_ns == pytest.approx((bench.LEAD_PERIODS + bench.WINDOW_PERIODS) / 200e6 * 1e9)
+    assert set(trimmer.results) == {(8, 5)}
+    assert set(trimmer.states) == {(1.8, 27, (8, 5))}
 
 
 def test_sample_starts_from_the_nominal_state_then_its_own_offset(tmp_path):

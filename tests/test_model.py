@@ -191,7 +191,7 @@ def test_block_deck_holds_the_core_and_its_pins():
     lines = text.splitlines()
     assert lines[0].startswith("* ")
     assert ".include cells.spice" in lines
-    assert "xc vdd 0 rail reg_en c0 c1 c2 c3 clk_ls nap_core" in lines
+    assert "xc vdd 0 rail reg_en c0 c1 c2 c3 0 0 0 0 clk_ls nap_core $ fine bits off" in lines
     assert ".param supply=1.62 rail0=1.2 code=0" in lines
     assert sum(line.startswith("vc") for line in lines) == 4
 

@@ -1,6 +1,6 @@
 # nap-ring
 
-nap-ring is a crystal-free 200 MHz clock IP for an industrial microcontroller on SKY130. A five-stage inverter ring runs from its own regulated rail, and the rail is held at the supply where the ring's frequency does not move with temperature. A 4-bit bank of MIM capacitor pairs on every ring node trims the frequency at 27 C, so the rail never has to leave that point. A cross-coupled level shifter restores 1.8 V swing. An enable controller (nap_ctrl) starts the regulator, waits for the ring to settle and passes the clock through the kit's glitch-free clock gate, and an inverter buffer drives the clk pin.
+nap-ring is a crystal-free 200 MHz clock IP for an industrial microcontroller on SKY130. A five-stage inverter ring runs from its own regulated rail, and the rail is held at the supply where the ring's frequency does not move with temperature. A 4-bit bank of MIM capacitor pairs on every ring node and a 4-bit fine bank of steps under 0.5% trim the frequency at 27 C, so the rail never has to leave that point. A cross-coupled level shifter restores 1.8 V swing. An enable controller (nap_ctrl) starts the regulator, waits for the ring to settle and passes the clock through the kit's glitch-free clock gate, and an inverter buffer drives the clk pin.
 
 Every block is hand-written SPICE on the kit's 1.8 V devices. The core (ring, banks and level shifter) is drawn in Magic from the kit's device generators, and every row simulates its capacitance-only extraction. The regulator, tap decoder and clock buffer are simulated as schematics with estimated wire loads. nap_ctrl is synthesisable SystemVerilog (rtl/nap_ctrl.sv) taken through the kit's stock OpenROAD flow. Its routed netlist runs in the start-up, power-up and current benches, with the ten cells on its outputs and on clk_ls as kit transistors and the other 71 co-simulated in Icarus. A Python model of the ring (napring/model.py) is fitted to block runs at each corner and checked against the whole circuit. The datasheet is doc/datasheet.md.
 
@@ -18,7 +18,8 @@ Every block is hand-written SPICE on the kit's 1.8 V devices. The core (ring, ba
                   | rail, 1.00 to 1.35 V
       +-----------v-------------------------+
       | nap_core                            |<-- code[3:0]
-      |  ring5 + 5 x capbank + levelshift   |<-- reg_en
+      |  ring5 + 5 x capbank + finebank     |<-- fine[3:0]
+      |  + levelshift                       |<-- reg_en
       +-----------+-------------------------+
                   | clk_ls, vdd swing      |
       en ----->+--v----------------+ reg_en
@@ -40,9 +41,10 @@ Every block is hand-written SPICE on the kit's 1.8 V devices. The core (ring, ba
 |---|---|---|
 | vdd, vss | supply | 1.62 to 1.98 V |
 | en | input | high, with por_n high, starts the regulator at once and opens the clock gate once the rail has settled. Low closes the gate in a low phase of clk, then grounds the rail |
-| por_n | input | low clears every flop of nap_ctrl asynchronously and holds the regulator off, so clk stays low. Released once vdd is up and tap and code are set, so en may be tied high. A pulse while clk runs stops clk at once and may cut its high phase short, so it must also reset the logic that clk drives. en stops the clock cleanly |
+| por_n | input | low clears every flop of nap_ctrl asynchronously and holds the regulator off, so clk stays low. Released once vdd is up and tap, code and fine are set, so en may be tied high. A pulse while clk runs stops clk at once and may cut its high phase short, so it must also reset the logic that clk drives. en stops the clock cleanly |
 | tap[2:0] | input | rail = 1.00 V + 50 mV x tap, set per process corner from the trim table, loaded before por_n is released or while en is low |
 | code[3:0] | input | capacitor steps added on every ring node, 0 is the fastest, loaded before por_n is released or while en is low |
+| fine[3:0] | input | fine capacitor steps of 0.2 to 0.41% each, 0 the fastest, whose full scale covers a step of code. Loaded like code. fine = 0 gives the code behaviour that the specification's rows name |
 | vref | analog input | 0.9 V reference, a gate input only |
 | ibias | analog input | 5 uA sunk into a diode-connected nfet |
 | clk | output | 1.8 V clock into a 100 fF load, low while disabled and until ready |
@@ -127,19 +129,20 @@ The longest single run is the cosim bench's (484 s), the start-up to ready with 
 
 ## Drawn core
 
-layout/nap_core.tcl draws nap_core in Magic from the kit's device generators, and `make layout` writes build/layout/nap_core.gds. The five stages sit in a row in the folded order n0, n4, n1, n3, n2, so no ring track spans more than two slices. Each slice holds one stage, the level shifter's input devices (the real ones on n0, load copies elsewhere) and the node's bank above them. The bank is a 4 x 4 grid of pairs, with the sixteenth pair and a ring of units around the grid as dummies on vss. The pairs of a bit sit together: bit 3 fills the two columns left of the node drop, bit 2 the right half of the two upper pair rows, and bits 1 and 0 and the dummy the right half of the two lower ones. Units are turned a quarter, so the top plates of a row join in met4 and one drop per slice takes the node down to its stage. Each bit of a bank has one switch. The upper units of a bit share their bottom plates through narrow met3 straps, so a middle net needs no track. The switches of bits 0 to 2 sit in the gap beside one of their upper units, with the drain straight on its bottom plate contact. A met1 spine joins the two blocks of bit 3 to its switch in the band between the two middle rows of lower units, where the code lines run. The level shifter's latch and output stage sit below the n0 slice.
+layout/nap_core.tcl draws nap_core in Magic from the kit's device generators, and `make layout` writes build/layout/nap_core.gds. The five stages sit in a row in the folded order n0, n4, n1, n3, n2, so no ring track spans more than two slices. Each slice holds one stage, the level shifter's input devices (the real ones on n0, load copies elsewhere) and the node's bank above them. The bank is a 4 x 4 grid of pairs, with the sixteenth pair and a ring of units around the grid as dummies on vss. The pairs of a bit sit together: bit 3 fills the two columns left of the node drop, bit 2 the right half of the two upper pair rows, and bits 1 and 0 and the dummy the right half of the two lower ones. Units are turned a quarter, so the top plates of a row join in met4 and one drop per slice takes the node down to its stage. Each bit of a bank has one switch. The upper units of a bit share their bottom plates through narrow met3 straps, so a middle net needs no track. The switches of bits 0 to 2 sit in the gap beside one of their upper units, with the drain straight on its bottom plate contact. A met1 spine joins the two blocks of bit 3 to its switch in the band between the two middle rows of lower units, where the code lines run. The fine bank takes eight former dummy sites, the sixteenth pair's place and the shared dummy column beside it, each fine bit in the slice of its own node: fine 0 on n2 (a 2 x 1.9 um unit over 2 x 2 and 2 x 2.5 um in parallel), fine 1 on n3 (2 x 2.2 over 2 x 2 um), fine 2 on n4 (one 2 x 2.35 um unit switched at its bottom plate) and fine 3 on n1 (two 2 x 2.3 um units on one plate strap). A step on one node of five moves the frequency a fifth as much as on all of them, which is what makes a step of 0.4% from a unit near the kit's smallest. The two high bits have no lower unit, so their off state is only their middle net's 2 to 4 fF. The level shifter's latch and output stage sit below the n0 slice.
 
 The figures below are from `signoff extract signoff/nap_core.toml nap_core` of the committed script, summing each net's extracted capacitors.
 
 | Figure | Value |
 |---|---|
 | area | 110.3 x 84.9 um, 9366 um2 |
-| MIM units | 300, of which 150 are dummies |
-| wiring a ring node (extracted) | 29.7 to 30.5 fF, of which 15.3 to 16.1 fF to vss, rail, code lines and other nodes |
+| MIM units | 300, of which 142 are dummies and 8 the fine bank's |
+| wiring a ring node (extracted) | 29.6 to 30.9 fF, of which 10.9 to 11.7 fF to vss |
 | estimate that the schematic carried | 8 fF a node |
 | middle net of bits 0 to 3 (extracted), a pair | 2.0, 1.5, 1.5 and 1.6 fF to vss, 0.1 to 0.4 fF to the other middle nets, 0.7, 1.1, 0.9 and 0.9 fF to the ring node |
+| middle net of fine 0 to 3 (extracted) | 3.9, 2.9, 2.1 and 3.7 fF in all, of which 2.9, 1.7, 1.1 and 1.7 fF to vss |
 
-The rest of each node's wiring (about 14 fF) couples it to its own middle nodes and switches with the code. The five nodes agree within 2.8%. The wiring is almost four times the schematic's estimate, which is why the bank's upper unit and the ring stage grew (see doc/failures.md).
+The rest of each node's wiring couples it mostly to its own middle nets and switches with the code. The five nodes agree within 4.4%. The wiring is almost four times the schematic's estimate, which is why the bank's upper unit and the ring stage grew (see doc/failures.md).
 
 ![nap_core layout](doc/plots/layout.png)
 
@@ -161,16 +164,16 @@ napring/model.py gives f = 1/(2 N tp), with N = 5 and an alpha-power stage delay
 
 Every bench runs the whole circuit with the 100 fF load on clk. The reference arrives through 10 kOhm and 1 pF, the bias from a current source with 10 MOhm and 1 pF, and en and por_n each through a kit inverter driven by a 100 ps edge. Frequency and duty are measured at clk over the last 10 periods of a settled window, and over the last 20 in the start-up runs.
 
-The frequency benches run with nap_ctrl idle after ready. There only its clock gate switches, so those decks keep that kit cell, drive reg_en and ready from en through kit buffers and put nap_ctrl's other clock pins on clk_ls as 18.4 fF (napring/bench.py). Each run starts from the rail, pass gate, Miller node and driver gate that trim/settled.csv gives for its corner, tap, supply, temperature, code and mismatch sample, and from alternate ring nodes. These regulator state nodes are listed once, in `STATE` in napring/bench.py, which the table's columns, the deck's `.ic` and the settle test follow. Its window of 10 periods must have halves that agree within 0.01%, and between them the rail, the pass gate and the Miller node must move less than 25 uV and the driver gate less than 10 uV. The state nodes' limits are half of what the earlier window of 20 periods had, so they bound the same rate of move. The halves kept their 0.01%, so they pass twice the rate of frequency drift that they did, and the rail's limit bounds the drift that comes through the rail to 0.005%. The rail stands still at a turn of the regulator's ringing, but the driver gate, where the OTA integrates the rail's error, moves fastest there. A window that misses this runs on in 25 ns steps, and the bench fails after 600 ns, so a stale table costs time and never a figure. The table carries a stamp of the circuit it was made from, a hash of the netlists that nap_ring includes, layout/nap_core.tcl, the cells, SPICE settings and corners of the sign-off configuration and the settled deck's own parts, leaving out the solver (KLU, which gives the same states to its round-off). A run whose circuit has another stamp ignores the table, says so in one comment line and settles from guessed voltages, and a table without a stamp fails. `make settled-check` runs the supply bench at typical from the table and from the table offset by +15 mV of rail, -30 mV of every other state node and +3% of frequency, and fails when any of its figures differ by more than 0.01% (doc/failures.md). These runs take 40 ps steps, which put code 8 at typical 0.02% below its 20 ps frequency. The ramp and step benches take 80 ps steps, because they compare periods within one run, and the settled period there lies 0.06% below its 40 ps value at typical. The code search starts at the code whose tabulated frequency lies nearest 200 MHz and steps until two neighbouring codes bracket it, then keeps the nearer by measured frequency.
+The frequency benches run with nap_ctrl idle after ready. There only its clock gate switches, so those decks keep that kit cell, drive reg_en and ready from en through kit buffers and put nap_ctrl's other clock pins on clk_ls as 18.4 fF (napring/bench.py). Each run starts from the rail, pass gate, Miller node and driver gate that trim/settled.csv gives for its corner, tap, supply, temperature, code and mismatch sample, and from alternate ring nodes. These regulator state nodes are listed once, in `STATE` in napring/bench.py, which the table's columns, the deck's `.ic` and the settle test follow. Its window of 10 periods must have halves that agree within 0.01%, and between them the rail, the pass gate and the Miller node must move less than 25 uV and the driver gate less than 10 uV. The state nodes' limits are half of what the earlier window of 20 periods had, so they bound the same rate of move. The halves kept their 0.01%, so they pass twice the rate of frequency drift that they did, and the rail's limit bounds the drift that comes through the rail to 0.005%. The rail stands still at a turn of the regulator's ringing, but the driver gate, where the OTA integrates the rail's error, moves fastest there. A window that misses this runs on in 25 ns steps, and the bench fails after 600 ns, so a stale table costs time and never a figure. The table carries a stamp of the circuit it was made from, a hash of the netlists that nap_ring includes, layout/nap_core.tcl, the cells, SPICE settings and corners of the sign-off configuration and the settled deck's own parts, leaving out the solver (KLU, which gives the same states to its round-off). A run whose circuit has another stamp ignores the table, says so in one comment line and settles from guessed voltages, and a table without a stamp fails. `make settled-check` runs the supply bench at typical from the table and from the table offset by +15 mV of rail, -30 mV of every other state node and +3% of frequency, and fails when any of its figures differ by more than 0.01% (doc/failures.md). These runs take 40 ps steps, which put code 8 at typical 0.02% below its 20 ps frequency. The ramp and step benches take 80 ps steps, because they compare periods within one run, and the settled period there lies 0.06% below its 40 ps value at typical. The code search starts at the code whose tabulated frequency lies nearest 200 MHz and steps at fine 0 until two neighbouring codes bracket it. The fine search then runs over the faster code's 16 fine settings. Its first probe is linear in period between the two codes, with the fine range taken as 1.2 coarse steps, and each later one is interpolated between the settings measured so far, which takes two or three runs. It keeps the setting nearest by measured frequency, or the slower code at fine 0 where that is nearer. A fine setting starts from its code's state in the table, which holds fine 0 alone.
 
 The startup, powerup and current benches run the routed nap_ctrl from enable or power-up. spice/make_nap_ctrl.py writes two views of the same routed netlist: spice/nap_ctrl.spice with every cell as kit transistors, and spice/nap_ctrl_logic.v, the gate-level Verilog of the cells that neither drive an output port nor take clk_ls. napring/cosim.py keeps the other ten cells (the clock gates, the flops and the latch on clk_ls, which also drive gclk, ready and reg_en) as kit transistors and runs the 71 cells of the Verilog in Icarus through ngspice's d_cosim, with the kit's cell models. Bridges switch at half of vdd with an inv_1 delay, and each output into a transistor cell takes the Liberty edge of its driving cell into its real load, at the corner. The cosim bench checks the co-simulated ready time against the all-transistor netlist.
 
 | Bench | Kind | Figures | What it runs |
 |---|---|---|---|
-| trim | command | error_pct, duty_pct | the table tap and the code search at the corner |
+| trim | command | error_pct, duty_pct, step_pct | the table tap and the code and fine search at the corner, then the kept setting's two neighbours in frequency, one fine step either side at the kept code, or at fine 0 and 15 the nearest setting of the next code on that side. step_pct is the larger \|f/f(kept) - 1\| of the two |
 | model | command | error_pct, f_mhz, circuit_mhz, ti_rail_v, range_ratio, fit_worst_pct | nap_core block runs on a bench rail (rails, temperatures and codes), the model's fit to them, the model's code at 27 C, then the whole circuit at that code and the row's temperature |
 | spread | command | no row | codes 0 and 15 of nap_core on a bench rail, for the model's Monte Carlo in `make sweeps` |
-| drift | command | drift_pct | the code search at 27 C, then the largest \|f(T)/f(27 C) - 1\| at -40, -15, 10, 35, 60 and 85 C |
+| drift | command | drift_pct, total_pct | the code and fine search at 27 C, then the kept setting at -40, -15, 10, 35, 60 and 85 C. drift_pct is the largest \|f(T)/f(27 C) - 1\| and total_pct the largest \|f(T)/200 MHz - 1\| over those temperatures and 27 C |
 | supply | command | shift_pct | code 8 at 1.62 and 1.98 V, at -40, 27 and 85 C |
 | ramp | command | ramp_pct | code 8 settled at 1.62 V, then vdd ramping to 1.98 V in 1 us, held 150 ns, back in 1 us and held 150 ns in the same transient. The largest deviation of a clk period from the settled one, rise to rise through half of the instantaneous vdd |
 | step | command | step_pct | code 8, vdd stepping by 100 mV in 10 ns and back 400 ns later, up from 1.62 V, down from 1.98 V and both ways from 1.8 V (cases 0 to 3 of the row, one run each), each from its own settled state and run on 120 ns after the return. The largest deviation of a clk period from its case's settled one. A case fails unless its last ten periods lie within 1% of the settled one. Since the run of 219ff39 this is a failure again, where that run only noted it. No step case of that run printed the note, only two of the damping fault's ramp runs. Where the table has no 1.8 V row, those cases start midway between its 1.62 and 1.98 V states |
@@ -180,7 +183,7 @@ The startup, powerup and current benches run the routed nap_ctrl from enable or 
 | powerup | command | clk_before_por, settle_us, min_phase_pct, por_cut_phase_pct | vdd and references ramping from 0 in 0.5 us with en tied high, tap and code loaded at 0.55 us, por_n released at 0.6 us, table tap and code 8, co-simulated nap_ctrl. Four runs start the level shifter's latch and the clock gate's latch in each of their states (.ic), and count clk edges through half of the instantaneous vdd before the release. One of them runs on for the times from the release, then takes a 3 ns por_n pulse inside a settled clk high phase and runs five clk periods past its return, with clk and ready low (por_cut_phase_pct, no row). ready's return after a whole count is the logic bench's case of por_n while running |
 | loop | deck | pm_deg, psr_1m_db, psr_10m_db, psr_100m_db, psr_worst_db, psr_worst_mhz | a running copy gives the ring's average current and capacitance, a second regulator carries them in an .ac loop with the signal injected at vref. A second .ac drives that copy's supply alone for the rail's rejection of vdd, whose worst from 100 kHz to 300 MHz is the supply_rejection row |
 | rails | deck | rail0_v, rail7_v, offset_mv, rail_error_mv, step_error_mv | the regulator and tap decoder at DC at each of the eight taps, loaded with the ring's current from the square law of the loop bench's first guess. step_error_mv is the tap_step row, the largest error of a step between neighbouring taps against 50 mV, and rail_error_mv the largest error against the divider's design rail (no row) |
-| current | command | idd_ua | the code search, then the co-simulated start-up from en at the kept code, mean vdd current over 200 ns from 50 ns after ready |
+| current | command | idd_ua | the code and fine search, then the co-simulated start-up from en at the kept setting, mean vdd current over 200 ns from 50 ns after ready |
 | logic | command, no corners | failures, reset_unknowns | nap_ctrl's self-checking testbench around a behavioural ring and its reset test, both in Icarus on the RTL (doc/nap_ctrl.md) |
 | flow | command, no corners | route_violations, setup_slack_ns, hold_slack_ns, latch_borrow_ns, after_latch_slack_ns | nap_ctrl through the kit's stock OpenROAD flow, timed one corner at a time at slow and fast with a 5% derate, with the time that reg_en's latch borrows and the slack of the path after it (no row), and a check that spice/nap_ctrl.spice matches the routed netlist |
 | jitter | command | period_jitter_ps, rail_ps, stage_ps | an estimate from .noise of the regulated rail (ring as its averaged load) and of n0 of the extracted core held at its switching point, with edge slopes and df/dV from nap_core on a bench rail (doc/jitter.md) |
@@ -233,9 +236,9 @@ trim/taps.csv gives the rail tap of each process corner that the kit models. `ma
 
 The typical rail lies 2.6 mV past the middle of taps 3 and 4. The schematic core, with no wiring, put it at 1.169 V and tap 3, and both taps meet the drift row at typical (0.84% at tap 3, 0.64% at tap 4).
 
-The skewed corners sit far from the typical rail, and sf is at the top of the tap range. An sf die at the typical tap would run 146 mV below its own temperature-independent rail, where the ring's frequency moves with temperature (we did not simulate that case), so production must pick the die's row first. We expect the test to classify each wafer from its scribe-line process monitors (nfet and pfet saturation current), taking the nearest of the five corners, and to write that row's tap. Where a hot test insertion exists, the row can be checked on the die itself: run code 8 at 27 and 85 C at the candidate taps and keep the tap with the smaller change. The capacitor code is then trimmed at 27 C.
+The skewed corners sit far from the typical rail, and sf is at the top of the tap range. An sf die at the typical tap would run 146 mV below its own temperature-independent rail, where the ring's frequency moves with temperature (we did not simulate that case), so production must pick the die's row first. We expect the test to classify each wafer from its scribe-line process monitors (nfet and pfet saturation current), taking the nearest of the five corners, and to write that row's tap. Where a hot test insertion exists, the row can be checked on the die itself: run code 8 at 27 and 85 C at the candidate taps and keep the tap with the smaller change. Code and fine are then trimmed at 27 C: first the code at fine 0, to the two codes that bracket 200 MHz, then fine at the faster of them.
 
-In the benches the code is found by a bisection over the 16 codes within one ngspice session, after which both codes that bracket 200 MHz are simulated and the nearer by measured frequency is kept.
+In the benches the code is found at fine 0 within one ngspice session until two neighbouring codes bracket 200 MHz, and the fine search then runs over the faster code's 16 fine settings (napring/search.py, see Benches). The setting nearer 200 MHz by measured frequency is kept.
 
 ## Open items
 

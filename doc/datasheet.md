@@ -1,6 +1,6 @@
 # nap-ring datasheet
 
-nap-ring is a crystal-free 200 MHz clock for SKY130, built for an industrial microcontroller. A five-stage inverter ring runs from its own regulated rail, and the rail is held at the supply where the ring's frequency does not move with temperature. Trim follows production practice: the rail tap is set per process corner from the trim table, and a 4-bit capacitor code is trimmed per die at 27 C, so the rail never leaves its temperature-independent point. An enable controller (nap_ctrl) starts the regulator at once, holds clk low until the ring has settled, and starts and stops the clock without a runt.
+nap-ring is a crystal-free 200 MHz clock for SKY130, built for an industrial microcontroller. A five-stage inverter ring runs from its own regulated rail, and the rail is held at the supply where the ring's frequency does not move with temperature. Trim follows production practice: the rail tap is set per process corner from the trim table, and a 4-bit capacitor code and a 4-bit fine code are trimmed per die at 27 C, so the rail never leaves its temperature-independent point. An enable controller (nap_ctrl) starts the regulator at once, holds clk low until the ring has settled, and starts and stops the clock without a runt.
 
 Every figure below names where it comes from. "Extracted" means the whole circuit with nap_core (ring, banks and level shifter) as its Magic extraction, the regulator, tap decoder and clock buffer as schematics with estimated wire loads, and nap_ctrl as its routed netlist of kit cells. "Model" means napring/model.py fitted to block runs of the extracted nap_core. Unless a row says otherwise, a figure comes from the `.ci/run` named in the last section.
 
@@ -40,7 +40,8 @@ Every figure below names where it comes from. "Extracted" means the whole circui
                   | rail, 1.00 to 1.35 V
       +-----------v-------------------------+
       | nap_core: ring5, 5 x capbank,       |<-- code[3:0]
-      |           levelshift                |<-- reg_en
+      |           finebank, levelshift      |<-- fine[3:0]
+      |                                     |<-- reg_en
       +-----------+-------------------------+
                   | clk_ls, vdd swing      |
       en ----->+--v----------------+ reg_en
@@ -58,15 +59,16 @@ Every figure below names where it comes from. "Extracted" means the whole circui
 |---|---|---|
 | vdd, vss | supply | 1.62 to 1.98 V |
 | en | input | high, with por_n high, starts the regulator at once and opens the clock gate once the ring has settled. Low closes the gate in a low phase of clk, then turns the regulator off |
-| por_n | input | low clears every flop of nap_ctrl asynchronously and holds the regulator off, so clk stays low. Release it once vdd is up and tap and code are set. en may be tied high. por_n stops clk at once and may cut its high phase short, so a pulse while clk runs must also reset the logic that clk drives. It is a reset, not a way to stop the clock. en stops the clock cleanly |
+| por_n | input | low clears every flop of nap_ctrl asynchronously and holds the regulator off, so clk stays low. Release it once vdd is up and tap, code and fine are set. en may be tied high. por_n stops clk at once and may cut its high phase short, so a pulse while clk runs must also reset the logic that clk drives. It is a reset, not a way to stop the clock. en stops the clock cleanly |
 | tap[2:0] | input | rail = 1.00 V + 50 mV x tap, from the trim table's row for the die's process. Load before por_n is released or while en is low |
 | code[3:0] | input | capacitor steps on every ring node, 0 is the fastest, trimmed at 27 C. Load before por_n is released or while en is low |
+| fine[3:0] | input | fine capacitor steps of 0.2 to 0.41% each, 0 is the fastest, whose full scale covers a step of code. Trimmed at 27 C after code, loaded like code. fine = 0 gives the code behaviour of the specification's rows |
 | vref | analog input | 0.9 V reference, a gate input only |
 | ibias | analog input | 5 uA sunk into a diode-connected nfet |
 | clk | output | 1.8 V clock into a 100 fF load, low while disabled and until ready |
 | ready | output | high while clk runs |
 
-Change tap and code only while por_n or en is low. A tap change while the clock runs moves the frequency by about 5% with ready still high. A system loads the trim from its fuses in one of two ways. With en tied high, it sets tap and code before it releases por_n, because nothing runs while por_n is low. Otherwise it holds en low until tap and code are set.
+Change tap, code and fine only while por_n or en is low. A tap change while the clock runs moves the frequency by about 5% with ready still high. A system loads the trim from its fuses in one of two ways. With en tied high, it sets tap, code and fine before it releases por_n, because nothing runs while por_n is low. Otherwise it holds en low until they are set.
 
 ## Operation
 
@@ -74,7 +76,7 @@ Change tap and code only while por_n or en is low. A tap change while the clock 
 
 | Event | What follows | Time |
 |---|---|---|
-| por_n low | the regulator is off and clk is low, whatever en, tap and code do | |
+| por_n low | the regulator is off and clk is low, whatever en, tap, code and fine do | |
 | en rises, por_n high | reg_en rises at once, the regulator starts and the rail ramps | |
 | ring starts | clk_ls runs, first slowly, while the rail settles | 0.22 to 0.49 us after en |
 | 2 clk_ls edges | en synchronised | |
@@ -83,7 +85,7 @@ Change tap and code only while por_n or en is low. A tap change while the clock 
 | en falls | the gate closes in a low phase, so the last clk pulse is whole. reg_en falls about six cycles after en, in a low phase of clk_ls, with every flop clear | |
 | en falls before the ring runs | reg_en falls with en | |
 
-With en tied high, nap_ctrl holds the regulator off and clk low until por_n is released. The regulator then starts, and the count runs from the ring's first edge. A system that loads tap and code from its fuses does so before it releases por_n, or keeps en low until they are set.
+With en tied high, nap_ctrl holds the regulator off and clk low until por_n is released. The regulator then starts, and the count runs from the ring's first edge. A system that loads tap, code and fine from its fuses does so before it releases por_n, or keeps en low until they are set.
 
 ready means that clk is within 1% of its final frequency. At code 8 and taps 0 and 7 of every corner, no clk period after ready lies more than 0.82% from the final one (fast_hot, tap 7, startup bench), because the rail rises with its soft start and no longer overshoots at tap 7.
 
@@ -113,7 +115,8 @@ Rail and clk period through the supply ramp at the three corners and through the
 ### Trim
 
 1. Read the die's process row from scribe-line monitors (nfet and pfet saturation current), taking the nearest of the five corners of trim/taps.csv, and set its tap.
-2. At 27 C, run the code search: a bisection over the 16 codes, then the nearer of the two codes that bracket 200 MHz by measured frequency.
+2. At 27 C and fine 0, run the code search until two neighbouring codes bracket 200 MHz.
+3. At the faster of those codes, run the fine search over its 16 fine settings, and keep the setting nearest 200 MHz by measured frequency (or the slower code at fine 0, where that is nearer).
 
 The drift bench runs this search at 27 C and then holds the code from -40 to 85 C. The trim bench runs the same search at each sign-off corner's own temperature (27 C at typical, -40 C at slow_cold and 85 C at fast_hot), so its 202.20 MHz at code 1 at slow_cold is a -40 C figure.
 
@@ -166,9 +169,9 @@ The period jitter is an estimate from .noise, because ngspice has no periodic no
 - Feed vref from a 0.9 V reference. It drives only a gate, through the bench's 10 kOhm and 1 pF in every run. Drift figures exclude the reference's own drift.
 - Sink 5 uA through ibias. The bench uses a current source with 10 MOhm and 1 pF.
 - clk drives 100 fF. A larger load skews the duty cycle.
-- Hold por_n low until vdd is within its range and tap and code are loaded.
+- Hold por_n low until vdd is within its range and tap, code and fine are loaded.
 - Stop the clock with en. A por_n pulse while clk runs cuts the clk high phase in progress, so it must reach the logic that clk drives as a reset too.
-- Settle tap and code before en rises.
+- Settle tap, code and fine before en rises.
 
 ## Limits and open items
 
