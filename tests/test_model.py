@@ -6,21 +6,33 @@ import pytest
 
 from napring import model
 
-LAW = model.StageDelay(delay=4.2e-10, code_step=0.052, cap_rail=0.21, cap_temp=3.0e-4,
-                       threshold=0.58, threshold_drift=9.0e-4, threshold_power=0.38,
+LAW = model.StageDelay(delay=4.2e-10, code_step=0.052, fine_step=0.0045, cap_rail=0.21,
+                       cap_temp=3.0e-4, threshold=0.58, threshold_drift=9.0e-4, threshold_power=0.38,
                        alpha=1.92, mobility=0.69)
 
 
 def points(law, rails=(1.00, 1.15, 1.25, 1.35), temps=(-40, -10, 27, 85), codes=(0, 7, 15)):
-    rail, temp, code = (np.array(column, dtype=float) for column in zip(*model.grid(rails, temps, codes)))
+    rail, temp, code, _ = (np.array(column, dtype=float) for column in zip(*model.grid(rails, temps, codes)))
     return rail, temp, code, model.frequency(law, rail, temp, code)
 
 
-def flat_law(step):
-    """A law whose frequency at 1.2 V and 27 C is 1/(10 delay (1 + step code))."""
-    return model.StageDelay(delay=1 / (10 * 271.35e6), code_step=step, cap_rail=0.0, cap_temp=0.0,
-                            threshold=0.5, threshold_drift=8e-4, threshold_power=1.0,
+def fine_points(law):
+    """The fit grid of the benches, with the fine points."""
+    rail, temp, code, fine = (np.array(column, dtype=float) for column in zip(*model.fit_grid()))
+    return rail, temp, code, model.frequency(law, rail, temp, code, fine), fine
+
+
+def flat_law(step, fine_step=0.0):
+    """A law whose frequency at 1.2 V and 27 C is 1/(10 delay (1 + step code + fine_step fine))."""
+    return model.StageDelay(delay=1 / (10 * 271.35e6), code_step=step, fine_step=fine_step, cap_rail=0.0,
+                            cap_temp=0.0, threshold=0.5, threshold_drift=8e-4, threshold_power=1.0,
                             alpha=1.5, mobility=1.0)
+
+
+def still_law(step, fine_step, hz_at_code0):
+    """A law that moves with neither temperature nor rail, code 0 at hz_at_code0."""
+    law = replace(flat_law(step, fine_step), threshold_drift=0.0, mobility=0.0)
+    return replace(law, delay=law.delay * model.frequency(law, 1.2, 27, 0) / hz_at_code0)
 
 
 # STAGE DELAY
@@ -34,6 +46,26 @@ def test_code_adds_capacitance_in_steps():
     assert ratio == pytest.approx(1 + 15 * 0.052, rel=1e-12)
 
 
+def test_fine_adds_its_own_share_in_steps():
+    ratio = LAW(1.2, 27, 4, 15) / LAW(1.2, 27, 4, 0)
+    assert ratio == pytest.approx((1 + 4 * 0.052 + 15 * 0.0045) / (1 + 4 * 0.052), rel=1e-12)
+
+
+def test_fine_steps_shrink_as_the_code_rises():
+    # one fine step moves the frequency by fine_step over the node's capacitance at that setting
+    for code in (0, 8, 15):
+        curve = model.frequency(LAW, 1.2, 27, code, np.arange(16))
+        steps = curve[:-1] / curve[1:] - 1
+        expected = 0.0045 / (1 + 0.052 * code + 0.0045 * np.arange(15))
+        assert steps == pytest.approx(expected, rel=1e-9)
+    # the fine range covers a code step
+    assert model.frequency(LAW, 1.2, 27, 7, 15) < model.frequency(LAW, 1.2, 27, 8, 0)
+
+
+def test_fine_zero_is_the_code_alone():
+    assert model.frequency(LAW, 1.1, -40, 9, 0) == model.frequency(LAW, 1.1, -40, 9)
+
+
 def test_rail_below_threshold_fails():
     with pytest.raises(model.ModelError, match="threshold"):
         LAW(0.5, 27, 0)
@@ -42,10 +74,24 @@ def test_rail_below_threshold_fails():
 # FIT
 
 def test_fit_recovers_a_known_law():
-    fit = model.fit_delay(*points(LAW))
+    fit = model.fit_delay(*fine_points(LAW))
     assert fit.worst_pct < 1e-4
     for found, known in zip(astuple(fit.law), astuple(LAW)):
         assert found == pytest.approx(known, rel=1e-3)
+
+
+def test_fit_recovers_a_planted_fine_share():
+    planted = replace(LAW, fine_step=0.0037)
+    fit = model.fit_delay(*fine_points(planted))
+    assert fit.worst_pct < 1e-4
+    assert fit.law.fine_step == pytest.approx(0.0037, rel=1e-4)
+    assert fit.law.code_step == pytest.approx(planted.code_step, rel=1e-4)
+
+
+def test_fit_without_fine_points_holds_the_start_share():
+    fit = model.fit_delay(*points(LAW), start=replace(model.PRIOR, fine_step=0.005))
+    assert fit.law.fine_step == 0.005
+    assert fit.law.code_step == pytest.approx(LAW.code_step, rel=1e-3)
 
 
 def test_fit_reports_its_residual():
@@ -184,6 +230,70 @@ def test_trim_yield_with_fine_steps():
     assert worst < 1.0
 
 
+def test_trimmed_setting_is_the_nearest():
+    law = still_law(0.05, 0.004, 260e6)
+    found = model.trim_setting(law, 1.2)
+    curve = {(code, fine): float(model.frequency(law, 1.2, 27, code, fine))
+             for code in range(16) for fine in range(16)}
+    best = min(curve, key=lambda setting: abs(curve[setting] - 200e6))
+    assert abs(found.frequency - 200e6) == pytest.approx(abs(curve[best] - 200e6), rel=1e-12)
+
+
+# POPULATION
+
+@pytest.mark.parametrize("hz_at_code0", np.linspace(203e6, 330e6, 23))
+def test_population_trims_within_half_a_fine_step(hz_at_code0):
+    law = still_law(0.045, 0.0037, hz_at_code0)
+    result = model.die_error(law, 1.2, supply_pct=0.0)
+    here = float(model.frequency(law, 1.2, 27, result.code, result.fine))
+    slower = float(model.frequency(law, 1.2, 27, result.code, result.fine + 1))
+    faster = float(model.frequency(law, 1.2, 27, result.code, max(result.fine - 1, 0)))
+    step_pct = 100 * max(here / slower - 1, faster / here - 1)
+    assert result.trim_pct <= step_pct / 2 + 1e-9
+    # nothing moves with temperature, so the total is the trim error alone
+    assert result.drift_pct == pytest.approx(0.0, abs=1e-9)
+    assert result.total_pct == pytest.approx(result.trim_pct, abs=1e-9)
+
+
+def test_population_trims_out_a_mismatch_shift():
+    law = still_law(0.045, 0.0037, 240e6)
+    result = model.die_error(law, 1.2, shift=(-0.03, -0.03), supply_pct=0.29)
+    assert result.trim_pct < 0.2
+    assert result.total_pct == pytest.approx(result.trim_pct + 0.29, abs=1e-9)
+    assert (result.code, result.fine) != model.trim_setting(law, 1.2).setting
+
+
+def test_population_of_a_corner_is_repeatable():
+    dies, shifts = model.corner_population(still_law(0.045, 0.0037, 240e6), 1.2, count=50, seed=3)
+    again, _ = model.corner_population(still_law(0.045, 0.0037, 240e6), 1.2, count=50, seed=3)
+    assert dies == again
+    assert shifts.shape == (50, 2)
+    assert max(die.total_pct for die in dies) < 0.3 + model.SUPPLY_SHIFT_PCT
+
+
+def test_interpolated_law_meets_the_corners():
+    laws = {name: replace(LAW, delay=LAW.delay * (1 + 0.1 * index), threshold=0.5 + 0.02 * index)
+            for index, name in enumerate(model.SKEW)}
+    for name, (nfet, pfet) in model.SKEW.items():
+        assert astuple(model.interpolated_law(laws, nfet, pfet)) == pytest.approx(astuple(laws[name]), rel=1e-12)
+    # halfway from tt to ff, with the delay halfway in its logarithm
+    middle = model.interpolated_law(laws, 0.5, 0.5)
+    assert middle.threshold == pytest.approx((laws["tt"].threshold + laws["ff"].threshold) / 2, rel=1e-12)
+    assert middle.delay == pytest.approx(math.sqrt(laws["tt"].delay * laws["ff"].delay), rel=1e-12)
+
+
+def test_interpolated_law_outside_the_corners_fails():
+    with pytest.raises(model.ModelError, match="outside"):
+        model.interpolated_law({}, 1.2, 0.0)
+
+
+def test_nearest_corner_of_a_skew():
+    assert model.nearest_corner(0.1, -0.2) == "tt"
+    assert model.nearest_corner(-0.8, 0.7) == "sf"
+    assert model.nearest_corner(0.9, -0.6) == "fs"
+    assert model.nearest_corner(0.6, 0.6) == "ff"
+
+
 # BLOCK DECK
 
 def test_block_deck_holds_the_core_and_its_pins():
@@ -191,12 +301,22 @@ def test_block_deck_holds_the_core_and_its_pins():
     lines = text.splitlines()
     assert lines[0].startswith("* ")
     assert ".include cells.spice" in lines
-    assert "xc vdd 0 rail reg_en c0 c1 c2 c3 0 0 0 0 clk_ls nap_core $ fine bits off" in lines
-    assert ".param supply=1.62 rail0=1.2 code=0" in lines
+    assert "xc vdd 0 rail reg_en c0 c1 c2 c3 f0 f1 f2 f3 clk_ls nap_core" in lines
+    assert ".param supply=1.62 rail0=1.2 code=0 fine=0" in lines
     assert sum(line.startswith("vc") for line in lines) == 4
+    assert sum(line.startswith("vf") for line in lines) == 4
 
 
 def test_grid_covers_every_combination():
     points = model.grid((1.0, 1.2), (-40, 27, 85), (0, 15))
     assert len(points) == 12
     assert len(set(points)) == 12
+    assert {point[3] for point in points} == {0}
+    assert len(model.grid((1.0, 1.2), (27,), (0, 7), (8, 15))) == 8
+
+
+def test_fit_grid_adds_the_fine_points():
+    points = model.fit_grid()
+    assert len(points) == 48 + 24
+    assert {fine for *_, fine in points} == {0, 8, 15}
+    assert {code for _, _, code, fine in points if fine} == {0, 7}

@@ -17,6 +17,8 @@ PROCESSES = ("tt", "ss", "ff", "sf", "fs")
 RAILS = [round(RAIL_BASE + RAIL_STEP * tap, 3) for tap in range(8)]
 TEMPS = (-40, -10, 27, 55, 85)
 FIT_RAILS = (1.00, 1.15, 1.25, 1.35)
+FINE_RAILS = (1.15, 1.25)
+FINE_TEMPS = (-40, 27, 85)
 VDD = 1.8
 
 
@@ -31,9 +33,11 @@ def library():
 
 
 def points():
-    """Code 8 at every tap's rail, codes 0 and 15 at four rails, each at five temperatures."""
+    """Code 8 at every tap's rail, codes 0 and 15 at four rails, each at five temperatures,
+    and fine 8 and 15 at codes 0 and 8 on two rails at three temperatures."""
     return (model.grid(RAILS, TEMPS, (model.TI_CODE,))
-            + model.grid(FIT_RAILS, TEMPS, (0, model.CODES - 1)))
+            + model.grid(FIT_RAILS, TEMPS, (0, model.CODES - 1))
+            + model.grid(FINE_RAILS, FINE_TEMPS, (0, model.TI_CODE), model.FIT_FINES))
 
 
 def characterise(job):
@@ -43,13 +47,13 @@ def characterise(job):
     folder.mkdir(parents=True, exist_ok=True)
     started = time.process_time()
     sweep = model.BlockSweep(folder, [f".lib {library()} {process}", f".include {core}"], VDD)
-    rail, temp, code, freq = sweep.run(points())
+    runs = sweep.run(points())
     sweep.close()
-    fit = model.fit_delay(rail, temp, code, freq)
+    fit = model.fit_delay(*runs)
     return {"process": process,
             "law": {name: float(value) for name, value in asdict(fit.law).items()},
             "fit_worst_pct": fit.worst_pct,
-            "points": [[float(x) for x in row] for row in zip(rail, temp, code, freq)],
+            "points": [[float(x) for x in row] for row in zip(*runs)],
             "cpu_s": time.process_time() - started}
 
 
@@ -75,8 +79,8 @@ def crossing(cold, hot):
 def measured_crossing(result):
     """The code 8 runs' own crossing, as a check on the model's."""
     curves = {model.COLD: {}, model.HOT: {}}
-    for rail, temp, code, freq in result["points"]:
-        if code == model.TI_CODE and temp in curves:
+    for rail, temp, code, freq, fine in result["points"]:
+        if code == model.TI_CODE and fine == 0 and temp in curves:
             curves[temp][round(rail, 3)] = freq
     return crossing(curves[model.COLD], curves[model.HOT])
 

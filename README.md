@@ -171,7 +171,7 @@ The startup, powerup and current benches run the routed nap_ctrl from enable or 
 | Bench | Kind | Figures | What it runs |
 |---|---|---|---|
 | trim | command | error_pct, duty_pct, step_pct | the table tap and the code and fine search at the corner, then the kept setting's two neighbours in frequency, one fine step either side at the kept code, or at fine 0 and 15 the nearest setting of the next code on that side. step_pct is the larger \|f/f(kept) - 1\| of the two |
-| model | command | error_pct, f_mhz, circuit_mhz, ti_rail_v, range_ratio, fit_worst_pct | nap_core block runs on a bench rail (rails, temperatures and codes), the model's fit to them, the model's code at 27 C, then the whole circuit at that code and the row's temperature |
+| model | command | error_pct, total_worst_pct, f_mhz, circuit_mhz, ti_rail_v, range_ratio, fit_worst_pct | nap_core block runs on a bench rail (rails, temperatures, codes and fine settings), the model's fit to them, the model's code and fine at 27 C, then the whole circuit at that setting and the row's temperature. total_worst_pct is the worst of 2000 fixed-seed dies on the corner's law with the whole circuit's mismatch, trimmed at 27 C at the table tap, over -40 to 85 C plus the supply shift (doc/sweeps.md) |
 | spread | command | no row | codes 0 and 15 of nap_core on a bench rail, for the model's Monte Carlo in `make sweeps` |
 | drift | command | drift_pct, total_pct | the code and fine search at 27 C, then the kept setting at -40, -15, 10, 35, 60 and 85 C. drift_pct is the largest \|f(T)/f(27 C) - 1\| and total_pct the largest \|f(T)/200 MHz - 1\| over those temperatures and 27 C |
 | supply | command | shift_pct | code 8 at 1.62 and 1.98 V, at -40, 27 and 85 C |
