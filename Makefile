@@ -4,7 +4,7 @@ MAIN := signoff/nap_ring.toml
 SIDE := $(filter-out $(MAIN),$(CONFIGS))
 CORES ?= $(shell nproc)
 
-.PHONY: all test unit layout signoff taps settled settled-check sweeps logic flow nap_ctrl plots datasheet-plots review clean
+.PHONY: all test unit layout signoff taps settled settled-check sweeps sample-trims logic flow nap_ctrl plots datasheet-plots review clean
 
 # MAIN JOB
 all:
@@ -53,6 +53,10 @@ sweeps: layout
 	signoff sim signoff/nap_ring.toml spread --corner typical,slow_cold,fast_hot -j 2 --out build/sweeps/nominal
 	signoff sim signoff/nap_ring.toml spread --corner typical,slow_cold --samples 40 -j 2 --out build/sweeps/spread
 	$(PYTHON) doc/sweeps.py --fits build/taps/fits.json --nominal build/sweeps/nominal --spread build/sweeps/spread --out build/sweeps
+
+# code and fine trim of the 40 mismatch samples at slow_cold, whose worst goes to doc/sweeps.md
+sample-trims: layout
+	signoff sim signoff/nap_ring.toml trim --corner slow_cold --samples 40 -j $(CORES) --out build/sample-trims
 
 # ENABLE CONTROLLER
 logic:

@@ -52,7 +52,7 @@ Every block is hand-written SPICE on the kit's 1.8 V devices. The core (ring, ba
 
 ## Results
 
-Every figure below comes from one `signoff run signoff/nap_ring.toml` of the circuit and benches as committed here, in a `.ci/run` on a clean clone of commit f8708b8, copied from its spec/table.md. nap_core is its Magic extraction in every row but the tap step, whose deck holds only the regulator and the tap decoder. The regulator, tapdec and clkbuf are schematics and nap_ctrl is its routed netlist of kit cells, so signoff labels each status "met on the schematic", which we write as "met, extracted core". The rows from the co-simulation one on are the project's own, on nap_ctrl, on the rail through supply ramps, steps and the start, and on the regulator's tap steps and supply rejection. The supply step row misses at slow_cold and stands in signoff/pending with its analysis (doc/failures.md), so the run ended in SIGNOFF OPEN, with every other row met and all four planted faults caught. The step row runs each of its four cases (0 up from 1.62 V, 1 down from 1.98 V, 2 and 3 up and down from 1.8 V) as a run of its own. The logic and flow rows come from Icarus and the stock flow, not from a transistor corner. The corners are typical (tt, 1.8 V, 27 C), slow_cold (ss, res and cap high, 1.62 V, -40 C) and fast_hot (ff, res and cap low, 1.98 V, 85 C).
+Every figure below comes from one `signoff run signoff/nap_ring.toml` of the circuit and benches as committed here, in a `.ci/run` on a clean clone of commit f8708b8, copied from its spec/table.md. nap_core is its Magic extraction in every row but the tap step, whose deck holds only the regulator and the tap decoder. The regulator, tapdec and clkbuf are schematics and nap_ctrl is its routed netlist of kit cells, so signoff labels each status "met on the schematic", which we write as "met, extracted core". The rows from the co-simulation one on are the project's own, on nap_ctrl, on the rail through supply ramps, steps and the start, on the regulator's tap steps and supply rejection, and on the fine trim (its step, the total error over temperature and the model's worst die). The supply step row misses at slow_cold and stands in signoff/pending with its analysis (doc/failures.md), so the run ended in SIGNOFF OPEN, with every other row met and all four planted faults caught. The step row runs each of its four cases (0 up from 1.62 V, 1 down from 1.98 V, 2 and 3 up and down from 1.8 V) as a run of its own. The logic and flow rows come from Icarus and the stock flow, not from a transistor corner. The corners are typical (tt, 1.8 V, 27 C), slow_cold (ss, res and cap high, 1.62 V, -40 C) and fast_hot (ff, res and cap low, 1.98 V, 85 C).
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
@@ -112,7 +112,7 @@ The low steps are large. At slow_cold the step from code 0 to 1 is 4.9% and from
 
 The tuning curves above are from the extracted core with the other blocks as schematics, drawn by doc/plots/tuning.py from one `make plots` on commit f8708b8, the tuning bench at each corner's table tap.
 
-Every bench costs about the same per simulated nanosecond, because ngspice spends most of each time point in the models of the circuit's transistors, and the ring's edges set the time points. The bank's one switch per bit and node took the extracted nap_core from 116 to 61 transistors, and with it every run that carries the core.
+Every bench costs about the same per simulated nanosecond, because ngspice spends most of each time point in the models of the circuit's transistors, and the ring's edges set the time points. The bank's one switch per bit and node took the extracted nap_core from 116 to 61 transistors, and with it every run that carries the core. The fine bank's four switches bring it to 65.
 
 The `.ci/run` that made the table above (a clean clone of commit f8708b8 on this 8-core machine, timed by GNU time) took 15.5 minutes of wall time and 96.0 CPU-minutes (5676 s user and 85 s system), inside the 30 minutes and 200 CPU-minutes that CI must fit. The spec group took 815 s and the four planted faults 84 s after it. Against the run of 219ff39 (38.8 minutes and 249.8 CPU-minutes) two changes made the difference. The bank with 20 switches in place of 75 took the start-up bench's runs from 2648 to 1082 s summed and the mismatch bench's from 1597 to 704 s. The faults on the regulator and the tap decoder are caught by the rails deck and the loop bench's rejection in place of the ramp, trim and model benches, so the faults group fell from 679 to 84 s, the six loop runs of the damping fault. The CPU of unchanged runs has moved by up to 31% between runs on this machine, and a 2-core machine would need about 48 minutes for the same CPU, inside CI's 120. The dearest benches, by the wall time of their runs summed:
 
@@ -242,7 +242,7 @@ In the benches the code is found at fine 0 within one ngspice session until two 
 
 ## Open items
 
-signoff/pending lists everything that is not met or not built, and CI prints it after every run. Every row of the specification is met, with the extracted core, and signoff/nap_core.toml ends SIGNOFF PASS. The pending list holds the two-ring mode, which comes after the specification's rows, and the project's supply step row, missed at slow_cold with its analysis, so signoff/nap_ring.toml ends SIGNOFF OPEN. The trim step at the low codes is larger than the 2% row allows for a die that falls midway between two codes (see Margins above), and the design review keeps that case open.
+signoff/pending lists everything that is not met or not built, and CI prints it after every run. Every row of the specification is met, with the extracted core, and signoff/nap_core.toml ends SIGNOFF PASS. The pending list holds the two-ring mode, which comes after the specification's rows, the project's supply step row, missed at slow_cold with its analysis, and the production tap rule, under which 86% of the model's population across the process range holds 2% (doc/sweeps.md), so signoff/nap_ring.toml ends SIGNOFF OPEN. The fine bank closes the trim step at the three corners, and the design review keeps that case open for the population.
 
 The five planted faults are patches in tests/faults/, each applied by signoff to a copy of the project:
 

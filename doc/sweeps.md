@@ -117,6 +117,19 @@ The spread bench runs nap_core alone at its corner's table tap and temperature, 
 
 The predicted low-supply yield is 100% of the drawn dies, with code 0 7.8 sigma above 200 MHz and code 15 far below. Note that the block spread leaves out the regulator's mismatch. The whole circuit's 40 samples at slow_cold (the mismatch rows) have a code 0 sigma of 1.3%, almost twice the block's 0.67%, and put the nominal code 0 margin at about 4.4 sigma.
 
+## Trim of the mismatch samples
+
+`make sample-trims` runs the trim bench at slow_cold for each of the 40 fixed-seed mismatch samples of the whole circuit, code and then fine at -40 C, from the settled table (on commit 45692e7, 1640 s of CPU on 8 cores). Every sample trims within 0.20% of 200 MHz, at code 0 or 1 and fine 0 to 11.
+
+| Figure | Least | Greatest |
+|---|---|---|
+| trim error (%) | 0.0004 | 0.200 (sample 36, code 0, fine 6) |
+| step to a neighbouring setting (%) | 0.375 | 0.442 |
+| duty at the kept setting (%) | 45.4 | 51.2 |
+| runs of the search | 4 | 7 |
+
+The duty row is judged on the nominal sample only, and two samples come within 0.8 points of its 45% limit.
+
 ## Population across the process range
 
 A fixed-seed population of 50000 dies on the model checks the production trim between the kit's corners as well as at them. Each die is built as follows:
