@@ -115,7 +115,7 @@ The plan was reviewed before any design work, by reading and hand calculation, a
    * - B1
      - The trim step was too coarse for the headline. The code steps are 4.5 to 5.3% at the low codes, so a die that falls between two codes trims to half a step, and its trim error and drift add. On the model 22% of the slow_cold dies trimmed over 2% before the fine bank (doc/sweeps.md).
      - Serious
-     - A 4-bit fine bank on its own pins. Each fine bit sits on one ring node of five, the two low bits as small series pairs and the two high bits as single switched units, so steps of 0.2 to 0.41% come from units near the kit's smallest. On the extracted core the largest step between neighbouring settings is 0.41% at slow_cold, and the fine full scale covers every code step at every corner. The code search runs at fine 0 and the fine search at the faster of the two codes that bracket 200 MHz. The 40 slow_cold mismatch samples trim within 0.20% (`make sample-trims`). On the model's population across the process range 86% of the dies hold 2% from -40 to 85 C with the nearest corner's tap, and every die does with the tap nearest its own temperature-independent rail (doc/sweeps.md), so the case stays open for the production tap rule.
+     - A 4-bit fine bank on its own pins. Each fine bit sits on one ring node of five, the two low bits as small series pairs and the two high bits as single switched units, so steps of 0.2 to 0.41% come from units near the kit's smallest. On the extracted core the largest step between neighbouring settings is 0.41% at slow_cold, and the fine full scale covers every code step at every corner. The code search runs at fine 0 and the fine search at the faster of the two codes that bracket 200 MHz. The 40 slow_cold mismatch samples trim within 0.20% (``make sample-trims``). On the model's population across the process range 86% of the dies hold 2% from -40 to 85 C with the nearest corner's tap, and every die does with the tap nearest its own temperature-independent rail (doc/sweeps.md), so the case stays open for the production tap rule.
      - trim bench at every corner (trim_step); drift bench at every corner (drift_total); model bench (model_total_worst); ``make sample-trims``; population run of ``make sweeps``; core_range of nap_core; mismatch bench at fine 0 (mismatch_code0, mismatch_code15)
    * - B2
      - One ``.ci/run`` took 46 to 50 minutes on 8 cores, and a clean clone run on a shared machine passed the 40-minute time-out of one start-up run and ended in SIGNOFF FAIL after 90 minutes and 365 CPU-minutes. The routed nap_ctrl's 770 transistors made twelve runs cost 6 to 17 minutes each.
