@@ -52,79 +52,82 @@ Every block is hand-written SPICE on the kit's 1.8 V devices. The core (ring, ba
 
 ## Results
 
-Every figure below comes from one `signoff run signoff/nap_ring.toml` of the circuit and benches as committed here, in a `.ci/run` on a clean clone of commit f8708b8, copied from its spec/table.md. nap_core is its Magic extraction in every row but the tap step, whose deck holds only the regulator and the tap decoder. The regulator, tapdec and clkbuf are schematics and nap_ctrl is its routed netlist of kit cells, so signoff labels each status "met on the schematic", which we write as "met, extracted core". The rows from the co-simulation one on are the project's own, on nap_ctrl, on the rail through supply ramps, steps and the start, on the regulator's tap steps and supply rejection, and on the fine trim (its step, the total error over temperature and the model's worst die). The supply step row misses at slow_cold and stands in signoff/pending with its analysis (doc/failures.md), so the run ended in SIGNOFF OPEN, with every other row met and all four planted faults caught. The step row runs each of its four cases (0 up from 1.62 V, 1 down from 1.98 V, 2 and 3 up and down from 1.8 V) as a run of its own. The logic and flow rows come from Icarus and the stock flow, not from a transistor corner. The corners are typical (tt, 1.8 V, 27 C), slow_cold (ss, res and cap high, 1.62 V, -40 C) and fast_hot (ff, res and cap low, 1.98 V, 85 C).
+Every figure below comes from one `signoff run signoff/nap_ring.toml` of the circuit and benches as committed here, in a `.ci/run` on a clean clone of commit e0258ca, copied from its spec/table.md. nap_core is its Magic extraction in every row but the tap step, whose deck holds only the regulator and the tap decoder. The regulator, tapdec and clkbuf are schematics and nap_ctrl is its routed netlist of kit cells, so signoff labels each status "met on the schematic", which we write as "met, extracted core". The rows from the co-simulation one on are the project's own, on nap_ctrl, on the rail through supply ramps, steps and the start, on the regulator's tap steps and supply rejection, and on the fine trim (its step, the total error over temperature and the model's worst die). The supply step row misses at slow_cold and stands in signoff/pending with its analysis (doc/failures.md), so the run ended in SIGNOFF OPEN, with every other row met and all four planted faults caught. The step row runs each of its four cases (0 up from 1.62 V, 1 down from 1.98 V, 2 and 3 up and down from 1.8 V) as a run of its own. The logic and flow rows come from Icarus and the stock flow, not from a transistor corner. The corners are typical (tt, 1.8 V, 27 C), slow_cold (ss, res and cap high, 1.62 V, -40 C) and fast_hot (ff, res and cap low, 1.98 V, 85 C).
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| trimmed clock within 2% of 200 MHz at typical | at most 2 | 1.1922 | % | typical | 1.1922 | 1.1922 | met, extracted core |
-| some code within 2% of 200 MHz (extracted core) | at most 2 | 1.1922 | % | typical | 1.1015 | 1.1922 | met, extracted core |
-| duty cycle at the trimmed code (extracted core) | at least 45, at most 55 | 47.964 | % | slow_cold | 47.964 | 49.199 | met, extracted core |
-| drift from -40 to 85 C after trim (extracted core) | at most 2 | 0.4682 | % | typical | 0.21587 | 0.4682 | met, extracted core |
-| drift from -40 to 85 C after trim, stretch | at most 1 | 0.4682 | % | typical | 0.21587 | 0.4682 | met, extracted core (stretch) |
-| frequency shift from 1.62 to 1.98 V | at most 0.5 | 0.29321 | % | slow_cold temp=85 | 0.087562 | 0.29321 | met, extracted core |
-| ring node and output swing, share of their rails | at least 90 | 101.27 | % | slow_cold sample 10 | 101.27 | 101.33 | met, extracted core |
-| code 0 frequency | at least 200 | 205.63 | MHz | slow_cold sample 31 | 205.63 | 217.69 | met, extracted core |
-| code 15 frequency | at most 200 | 122.32 | MHz | slow_cold sample 32 | 115.25 | 122.32 | met, extracted core |
-| enable to output within 1% of its final frequency | at most 2 | 1.664 | us | slow_cold tap=0 | 0.57363 | 1.664 | met, extracted core |
-| regulator loop with the ring as its averaged load | at least 50 | 60.393 | deg | fast_hot tap=0 | 60.393 | 71.972 | met, extracted core |
-| supply current with the 100 fF load | at most 400 | 384.16 | uA | typical | 384.16 | 384.16 | met, extracted core |
-| model frequency against the transistors | at most 1 | 0.55806 | % | fast_hot temp=27 | 0.18639 | 0.55806 | met, extracted core |
-| estimated period jitter from .noise | at most 5 | 4.1986 | ps | fast_hot | 3.2142 | 4.1986 | met, extracted core (stretch) |
+| trimmed clock within 2% of 200 MHz at typical | at most 2 | 0.0091219 | % | typical | 0.0091219 | 0.0091219 | met, extracted core |
+| some code within 2% of 200 MHz (extracted core) | at most 2 | 0.068718 | % | slow_cold | 0.0091219 | 0.068718 | met, extracted core |
+| duty cycle at the trimmed code (extracted core) | at least 45, at most 55 | 48.009 | % | slow_cold | 48.009 | 49.194 | met, extracted core |
+| drift from -40 to 85 C after trim (extracted core) | at most 2 | 0.54618 | % | typical | 0.23473 | 0.54618 | met, extracted core |
+| drift from -40 to 85 C after trim, stretch | at most 1 | 0.54618 | % | typical | 0.23473 | 0.54618 | met, extracted core (stretch) |
+| frequency shift from 1.62 to 1.98 V | at most 0.5 | 0.2718 | % | slow_cold temp=85 | 0.08402 | 0.2718 | met, extracted core |
+| ring node and output swing, share of their rails | at least 90 | 101.32 | % | slow_cold sample 28 | 101.32 | 101.38 | met, extracted core |
+| code 0 frequency | at least 200 | 203.34 | MHz | slow_cold sample 1 | 203.34 | 213.82 | met, extracted core |
+| code 15 frequency | at most 200 | 123.48 | MHz | slow_cold sample 13 | 117.18 | 123.48 | met, extracted core |
+| enable to output within 1% of its final frequency | at most 2 | 1.6509 | us | slow_cold tap=0 | 0.57211 | 1.6509 | met, extracted core |
+| regulator loop with the ring as its averaged load | at least 50 | 60.391 | deg | fast_hot tap=0 | 60.391 | 71.97 | met, extracted core |
+| supply current with the 100 fF load | at most 400 | 384.33 | uA | typical | 384.33 | 384.33 | met, extracted core |
+| model frequency against the transistors | at most 1 | 0.48251 | % | fast_hot temp=27 | 0.27661 | 0.48251 | met, extracted core |
+| estimated period jitter from .noise | at most 5 | 4.2649 | ps | fast_hot | 3.2464 | 4.2649 | met, extracted core (stretch) |
 | drawn core area | no limit | 9366.1 | um2 | the bounding box of nap_core | 9366.1 | 9366.1 | measured (stretch) |
 | self-checking bench failures | at most 0 | 0 |  | typical | 0 | 0 | met |
 | unknown outputs after reset in Icarus | at most 0 | 0 |  | typical | 0 | 0 | met |
 | routing violations of the stock flow | at most 0 | 0 |  | typical | 0 | 0 | met |
 | worst setup slack, slow and fast, 5% derate | at least 0 | 0 | ns | typical | 0 | 0 | met |
 | worst hold slack, slow and fast, 5% derate | at least 0 | 0.0815 | ns | typical | 0.0815 | 0.0815 | met |
-| ready of the co-simulated nap_ctrl against the all-transistor one, table tap, code 8 | at most 1 | 0.0050288 | periods | typical | 0.0050288 | 0.0050288 | met, extracted core |
-| en tied high through the supply ramp, por_n release to clk within 1% of its final frequency | at most 2 | 0.9824 | us | slow_cold | 0.60922 | 0.9824 | met, extracted core |
-| shortest clk high or low phase through en rising and falling, share of the period | at least 45 | 46.965 | % | slow_cold tap=0 | 46.965 | 49.823 | met, extracted core |
+| ready of the co-simulated nap_ctrl against the all-transistor one, table tap, code 8 | at most 1 | 0.005254 | periods | typical | 0.005254 | 0.005254 | met, extracted core |
+| en tied high through the supply ramp, por_n release to clk within 1% of its final frequency | at most 2 | 0.97919 | us | slow_cold | 0.60699 | 0.97919 | met, extracted core |
+| shortest clk high or low phase through en rising and falling, share of the period | at least 45 | 47.079 | % | slow_cold tap=0 | 47.079 | 49.904 | met, extracted core |
 | clk rising edges before the por_n release, from every wake state of the level shifter and clock gate latches | at most 0 | 0 |  | typical | 0 | 0 | met, extracted core |
-| shortest clk high or low phase after the por_n release, share of the period | at least 45 | 47.687 | % | slow_cold | 47.687 | 49.096 | met, extracted core |
-| clk period deviation while vdd ramps from 1.62 to 1.98 V and back, 1 us each way | at most 1 | 0.65179 | % | slow_cold | 0.35752 | 0.65179 | met, extracted core |
-| clk period deviation through 100 mV steps of vdd in 10 ns and back | at most 2 | 2.2546 | % | slow_cold case=0 | 0.76577 | 2.2546 | missed, extracted core, pending |
-| clk period deviation after ready from the final period | at most 1 | 0.82168 | % | fast_hot tap=7 | 0.0074697 | 0.82168 | met, extracted core |
+| shortest clk high or low phase after the por_n release, share of the period | at least 45 | 47.76 | % | slow_cold | 47.76 | 49.167 | met, extracted core |
+| clk period deviation while vdd ramps from 1.62 to 1.98 V and back, 1 us each way | at most 1 | 0.62648 | % | slow_cold | 0.36002 | 0.62648 | met, extracted core |
+| clk period deviation through 100 mV steps of vdd in 10 ns and back | at most 2 | 2.3153 | % | slow_cold case=0 | 0.75254 | 2.3153 | missed, extracted core, pending |
+| clk period deviation after ready from the final period | at most 1 | 0.84401 | % | fast_hot tap=7 | 0.0074918 | 0.84401 | met, extracted core |
 | largest error of a rail step between neighbouring taps against the divider's 50 mV, at DC | at most 2 | 0.53327 | mV | fast_hot | 0.51645 | 0.53327 | met, schematic regulator and tap decoder |
-| worst rail over vdd from 100 kHz to 300 MHz, with the ring as its averaged load | at most -15 | -19.356 | dB | slow_cold tap=7 | -22.929 | -19.356 | met, extracted core |
+| worst rail over vdd from 100 kHz to 300 MHz, with the ring as its averaged load | at most -15 | -19.357 | dB | slow_cold tap=7 | -22.929 | -19.357 | met, extracted core |
+| largest step between the kept setting and its two neighbours | at most 0.5 | 0.39416 | % | slow_cold | 0.23453 | 0.39416 | met, extracted core |
+| largest \|f(T)/200 MHz - 1\| from -40 to 85 C at the setting kept at 27 C | at most 2 | 0.53701 | % | typical | 0.3255 | 0.53701 | met, extracted core |
+| worst die of a fixed-seed population on the model, total error from -40 to 85 C after trim at 27 C | at most 2 | 1.042 | % | typical temp=-40 | 0.75143 | 1.042 | met, extracted core |
 
-The trim bench kept code 8 at typical, 1 at slow_cold and 13 at fast_hot. `signoff run signoff/nap_core.toml` passes DRC (the kit's KLayout deck and Magic's full rules), LVS and its own rows on nap_core alone:
+The trim bench kept code 7 and fine 9 at typical, code 1 and fine 0 at slow_cold and code 13 and fine 11 at fast_hot. `signoff run signoff/nap_core.toml` passes DRC (the kit's KLayout deck and Magic's full rules), LVS and its own rows on nap_core alone:
 
 | Row of nap_core | Limit | typical | slow_cold | fast_hot |
 |---|---|---|---|---|
-| f(code 0)/f(code 15) on a bench rail at the table tap | at least 1.44 | 1.71 | 1.78 | 1.65 |
-| n0 swing, share of the rail | at least 90% | 101.2 | 101.3 | 100.9 |
+| f(code 0)/f(code 15) on a bench rail at the table tap | at least 1.44 | 1.67 | 1.73 | 1.61 |
+| n0 swing, share of the rail | at least 90% | 101.3 | 101.3 | 101.0 |
 
 ### Margins at the ends of the code range
 
-Both ends of the range are held by the extracted core. The code 0 figures come from the mismatch rows of the run above, and the fast_hot figures from `make plots` on commit f8708b8 (tuning bench, nominal sample).
+Both ends of the range are held by the extracted core. The code 0 figures come from the mismatch rows of the run above, and the fast_hot figures from `make plots` on commit e0258ca (tuning bench, nominal sample). Both ends are at fine 0, and fine only slows the ring, so fine widens the range at its slow end.
 
 | End | Figure | Value | From 200 MHz |
 |---|---|---|---|
-| code 0 at slow_cold, 40 samples | mean | 211.81 MHz | +5.9% |
-| | sigma | 2.78 MHz | 1.4% |
-| | lowest sample | 205.63 MHz | +2.8% |
-| code 15 at fast_hot | nominal | 191.33 MHz | -4.3% |
-| code 14 at fast_hot | nominal | 196.23 MHz | -1.9% |
+| code 0 at slow_cold, 40 samples, fine 0 | mean | 208.84 MHz | +4.4% |
+| | sigma | 2.36 MHz | 1.1% |
+| | lowest sample | 203.34 MHz | +1.7% |
+| code 15 at fast_hot | nominal | 194.08 MHz | -3.0% |
+| code 14 at fast_hot | nominal | 198.91 MHz | -0.5% |
 
-The low steps are large. At slow_cold the step from code 0 to 1 is 4.9% and from 1 to 2 5.3%, and at fast_hot 4.1% and 4.6% (the same tuning runs). A die whose frequency falls midway between two low codes therefore trims to about 2.6%, over the 2% row. The three corners trim to 1.10 to 1.19%. This is the trim-step case of the design review, and it stays open.
+The code steps are large at the low codes. At slow_cold the step from code 0 to 1 is 4.7% and from 1 to 2 5.1%, and at fast_hot 3.9% and 4.4% (the same tuning runs). The fine bank fills them. At the code just above 200 MHz its sixteen settings step by 0.34 to 0.40% at slow_cold (code 1, full scale 5.9%), 0.25 to 0.29% at typical (code 7) and 0.17 to 0.23% at fast_hot (code 13), and fine 15 of each lies below the next code at fine 0. The three corners trim within 0.07% of 200 MHz, and the trim-step case of the design review stays open only for the population across the process range (doc/sweeps.md).
 
 ![Tuning curves](doc/plots/tuning.png)
 
-The tuning curves above are from the extracted core with the other blocks as schematics, drawn by doc/plots/tuning.py from one `make plots` on commit f8708b8, the tuning bench at each corner's table tap.
+The tuning curves above are from the extracted core with the other blocks as schematics, drawn by doc/plots/tuning.py from the tuning bench of `make plots` on commit 022c31f at each corner's table tap: the codes at fine 0 on the left, and on the right the fine settings of the slowest code still above 200 MHz, with the next code at fine 0 dotted.
 
 Every bench costs about the same per simulated nanosecond, because ngspice spends most of each time point in the models of the circuit's transistors, and the ring's edges set the time points. The bank's one switch per bit and node took the extracted nap_core from 116 to 61 transistors, and with it every run that carries the core. The fine bank's four switches bring it to 65.
 
-The `.ci/run` that made the table above (a clean clone of commit f8708b8 on this 8-core machine, timed by GNU time) took 15.5 minutes of wall time and 96.0 CPU-minutes (5676 s user and 85 s system), inside the 30 minutes and 200 CPU-minutes that CI must fit. The spec group took 815 s and the four planted faults 84 s after it. Against the run of 219ff39 (38.8 minutes and 249.8 CPU-minutes) two changes made the difference. The bank with 20 switches in place of 75 took the start-up bench's runs from 2648 to 1082 s summed and the mismatch bench's from 1597 to 704 s. The faults on the regulator and the tap decoder are caught by the rails deck and the loop bench's rejection in place of the ramp, trim and model benches, so the faults group fell from 679 to 84 s, the six loop runs of the damping fault. The CPU of unchanged runs has moved by up to 31% between runs on this machine, and a 2-core machine would need about 48 minutes for the same CPU, inside CI's 120. The dearest benches, by the wall time of their runs summed:
+The `.ci/run` that made the table above (a clean clone of commit e0258ca on this 8-core machine, timed by GNU time) took 15.6 minutes of wall time and 100.3 CPU-minutes (5932 s user and 85 s system), inside the 30 minutes and 200 CPU-minutes that CI must fit. The spec group took 805 s and the four planted faults 88 s after it. A 2-core machine would need about 50 minutes for the same CPU, inside CI's 120, and the CPU of unchanged runs has moved by up to 31% between runs on this machine. Against the run of 219ff39 (38.8 minutes and 249.8 CPU-minutes) two changes made the difference, both first measured in the clean-clone run of f8708b8 (15.5 minutes, 96.0 CPU-minutes). The bank with 20 switches in place of 75 took the start-up bench's runs from 2648 to 1082 s summed and the mismatch bench's from 1597 to 704 s. The faults on the regulator and the tap decoder are caught by the rails deck and the loop bench's rejection in place of the ramp, trim and model benches, so the faults group fell from 679 to 84 s, the six loop runs of the damping fault. The fine bank's search then added about 4 CPU-minutes to the trim, drift, current and model benches. The dearest benches, by the wall time of their runs summed:
 
 | Bench | Runs | Summed wall time (s) | Longest run (s) |
 |---|---|---|---|
-| startup | 6 | 1082 | 342 |
-| powerup | 3 | 913 | 306 |
-| mismatch | 40 | 704 | 25 |
-| ramp | 3 | 540 | 200 |
-| step | 12 | 529 | 53 |
+| startup | 6 | 1164 | 351 |
+| powerup | 3 | 844 | 303 |
+| mismatch | 40 | 677 | 22 |
+| step | 12 | 557 | 64 |
+| ramp | 3 | 530 | 195 |
 
-The longest single run is the cosim bench's (484 s), the start-up to ready with the routed nap_ctrl as transistors beside the co-simulated one, which signoff starts first.
+The longest single run is the cosim bench's (433 s), the start-up to ready with the routed nap_ctrl as transistors beside the co-simulated one, which signoff starts first.
 
 
 ## Drawn core
@@ -158,7 +161,7 @@ The stock flow routes it into 81 kit cells (13 flops, a latch and 2 clock gates,
 
 ## Model
 
-napring/model.py gives f = 1/(2 N tp), with N = 5 and an alpha-power stage delay whose threshold, mobility and node capacitance move with rail, temperature and code. Its nine parameters are fitted to 48 runs of the extracted nap_core on a bench rail at the corner, and the fit leaves 0.41 to 0.48% on its own runs. The model's rail is the divider's design value, so a slip in the regulator shows as disagreement. The model finds the temperature-independent rail of every process for the trim table, and `make sweeps` runs the long temperature sweeps and the Monte Carlo on it (doc/sweeps.md).
+napring/model.py gives f = 1/(2 N tp), with N = 5 and an alpha-power stage delay whose threshold, mobility and node capacitance move with rail, temperature, code and fine. Its ten parameters are fitted to 72 runs of the extracted nap_core on a bench rail at the corner, and the fit leaves 0.19 to 0.36% on its own runs. The model's rail is the divider's design value, so a slip in the regulator shows as disagreement. The model finds the temperature-independent rail of every process for the trim table, and `make sweeps` runs the long temperature sweeps, the Monte Carlo and a population across the process range on it (doc/sweeps.md).
 
 ## Benches
 

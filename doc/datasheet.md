@@ -8,25 +8,28 @@ Every figure below names where it comes from. "Extracted" means the whole circui
 
 | Parameter | Condition | Value | Limit | From |
 |---|---|---|---|---|
-| frequency after trim | three sign-off corners, code from the search at each corner's own temperature (27, -40 and 85 C) | 1.10 to 1.19% from 200 MHz | within 2% | extracted, trim bench |
+| frequency after trim | three sign-off corners, code and fine from the search at each corner's own temperature (27, -40 and 85 C) | 0.009 to 0.069% from 200 MHz | within 2% | extracted, trim bench |
+| step to a neighbouring trim setting | trimmed, three corners | 0.23 to 0.39% | 0.5% | extracted, trim bench |
+| total error, -40 to 85 C | trimmed at 27 C, three corners, max \|f(T)/200 MHz - 1\| | 0.33 to 0.54% | 2% | extracted, drift bench |
+| total error of the worst modelled die | 2000 dies on each corner's law with the whole circuit's mismatch spread, trim at 27 C, -40 to 85 C and the supply shift | 0.75 to 1.04% | 2% | model bench |
 | duty cycle at clk | trimmed, 100 fF | 48.0 to 49.2% | 45 to 55% | extracted, trim bench |
-| drift, -40 to 85 C | after trim at 27 C, three corners | 0.22 to 0.47% | 2% (stretch 1%) | extracted, drift bench |
+| drift, -40 to 85 C | after trim at 27 C, three corners | 0.23 to 0.55% | 2% (stretch 1%) | extracted, drift bench |
 | drift, -40 to 85 C, every 5 C | after trim, five processes at their table taps | 0.21 to 0.61% | 2% | model |
 | supply shift, 1.62 to 1.98 V | code 8, -40, 27 and 85 C at each corner | 0.29% or less | 0.5% | extracted, supply bench |
-| clk period through a supply ramp | vdd 1.62 to 1.98 V in 1 us and back, code 8, ready high | 0.36 to 0.65% from settled | 1% | extracted, ramp bench |
-| clk period through a supply step | 100 mV in 10 ns and back 400 ns later, four cases, code 8 | 0.92% (fast_hot), 1.30% (typical), 2.25% (slow_cold) | 2%, missed at slow_cold | extracted, step bench |
-| start-up, en to clk within 1% | code 8, taps 0 and 7, every corner | 0.57 to 1.66 us | 2 us | extracted, startup bench |
-| clk period after ready | code 8, taps 0 and 7, every corner, against the final period | 0.82% or less | 1% | extracted, startup bench |
+| clk period through a supply ramp | vdd 1.62 to 1.98 V in 1 us and back, code 8, ready high | 0.36 to 0.63% from settled | 1% | extracted, ramp bench |
+| clk period through a supply step | 100 mV in 10 ns and back 400 ns later, four cases, code 8 | 0.88% (fast_hot), 1.30% (typical), 2.32% (slow_cold) | 2%, missed at slow_cold | extracted, step bench |
+| start-up, en to clk within 1% | code 8, taps 0 and 7, every corner | 0.57 to 1.65 us | 2 us | extracted, startup bench |
+| clk period after ready | code 8, taps 0 and 7, every corner, against the final period | 0.84% or less | 1% | extracted, startup bench |
 | start-up, por_n release to clk within 1% | en tied high through a 0.5 us ramp, table tap, code 8 | 0.61 to 0.98 us | 2 us | extracted, powerup bench |
-| shortest clk phase | through en rising and falling, taps 0 and 7 | 47.0% of the period or more | 45% | extracted, startup bench |
-| supply current | typical, trimmed, after ready, 100 fF on clk | 384.2 uA | 400 uA | extracted, current bench |
+| shortest clk phase | through en rising and falling, taps 0 and 7 | 47.1% of the period or more | 45% | extracted, startup bench |
+| supply current | typical, trimmed, after ready, 100 fF on clk | 384.3 uA | 400 uA | extracted, current bench |
 | regulator phase margin | ring as its averaged load, taps 0 and 7 | 60.4 to 72.0 deg | 50 deg | extracted, loop bench |
-| code 0 at low supply | ss, 1.62 V, -40 C, 40 mismatch samples | 205.6 MHz lowest, 211.8 MHz mean | above 200 MHz | extracted, mismatch bench |
-| code 15 at low supply | same samples | 122.32 MHz highest | below 200 MHz | extracted, mismatch bench |
+| code 0 at low supply | ss, 1.62 V, -40 C, 40 mismatch samples, fine 0 | 203.3 MHz lowest, 208.8 MHz mean | above 200 MHz | extracted, mismatch bench |
+| code 15 at low supply | same samples | 123.48 MHz highest | below 200 MHz | extracted, mismatch bench |
 | swing of ring node and clk | same samples | 101.3% of their rails or more | 90% | extracted, mismatch bench |
-| relative tuning range f(0)/f(15) | table tap, -40 to 85 C | 1.65 to 1.78 | | model |
-| period jitter | three corners | 3.21 to 4.20 ps rms | stretch 5 ps | estimate from .noise |
-| model against transistors | three corners at -40, 27 and 85 C | 0.56% or less | 1% | model and extracted, model bench |
+| relative tuning range f(0)/f(15) | table tap, fine 0, -40 to 85 C | 1.61 to 1.73 | | model |
+| period jitter | three corners | 3.25 to 4.26 ps rms | stretch 5 ps | estimate from .noise |
+| model against transistors | three corners at -40, 27 and 85 C | 0.48% or less | 1% | model and extracted, model bench |
 | nap_ctrl timing | clk_ls at 444 MHz, the fastest setting at fast_hot, slow and fast libraries, 5% derate | setup slack 0 ns (slow, a latch borrowing) and 0.38 ns (fast), hold slack 0.08 ns, no routing violation | 0 ns, none | stock flow, `make flow` |
 
 ## Block diagram
@@ -87,7 +90,7 @@ Change tap, code and fine only while por_n or en is low. A tap change while the 
 
 With en tied high, nap_ctrl holds the regulator off and clk low until por_n is released. The regulator then starts, and the count runs from the ring's first edge. A system that loads tap, code and fine from its fuses does so before it releases por_n, or keeps en low until they are set.
 
-ready means that clk is within 1% of its final frequency. At code 8 and taps 0 and 7 of every corner, no clk period after ready lies more than 0.82% from the final one (fast_hot, tap 7, startup bench), because the rail rises with its soft start and no longer overshoots at tap 7.
+ready means that clk is within 1% of its final frequency. At code 8 and taps 0 and 7 of every corner, no clk period after ready lies more than 0.84% from the final one (fast_hot, tap 7, startup bench), because the rail rises with its soft start and no longer overshoots at tap 7.
 
 ### Regulator
 
@@ -97,12 +100,12 @@ The regulator holds the rail at 1.00 V + 50 mV x tap from the 0.9 V reference. I
 |---|---|---|---|
 | rejection from vdd to the rail | ring as its averaged load, taps 0 and 7, three corners | -25 to -36 dB at 1 MHz, -22 to -31 dB at 10 MHz, -38 to -48 dB at 100 MHz, worst -19.4 dB (3.5 MHz, slow_cold, tap 7) | extracted, loop bench |
 | crossover and phase margin | same | 1.27 to 1.93 MHz, 60.4 to 72.0 deg | extracted, loop bench |
-| rail through the supply ramp | code 8, table tap | 1.6 to 2.2 mV from settled, clk period 0.36 to 0.65% | extracted, ramp bench |
-| rail through a 100 mV step | code 8, table tap, four cases | 3.8 to 4.9 mV, clk period 0.77 to 2.25% | extracted, step bench |
+| rail through the supply ramp | code 8, table tap | 1.6 to 2.2 mV from settled, clk period 0.36 to 0.63% | extracted, ramp bench |
+| rail through a 100 mV step | code 8, table tap, four cases | 3.8 to 4.9 mV, clk period 0.75 to 2.32% | extracted, step bench |
 | rail offset sigma | slow_cold, tap 0, 30 regulator samples | 3.6 mV | schematic, a Monte Carlo design deck that is not committed |
 | own current | typical, tap 4, 250 uA load, enabled and disabled | 54.5 uA and 5.0 uA | schematic, benches/blocks/regulator_dc.sp |
 
-The step's worst period at slow_cold ends within 12 ns of one of the supply's edges (the first edge in the latest run, the return edge in the run before), where the level shifter's output stage and clkbuf, which run on vdd, change their delay as well (doc/failures.md).
+The step's worst period at slow_cold ends within 12 ns of one of the supply's edges (the first edge in the latest two runs, the return edge in the run before), where the level shifter's output stage and clkbuf, which run on vdd, change their delay as well (doc/failures.md).
 
 ![Rejection](plots/rejection.png)
 
@@ -118,17 +121,17 @@ Rail and clk period through the supply ramp at the three corners and through the
 2. At 27 C and fine 0, run the code search until two neighbouring codes bracket 200 MHz.
 3. At the faster of those codes, run the fine search over its 16 fine settings, and keep the setting nearest 200 MHz by measured frequency (or the slower code at fine 0, where that is nearer).
 
-The drift bench runs this search at 27 C and then holds the code from -40 to 85 C. The trim bench runs the same search at each sign-off corner's own temperature (27 C at typical, -40 C at slow_cold and 85 C at fast_hot), so its 202.20 MHz at code 1 at slow_cold is a -40 C figure.
+The drift bench runs this search at 27 C and then holds the code from -40 to 85 C. The trim bench runs the same search at each sign-off corner's own temperature (27 C at typical, -40 C at slow_cold and 85 C at fast_hot), so its 200.14 MHz at code 1 and fine 0 at slow_cold is a -40 C figure.
 
 | Process | Tap | Rail (V) | Temperature-independent rail, model (V) |
 |---|---|---|---|
-| tt | 4 | 1.20 | 1.1794 |
-| ss | 5 | 1.25 | 1.2683 |
-| ff | 2 | 1.10 | 1.1015 |
-| sf | 7 | 1.35 | 1.3402 |
-| fs | 2 | 1.10 | 1.0951 |
+| tt | 4 | 1.20 | 1.1784 |
+| ss | 5 | 1.25 | 1.2673 |
+| ff | 2 | 1.10 | 1.1005 |
+| sf | 7 | 1.35 | 1.3392 |
+| fs | 2 | 1.10 | 1.0943 |
 
-The low code steps are large (4.9 and 5.3% from code 0 to 2 at slow_cold, 4.1 and 4.6% at fast_hot, tuning bench of `make plots`), so a die whose frequency falls midway between two low codes trims to about 2.6%. On the model, 22.2% of drawn dies at slow_cold trim to more than 2%, the worst to 2.36% (doc/sweeps.md), because the nominal slow_cold die now sits 1.6% above 200 MHz at code 1 at 27 C on the model, so a die 0.4% faster already misses. This is open (see Limits).
+The code steps are 4.4 to 5.3% at the low codes, and the fine bank's sixteen settings fill each of them in steps of 0.2 to 0.41%, so the trim bench keeps a setting within 0.07% of 200 MHz at every corner, with its neighbours 0.23 to 0.39% away. The 40 slow_cold mismatch samples trim within 0.20% (`make sample-trims`, doc/sweeps.md). On the model's population across the process range, 86% of the dies stay within 2% from -40 to 85 C with the tap of the nearest corner's row, because the temperature-independent rail moves between the corners, and every die does with the tap nearest its own point (doc/sweeps.md). This is open (see Limits).
 
 ## Curves
 
@@ -150,9 +153,9 @@ The period jitter is an estimate from .noise, because ngspice has no periodic no
 
 | Corner | Rail part (ps) | Stage part (ps) | Period jitter, estimate (ps rms) |
 |---|---|---|---|
-| typical | 3.59 | 0.49 | 3.62 |
-| slow_cold | 3.21 | 0.17 | 3.21 |
-| fast_hot | 4.13 | 0.77 | 4.20 |
+| typical | 3.56 | 0.49 | 3.59 |
+| slow_cold | 3.24 | 0.17 | 3.25 |
+| fast_hot | 4.19 | 0.78 | 4.26 |
 
 ## Area
 
@@ -175,15 +178,15 @@ The period jitter is an estimate from .noise, because ngspice has no periodic no
 
 ## Limits and open items
 
-- Trim step: the low code steps exceed the 2% row's room at slow_cold and fast_hot, so a die midway between two low codes trims to about 2.6%. A finer bank, which adds pins, would close it.
+- Tap rule: a die between the process corners can sit far from its own temperature-independent rail at its corner's tap, and on the model 14% of a population drawn evenly over the process range leave 2% over temperature, the worst 10.8%. A tap measured per die (for example code 8 at 27 and 85 C at the candidate taps) would close it on the model.
 - The regulator, tap decoder and clock buffer are not drawn. Their figures rest on schematics with estimated wire loads.
 - nap_ctrl draws 20.4 uA at typical after ready (17.6 to 24.7 uA at the three corners, ctrl_idle bench of `make review`), against the plan's 3 uA, because its synchroniser, the control flops of its half-rate count, its enable latch and its clock gates stay clocked.
 - nap_ctrl is timed for clk_ls up to 444 MHz, which covers every tap and code at fast_hot. The fastest bench's start at fast_hot, tap 7 and code 0 peaked 0.06% above its settled 442.3 MHz on the first sizing of the new regulator (commit 3fcb5e9). It was not rerun on the final sizing, whose start at tap 7 overshoots by under 0.1 mV in the regulator's block deck. An ff die at -40 C runs tap 7 at code 0 at 491.5 MHz (fastest bench), beyond the timed clock. The trim table gives ff dies tap 2, where code 0 runs at 318.0 MHz at -40 C.
-- Supply step: a 100 mV step of vdd in 10 ns moves a clk period by 2.25% at slow_cold, over the 2% row (2.32 and 2.38% in earlier runs, where the step fell at another point of the period). The rail moves under 5 mV, and the level shifter and clkbuf on vdd add the rest. The row stands on the pending list.
+- Supply step: a 100 mV step of vdd in 10 ns moves a clk period by 2.32% at slow_cold, over the 2% row (2.25 to 2.38% in earlier runs, where the step fell at another point of the period). The rail moves under 5 mV, and the level shifter and clkbuf on vdd add the rest. The row stands on the pending list.
 - The jitter figure is an estimate, and its stage part is low (see Jitter).
 - A second ring on the shared regulator (two-ring mode) is not built.
 - Mismatch was run at slow_cold only, 40 fixed-seed samples, on the whole circuit.
 
 ## Source of the figures
 
-The extracted and estimated figures come from `signoff run signoff/nap_ring.toml` in a `.ci/run` on a clean clone of commit f8708b8, whose circuits and benches are those of this release. Its rows were all met except the supply step at slow_cold, which is on the pending list, and all four planted faults were caught, so nap_ring ended in SIGNOFF OPEN. nap_core ended in SIGNOFF PASS. The model figures come from one `make sweeps` on the same commit and the model bench. The regulator, tapdec and clkbuf are schematics with estimated wire loads, and nap_ctrl is its routed netlist of kit cells without extracted wiring. The nap_ctrl timing row comes from the flow bench of the same run. nap_ctrl's current and the enable timing at the trimmed settings come from the ctrl_idle and edges benches of `make review`, recorded in doc/nap_ctrl.md, before this regulator. Mismatch was run only at slow_cold, as the specification asks. The frequency benches start from trim/settled.csv, rewritten by `make settled` for this bank, and a run still refuses any window in which a regulator state node moves.
+The extracted and estimated figures come from `signoff run signoff/nap_ring.toml` in a `.ci/run` on a clean clone of commit e0258ca, whose circuits and benches are those of this release. Its rows were all met except the supply step at slow_cold, which is on the pending list, and all four planted faults were caught, so nap_ring ended in SIGNOFF OPEN. nap_core ended in SIGNOFF PASS. The model figures come from one `make sweeps` on the same commit and the model bench. The regulator, tapdec and clkbuf are schematics with estimated wire loads, and nap_ctrl is its routed netlist of kit cells without extracted wiring. The nap_ctrl timing row comes from the flow bench of the same run. nap_ctrl's current and the enable timing at the trimmed settings come from the ctrl_idle and edges benches of `make review`, recorded in doc/nap_ctrl.md, before this regulator. Mismatch was run only at slow_cold, as the specification asks. The frequency benches start from trim/settled.csv, rewritten by `make settled` for this bank, and a run still refuses any window in which a regulator state node moves.

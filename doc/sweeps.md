@@ -32,23 +32,23 @@ The model's rail is the divider's design ratio times vref, 1.00 V + 50 mV x tap 
 
 The model bench fits the law at its corner to 72 block runs: 48 at fine 0 (rails 1.00, 1.15, 1.25 and 1.35 V, temperatures -40, -10, 27 and 85 C, codes 0, 7 and 15) and 24 for the fine share (fine 8 and 15 at codes 0 and 7, rails 1.15 and 1.25 V, -40, 27 and 85 C). It then trims code and fine on the model at 27 C, as the benches' search would, and runs the whole circuit at that setting, at the trim table's tap and the row's temperature. The error is 100 |f_model / f_circuit - 1|, with the model at the design rail. The specification's limit is 1%.
 
-The table below is from the bench before the model carried the fine bits, when it kept fine 0. With the fine term one run at typical and 27 C keeps code 7 fine 11, 199.79 MHz on the model against 198.87 MHz on the whole circuit, an error of 0.465% (the rail 2.57 mV low). At the circuit's own rail the model is within 0.013%. Its fit leaves 0.19% on its 72 runs, and the run took 42 s of CPU, 21 s of it for the whole circuit from guessed voltages.
+The table below is from the model bench of the clean-clone `.ci/run` of e0258ca, with the fine term. Each run keeps the code and fine that the model trims to at 27 C.
 
-| Corner | Temperature (C) | Code | Model (MHz) | Circuit (MHz) | Error (%) | Rail offset (mV) | Error at the circuit's rail (%) |
-|---|---|---|---|---|---|---|---|
-| typical | -40 | 8 | 199.137 | 198.541 | 0.300 | -2.37 | -0.206 |
-| typical | 27 | 8 | 198.171 | 197.616 | 0.281 | -2.50 | -0.184 |
-| typical | 85 | 8 | 197.175 | 196.702 | 0.241 | -2.58 | -0.193 |
-| slow_cold | -40 | 1 | 202.580 | 202.203 | 0.186 | -2.65 | -0.389 |
-| slow_cold | 27 | 1 | 203.182 | 202.640 | 0.267 | -2.80 | -0.257 |
-| slow_cold | 85 | 1 | 202.965 | 202.419 | 0.270 | -2.91 | -0.219 |
-| fast_hot | -40 | 14 | 196.836 | 195.795 | 0.531 | -1.81 | +0.115 |
-| fast_hot | 27 | 14 | 197.480 | 196.384 | 0.558 | -1.88 | +0.182 |
-| fast_hot | 85 | 14 | 197.233 | 196.230 | 0.511 | -1.96 | +0.157 |
+| Corner | Temperature (C) | Code | Fine | Model (MHz) | Circuit (MHz) | Error (%) | Rail offset (mV) | Error at the circuit's rail (%) |
+|---|---|---|---|---|---|---|---|---|
+| typical | -40 | 7 | 11 | 200.863 | 199.960 | 0.452 | -2.32 | -0.042 |
+| typical | 27 | 7 | 11 | 199.791 | 198.894 | 0.451 | -2.43 | -0.001 |
+| typical | 85 | 7 | 11 | 198.726 | 197.861 | 0.437 | -2.53 | +0.012 |
+| slow_cold | -40 | 1 | 2 | 199.137 | 198.572 | 0.284 | -2.64 | -0.288 |
+| slow_cold | 27 | 1 | 2 | 199.645 | 199.038 | 0.305 | -2.81 | -0.222 |
+| slow_cold | 85 | 1 | 2 | 199.431 | 198.881 | 0.277 | -2.95 | -0.219 |
+| fast_hot | -40 | 14 | 0 | 199.486 | 198.581 | 0.456 | -1.81 | +0.040 |
+| fast_hot | 27 | 14 | 0 | 200.079 | 199.118 | 0.483 | -1.89 | +0.105 |
+| fast_hot | 85 | 14 | 0 | 199.757 | 198.909 | 0.426 | -1.96 | +0.074 |
 
-The rail offset is the whole circuit's rail, averaged over the last 100 ns, less the design rail. It lies between -2.9 and -1.8 mV and falls by 0.15 to 0.26 mV from -40 to 85 C at every corner, in line with the rails deck's -2.5 to -2.8 mV mean offset at DC. Taken at the circuit's own rail, the model is within 0.39%, which is the fit's own residual at the kept codes. The regulator's offset moves the comparison by 0.4 to 0.6%.
+The rail offset is the whole circuit's rail, averaged over the last 100 ns, less the design rail. It lies between -3.0 and -1.8 mV and falls by 0.15 to 0.31 mV from -40 to 85 C at every corner, in line with the rails deck's -2.5 to -2.8 mV mean offset at DC. Taken at the circuit's own rail, the model is within 0.29%, which is the fit's own residual at the kept settings. The regulator's offset moves the comparison by 0.4 to 0.6%.
 
-The fits left 0.25% (typical), 0.43% (slow_cold) and 0.19% (fast_hot) on their own runs. Each bench run took 14 to 18 s of CPU for the block runs and 7 to 12 s for the whole circuit. The model picks code 14 at fast_hot, where the code search on the transistors keeps code 13. The two codes lie 1.12% and 1.89% from 200 MHz on the transistors, so 0.5% of model error is enough to swap them.
+The fits left 0.19% (typical), 0.36% (slow_cold) and 0.21% (fast_hot) on their own 72 runs. Each bench run took 18 to 27 s of CPU for the block runs and 7 to 13 s for the whole circuit. The model's kept settings differ from the trim bench's (code 7 and fine 9 at typical, code 1 and fine 0 at slow_cold, code 13 and fine 11 at fast_hot) because the trim bench searches at each corner's own temperature and the model at 27 C, and because a 0.45% model error is more than a fine step.
 
 ## Trim table
 
@@ -78,18 +78,18 @@ Each process is trimmed on code and fine on the model at 27 C at its table tap, 
 | sf | 7 | 1.35 | 12 | 10 | 200.19 | 0.09 | 0.207 | 85 | met | met |
 | fs | 2 | 1.10 | 3 | 3 | 200.09 | 0.04 | 0.612 | 85 | met | met |
 
-The same sweep at the three sign-off corners, with each corner's own fit, is set against the drift bench below, in percent from 27 C. For the comparison the model runs at the code that the drift bench kept on the transistors (8, 1 and 13) and fine 0, at the drift bench's temperatures. This comparison is from the run before the fine term.
+The same sweep at the three sign-off corners, with each corner's own fit, is set against the drift bench below, in percent from 27 C. For the comparison the model runs at the setting that the drift bench kept on the transistors in the clean-clone `.ci/run` of e0258ca (code 7 and fine 9, code 1 and fine 1, code 13 and fine 12), at the drift bench's temperatures.
 
-| Corner | Code | Source | -40 C | -15 C | 10 C | 35 C | 60 C | 85 C | Drift (%) |
-|---|---|---|---|---|---|---|---|---|---|
-| typical | 8 | model | +0.488 | +0.318 | +0.134 | -0.065 | -0.277 | -0.502 | 0.502 |
-| typical | 8 | drift bench | +0.468 | +0.280 | +0.113 | -0.056 | -0.242 | -0.462 | 0.468 |
-| slow_cold | 1 | model | -0.296 | -0.120 | -0.025 | +0.002 | -0.028 | -0.107 | 0.296 |
-| slow_cold | 1 | drift bench | -0.216 | -0.093 | -0.022 | -0.000 | -0.028 | -0.109 | 0.216 |
-| fast_hot | 13 | model | -0.280 | -0.098 | -0.013 | -0.005 | -0.059 | -0.164 | 0.280 |
-| fast_hot | 13 | drift bench | -0.255 | -0.133 | -0.037 | +0.008 | -0.015 | -0.114 | 0.255 |
+| Corner | Code | Fine | Source | -40 C | -15 C | 10 C | 35 C | 60 C | 85 C | Drift (%) |
+|---|---|---|---|---|---|---|---|---|---|---|
+| typical | 7 | 9 | model | +0.548 | +0.353 | +0.147 | -0.071 | -0.301 | -0.542 | 0.548 |
+| typical | 7 | 9 | drift bench | +0.546 | +0.330 | +0.140 | -0.053 | -0.265 | -0.513 | 0.546 |
+| slow_cold | 1 | 1 | model | -0.246 | -0.095 | -0.017 | -0.001 | -0.036 | -0.115 | 0.246 |
+| slow_cold | 1 | 1 | drift bench | -0.235 | -0.110 | -0.031 | -0.002 | -0.026 | -0.091 | 0.235 |
+| fast_hot | 13 | 12 | model | -0.296 | -0.106 | -0.015 | -0.004 | -0.057 | -0.161 | 0.296 |
+| fast_hot | 13 | 12 | drift bench | -0.257 | -0.132 | -0.035 | +0.008 | -0.013 | -0.116 | 0.257 |
 
-The model follows the transistors within 0.09% at every point. Part of the difference is the rail, which the model holds at its design value while the regulator's rail moves by up to 0.26 mV over the range.
+The model follows the transistors within 0.05% at every point. Part of the difference is the rail, which the model holds at its design value while the regulator's rail moves by up to 0.31 mV over the range.
 
 ## Tuning range
 
@@ -186,11 +186,11 @@ The model bench's total_worst_pct runs the same error on 2000 dies (seed 1) arou
 - The model's temperature-independent rail at sf is 12 mV below the runs' crossing, which lies just below 1.35 V. The tap does not change.
 - The fits leave up to 0.46% on their own runs (sf), mostly the bow in the code.
 - The population's mismatch is a frequency factor that trimming takes out. A regulator offset would also move a die's drift, so the population's drift is optimistic by that part.
-- At fast_hot the model and the code search keep neighbouring codes (14 and 13).
+- The model bench and the trim bench keep different settings at every corner (see Agreement with the transistors).
 
 ## What was run
 
-The tables of the trim table's fits, the drift every 5 C, the tuning range, the Monte Carlo and the population come from the steps of `make sweeps` on the extracted core of this state, run by hand one after the other: trim/make_taps.py with three workers (writing build/taps, the table itself unchanged), the spread bench's nominal runs at typical, slow_cold and fast_hot (two at a time), its 40 samples at typical and slow_cold (three at a time), and doc/sweeps.py, whose population takes 70 s of CPU. The model bench was run once at typical and 27 C (`signoff sim`), from guessed voltages because trim/settled.csv was made from another circuit. The agreement table at the three corners and the comparison with the drift bench are from the clean-clone `.ci/run` of f8708b8, before the model carried the fine bits. The sweep of all 16 fine settings at typical was a one-off run of the block deck outside the make targets, and so were the 240 runs at typical that chose the law's form, on the bank before one switch a bit. No mismatch samples were run at fast_hot, and no sweep covers the supply, which the model does not carry because the ring runs from the regulated rail.
+The tables of the trim table's fits, the drift every 5 C, the tuning range, the Monte Carlo and the population come from the steps of `make sweeps` on the extracted core of this state, run by hand one after the other: trim/make_taps.py with three workers (writing build/taps, the table itself unchanged), the spread bench's nominal runs at typical, slow_cold and fast_hot (two at a time), its 40 samples at typical and slow_cold (three at a time), and doc/sweeps.py, whose population takes 70 s of CPU. The agreement table at the three corners and the drift bench's side of the comparison are from the clean-clone `.ci/run` of e0258ca, and the model's side uses the corner fits of the spread bench's nominal runs above. The sweep of all 16 fine settings at typical was a one-off run of the block deck outside the make targets, and so were the 240 runs at typical that chose the law's form, on the bank before one switch a bit. No mismatch samples were run at fast_hot, and no sweep covers the supply, which the model does not carry because the ring runs from the regulated rail.
 
 | Command | What it does |
 |---|---|
