@@ -231,13 +231,13 @@ trim/taps.csv gives the rail tap of each process corner that the kit models. `ma
 
 | Process | Tap | Rail (V) | Temperature-independent rail (V) |
 |---|---|---|---|
-| tt | 4 | 1.20 | 1.1776 |
-| ss | 5 | 1.25 | 1.2678 |
-| ff | 2 | 1.10 | 1.0991 |
-| sf | 7 | 1.35 | 1.3363 |
-| fs | 2 | 1.10 | 1.0947 |
+| tt | 4 | 1.20 | 1.1779 |
+| ss | 5 | 1.25 | 1.2665 |
+| ff | 2 | 1.10 | 1.1002 |
+| sf | 7 | 1.35 | 1.3376 |
+| fs | 2 | 1.10 | 1.0939 |
 
-The typical rail lies 2.6 mV past the middle of taps 3 and 4. The schematic core, with no wiring, put it at 1.169 V and tap 3, and both taps meet the drift row at typical (0.84% at tap 3, 0.64% at tap 4).
+The typical rail lies 2.9 mV past the middle of taps 3 and 4. The schematic core, with no wiring, put it at 1.169 V and tap 3, and both taps meet the drift row at typical (0.84% at tap 3, 0.64% at tap 4).
 
 The skewed corners sit far from the typical rail, and sf is at the top of the tap range. An sf die at the typical tap would run 146 mV below its own temperature-independent rail, where the ring's frequency moves with temperature (we did not simulate that case), so production must pick the die's row first. We expect the test to classify each wafer from its scribe-line process monitors (nfet and pfet saturation current), taking the nearest of the five corners, and to write that row's tap. Where a hot test insertion exists, the row can be checked on the die itself: run code 8 at 27 and 85 C at the candidate taps and keep the tap with the smaller change. Code and fine are then trimmed at 27 C: first the code at fine 0, to the two codes that bracket 200 MHz, then fine at the faster of them.
 

@@ -125,11 +125,11 @@ The drift bench runs this search at 27 C and then holds the code from -40 to 85 
 
 | Process | Tap | Rail (V) | Temperature-independent rail, model (V) |
 |---|---|---|---|
-| tt | 4 | 1.20 | 1.1784 |
-| ss | 5 | 1.25 | 1.2673 |
-| ff | 2 | 1.10 | 1.1005 |
-| sf | 7 | 1.35 | 1.3392 |
-| fs | 2 | 1.10 | 1.0943 |
+| tt | 4 | 1.20 | 1.1779 |
+| ss | 5 | 1.25 | 1.2665 |
+| ff | 2 | 1.10 | 1.1002 |
+| sf | 7 | 1.35 | 1.3376 |
+| fs | 2 | 1.10 | 1.0939 |
 
 The code steps are 4.4 to 5.3% at the low codes, and the fine bank's sixteen settings fill each of them in steps of 0.2 to 0.41%, so the trim bench keeps a setting within 0.07% of 200 MHz at every corner, with its neighbours 0.23 to 0.39% away. The 40 slow_cold mismatch samples trim within 0.20% (`make sample-trims`, doc/sweeps.md). On the model's population across the process range, 86% of the dies stay within 2% from -40 to 85 C with the tap of the nearest corner's row, because the temperature-independent rail moves between the corners, and every die does with the tap nearest its own point (doc/sweeps.md). This is open (see Limits).
 
