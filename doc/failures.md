@@ -156,6 +156,10 @@ The first drawing of the fine bank took the sizes of the schematic study (fine 0
 
 The fine bank's off state costs about 2.5% at code 0, which the slowest mismatch sample's 2.8% margin could not spare, so the code bank's upper units went from 2 x 2.5 to 2 x 2.4 um. On the extracted core at slow_cold code 0 then runs at 210.8 MHz at fine 0, against 213.5 MHz before the fine bank, and code 15 at 121.6 MHz against 119.8 MHz.
 
+## Nearest corner's tap misses dies between the corners
+
+With the fine bank every sign-off corner trims within 0.07% and holds 2% from -40 to 85 C, but the model's population across the process range (doc/sweeps.md) keeps only 86.2% of its dies within 2% when each takes the tap of its nearest corner's row. The temperature-independent rail follows the nfet more than the pfet and moves by five taps between sf and ff, so a die near a class boundary sits far from its own point and drifts by 1.5 to 4.1%, and an sf-classed die near ff runs out of the code range at tap 7 (worst 10.8%). With the tap nearest each die's own point every die holds 2% and the worst is 1.49%. The fix is a tap measured on the die (code 8 at 27 and 85 C at the candidate taps, as the README's trim section allows where a hot insertion exists), which is not built, so the case stands on the pending list.
+
 ## CI over its budget
 
 The clean-clone `.ci/run` of a45a2e2 took 41.6 minutes and 258.8 CPU-minutes on 8 cores, against the 30 minutes and 200 CPU-minutes that CI must fit. Every bench costs about the same per simulated nanosecond of the whole circuit, because ngspice spends about 70% of each time point loading the models of some 240 transistors (one mismatch deck with `.options acct`), and the ring's edges, not the step limit, set most time points. We tried these at one corner each and dropped them:
