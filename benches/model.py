@@ -80,5 +80,6 @@ def main():
     bench.figure("fit_worst_pct", fit.worst_pct)
     bench.figure("total_worst_pct", worst.total_pct)
 
+
 if __name__ == "__main__":
     main()

@@ -44,20 +44,20 @@ xs3 mid3 c3 vss vss sky130_fd_pr__nfet_01v8 w=2.4 l=0.15 ad=0.696 as=0.696 pd=5.
 * The 9 um2 lower side keeps the off state close to the on state. It is drawn as
 * two units because the pitch holds no 3 x 3 MIM.
 xfu0 n2 mid0 sky130_fd_pr__cap_mim_m3_1 w=2 l=1.9   $ the step itself
-xfl0 mid0 vss sky130_fd_pr__cap_mim_m3_1 w=2 l=2
-xfm0 mid0 vss sky130_fd_pr__cap_mim_m3_1 w=2 l=2.5
-xfs0 mid0 f0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xfl0 mid0 vss sky130_fd_pr__cap_mim_m3_1 w=2 l=2     $ minimum unit, one of the two lower halves
+xfm0 mid0 vss sky130_fd_pr__cap_mim_m3_1 w=2 l=2.5   $ the longest unit two may share a middle net at the pitch
+xfs0 mid0 f0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ minimum, 2.6 kOhm
 * BIT 1 ON n3
 xfu1 n3 mid1 sky130_fd_pr__cap_mim_m3_1 w=2 l=2.2   $ twice bit 0's step over a 2 x 2 lower unit
-xfl1 mid1 vss sky130_fd_pr__cap_mim_m3_1 w=2 l=2
-xfs1 mid1 f1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xfl1 mid1 vss sky130_fd_pr__cap_mim_m3_1 w=2 l=2     $ minimum unit, a small lower side doubles the step
+xfs1 mid1 f1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ minimum, 2.6 kOhm
 * BIT 2 ON n4
 xfu2 n4 mid2 sky130_fd_pr__cap_mim_m3_1 w=2 l=2.35  $ four times bit 0's step
-xfs2 mid2 f2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xfs2 mid2 f2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ minimum, 2.6 kOhm
 * BIT 3 ON n1
 * Two units, as the pitch holds no single 3 x 3. They are kept a little under
 * twice bit 2, so the step from fine 7 to 8 is never the largest.
-xfu3 n1 mid3 sky130_fd_pr__cap_mim_m3_1 w=2 l=2.3
-xfv3 n1 mid3 sky130_fd_pr__cap_mim_m3_1 w=2 l=2.3
-xfs3 mid3 f3 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xfu3 n1 mid3 sky130_fd_pr__cap_mim_m3_1 w=2 l=2.3   $ eight times bit 0's step with xfv3
+xfv3 n1 mid3 sky130_fd_pr__cap_mim_m3_1 w=2 l=2.3   $ second half, on one plate strap with xfu3
+xfs3 mid3 f3 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26   $ 1.3 kOhm for the two units
 .ends finebank

@@ -48,21 +48,25 @@ def test_crossing_of_known_curves():
     assert make_taps.crossing(cold, hot) == pytest.approx(1.20, abs=1e-9)
 
 
-def test_crossing_just_past_the_top_rail_is_extrapolated():
-    make_taps = load_make_taps()
-    rails = make_taps.RAILS
-    # hot is 0.4% fast at 1.35 V and falls 0.4% every 10 mV, so the curves meet at 1.36 V
+def straight_curves(rails, rail0, slope):
+    """Cold flat at 200 MHz, hot falling by slope a volt through it at rail0."""
     cold = {rail: 200e6 for rail in rails}
-    hot = {rail: 200e6 * (1 + 0.004 - 0.4 * (rail - 1.35)) for rail in rails}
-    assert make_taps.crossing(cold, hot) == pytest.approx(1.36, abs=1e-9)
+    hot = {rail: 200e6 * (1 - slope * (rail - rail0)) for rail in rails}
+    return cold, hot
+
+
+def test_crossing_just_past_either_end_is_extrapolated():
+    make_taps = load_make_taps()
+    # 40% a volt, so the curves meet 10 mV past the top rail or below the bottom one
+    for rail0 in (1.36, 0.99):
+        cold, hot = straight_curves(make_taps.RAILS, rail0, 0.4)
+        assert make_taps.crossing(cold, hot) == pytest.approx(rail0, abs=1e-9)
 
 
 def test_crossing_over_half_a_tap_past_the_ends_fails():
     make_taps = load_make_taps()
-    rails = make_taps.RAILS
-    # the same slope from 2% fast at 1.35 V meets at 1.40 V, a whole tap past the top
-    cold = {rail: 200e6 for rail in rails}
-    hot = {rail: 200e6 * (1 + 0.02 - 0.4 * (rail - 1.35)) for rail in rails}
+    # a whole tap past the top
+    cold, hot = straight_curves(make_taps.RAILS, 1.40, 0.4)
     with pytest.raises(SystemExit):
         make_taps.crossing(cold, hot)
 

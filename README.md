@@ -99,7 +99,7 @@ The trim bench kept code 7 and fine 9 at typical, code 1 and fine 0 at slow_cold
 
 ### Margins at the ends of the code range
 
-Both ends of the range are held by the extracted core. The code 0 figures come from the mismatch rows of the run above, and the fast_hot figures from `make plots` on commit e0258ca (tuning bench, nominal sample). Both ends are at fine 0, and fine only slows the ring, so fine widens the range at its slow end.
+Both ends of the range are held by the extracted core. The code 0 figures come from the mismatch rows of the run above, and the fast_hot figures from `make plots` on commit 022c31f (tuning bench, nominal sample). Both ends are at fine 0, and fine only slows the ring, so fine widens the range at its slow end.
 
 | End | Figure | Value | From 200 MHz |
 |---|---|---|---|
@@ -117,7 +117,7 @@ The tuning curves above are from the extracted core with the other blocks as sch
 
 Every bench costs about the same per simulated nanosecond, because ngspice spends most of each time point in the models of the circuit's transistors, and the ring's edges set the time points. The bank's one switch per bit and node took the extracted nap_core from 116 to 61 transistors, and with it every run that carries the core. The fine bank's four switches bring it to 65.
 
-The `.ci/run` that made the table above (a clean clone of commit e0258ca on this 8-core machine, timed by GNU time) took 15.6 minutes of wall time and 100.3 CPU-minutes (5932 s user and 85 s system), inside the 30 minutes and 200 CPU-minutes that CI must fit. The spec group took 805 s and the four planted faults 88 s after it. A 2-core machine would need about 50 minutes for the same CPU, inside CI's 120, and the CPU of unchanged runs has moved by up to 31% between runs on this machine. Against the run of 219ff39 (38.8 minutes and 249.8 CPU-minutes) two changes made the difference, both first measured in the clean-clone run of f8708b8 (15.5 minutes, 96.0 CPU-minutes). The bank with 20 switches in place of 75 took the start-up bench's runs from 2648 to 1082 s summed and the mismatch bench's from 1597 to 704 s. The faults on the regulator and the tap decoder are caught by the rails deck and the loop bench's rejection in place of the ramp, trim and model benches, so the faults group fell from 679 to 84 s, the six loop runs of the damping fault. The fine bank's search then added about 4 CPU-minutes to the trim, drift, current and model benches. The dearest benches, by the wall time of their runs summed:
+The `.ci/run` that made the table above (a clean clone of commit e0258ca on this 8-core machine, timed by GNU time) took 15.6 minutes of wall time and 100.3 CPU-minutes (5932 s user and 85 s system), inside the 30 minutes and 200 CPU-minutes that CI must fit. The spec group took 805 s and the four planted faults 88 s after it. A 2-core machine would need about 50 minutes for the same CPU, inside CI's 120, and the CPU of unchanged runs has moved by up to 31% between runs on this machine. Against the run of 219ff39 (38.8 minutes and 249.8 CPU-minutes) two changes made the difference, both first measured in the clean-clone run of f8708b8 (15.5 minutes, 96.0 CPU-minutes). The bank with 20 switches in place of 75 took the start-up bench's runs from 2648 to 1082 s summed and the mismatch bench's from 1597 to 704 s. The faults on the regulator and the tap decoder are caught by the rails deck and the loop bench's rejection in place of the ramp, trim and model benches, so the faults group fell from 679 to 84 s, the six loop runs of the damping fault. The fine bank's search then added about 4 CPU-minutes to the trim, drift, current and model benches. A second clean-clone run, of commit 23c117f, whose only change since e0258ca to what CI runs is the temperature-independent rail column of trim/taps.csv, rewritten with the model's fine term, gave the same table in 14.2 minutes and 90.8 CPU-minutes (5370 s user and 79 s system). The dearest benches, by the wall time of their runs summed:
 
 | Bench | Runs | Summed wall time (s) | Longest run (s) |
 |---|---|---|---|

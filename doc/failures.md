@@ -150,6 +150,10 @@ To cut the bank's 75 unit switches to one per bit and node, the first drawing ke
 
 The pairs of a bit now sit together (bit 3 in the two columns left of the node drop, bit 2 and then bits 1 and 0 with the dummy on the right), and the upper units of a bit share their bottom plates through narrow met3 straps, so no middle net needs a track. Bits 0 to 2 have their switch beside one of their upper units with the drain straight on its plate contact, and only bit 3 keeps a spine. The middle nets carry 1.5 to 2.0 fF a pair to vss, and the same tuning run read 212.2 MHz at code 0 and 119.1 MHz at code 15, with all sixteen codes in order. The common centroid went because the trim takes out gradients between bits, as long as the codes stay monotonic.
 
+## Trim table generator stopped at sf
+
+After the bank's redraw `make taps` failed at sf: the code 8 runs at -40 and 85 C no longer crossed between 1.00 and 1.35 V, because their crossing had moved to about 1.351 V, just past the top rail (the model's own rail stayed at 1.340 V). The nearest tap is still 7, so trim/make_taps.py now extrapolates a crossing from the end segment when it lies up to half a tap beyond the end rails, and still fails beyond that. Unit tests cover both ends and the case a whole tap past the top.
+
 ## Fine bank bits 6% too heavy at first
 
 The first drawing of the fine bank took the sizes of the schematic study (fine 0 a 2 x 2 um unit over 3 x 3 um, fine 1 2 x 2.4 over 2 x 2 um, fine 2 one 2 x 2.7 um unit, fine 3 one 3.3 x 3.3 um unit). Two units that share a middle net can be at most 2.5 um long at the bank's 4.04 um pitch (capm.2b and capm.11), so fine 3 became two 2 x 2.5 um units and fine 0's lower unit a 2 x 2 and a 2 x 2.5 um unit in parallel. With the extracted wiring every bit then came out about 6% heavier than the study, and the largest step between neighbouring settings was 0.477% at slow_cold and code 0 (fine 5 to 6), too near the 0.5% row. Shrinking all four bits (2 x 1.9, 2 x 2.2, 2 x 2.35 and two 2 x 2.3 um upper units) gave weights of 1 : 2.00 : 3.99 : 7.87 and a largest step of 0.414% at slow_cold, 0.378% at typical and 0.343% at fast_hot.

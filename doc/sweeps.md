@@ -190,7 +190,7 @@ The model bench's total_worst_pct runs the same error on 2000 dies (seed 1) arou
 
 ## What was run
 
-The tables of the trim table's fits, the drift every 5 C, the tuning range, the Monte Carlo and the population come from the steps of `make sweeps` on the extracted core of this state, run by hand one after the other: trim/make_taps.py with three workers (writing build/taps, the table itself unchanged), the spread bench's nominal runs at typical, slow_cold and fast_hot (two at a time), its 40 samples at typical and slow_cold (three at a time), and doc/sweeps.py, whose population takes 70 s of CPU. The agreement table at the three corners and the drift bench's side of the comparison are from the clean-clone `.ci/run` of e0258ca, and the model's side uses the corner fits of the spread bench's nominal runs above. The sweep of all 16 fine settings at typical was a one-off run of the block deck outside the make targets, and so were the 240 runs at typical that chose the law's form, on the bank before one switch a bit. No mismatch samples were run at fast_hot, and no sweep covers the supply, which the model does not carry because the ring runs from the regulated rail.
+The tables of the trim table's fits, the drift every 5 C, the tuning range, the Monte Carlo and the population come from the steps of `make sweeps` on the extracted core of the circuit of commit 45692e7, run by hand in a copy before that commit one after the other: trim/make_taps.py with three workers (writing build/taps, the table itself unchanged), the spread bench's nominal runs at typical, slow_cold and fast_hot (two at a time), its 40 samples at typical and slow_cold (three at a time), and doc/sweeps.py, whose population takes 70 s of CPU. The agreement table at the three corners and the drift bench's side of the comparison are from the clean-clone `.ci/run` of e0258ca, and the model's side uses the corner fits of the spread bench's nominal runs above. The sweep of all 16 fine settings at typical was a one-off run of the block deck outside the make targets, and so were the 240 runs at typical that chose the law's form, on the bank before one switch a bit. No mismatch samples were run at fast_hot, and no sweep covers the supply, which the model does not carry because the ring runs from the regulated rail.
 
 | Command | What it does |
 |---|---|
