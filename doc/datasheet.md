@@ -19,7 +19,7 @@ Every figure below names where it comes from. "Extracted" means the whole circui
 | clk period through a supply ramp | vdd 1.62 to 1.98 V in 1 us and back, code 8, ready high | 0.36 to 0.63% from settled | 1% | extracted, ramp bench |
 | clk period through a supply step | 100 mV in 10 ns and back 400 ns later, four cases, code 8 | 0.88% (fast_hot), 1.30% (typical), 2.32% (slow_cold) | 2%, missed at slow_cold | extracted, step bench |
 | start-up, en to clk within 1% | code 8, taps 0 and 7, every corner | 0.57 to 1.65 us | 2 us | extracted, startup bench |
-| clk period after ready | code 8, taps 0 and 7, every corner, against the final period | 0.84% or less | 1% | extracted, startup bench |
+| clk period after ready | code 8, taps 0 and 7, every corner, against the mean of the 20 clk periods before en falls, 40 periods after ready, when fast_hot at tap 7 is still settling | 0.84% or less | 1% | extracted, startup bench |
 | start-up, por_n release to clk within 1% | en tied high through a 0.5 us ramp, table tap, code 8 | 0.61 to 0.98 us | 2 us | extracted, powerup bench |
 | shortest clk phase | through en rising and falling, taps 0 and 7 | 47.1% of the period or more | 45% | extracted, startup bench |
 | supply current | typical, trimmed, after ready, 100 fF on clk | 384.3 uA | 400 uA | extracted, current bench |
@@ -90,7 +90,7 @@ Change tap, code and fine only while por_n or en is low. A tap change while the 
 
 With en tied high, nap_ctrl holds the regulator off and clk low until por_n is released. The regulator then starts, and the count runs from the ring's first edge. A system that loads tap, code and fine from its fuses does so before it releases por_n, or keeps en low until they are set.
 
-ready means that clk is within 1% of its final frequency. At code 8 and taps 0 and 7 of every corner, no clk period after ready lies more than 0.84% from the final one (fast_hot, tap 7, startup bench), because the rail rises with its soft start and no longer overshoots at tap 7.
+At the trimmed settings, ready means that clk is within 1% of its final frequency. ready is a fixed count of ring edges, so at faster settings it comes earlier in the rail's settling, and at fast_hot, tap 7 and code 0 the first clk periods after ready lie more than 1% from the settled frequency. At code 8 and taps 0 and 7 of every corner, no clk period after ready lies more than 0.84% from the mean of the 20 clk periods before en falls, 40 periods after ready (fast_hot, tap 7, startup bench). At fast_hot and tap 7 the clock is still settling then, so this figure understates the deviation from the frequency that clk settles to.
 
 ### Regulator
 
@@ -181,7 +181,7 @@ The period jitter is an estimate from .noise, because ngspice has no periodic no
 - Tap rule: a die between the process corners can sit far from its own temperature-independent rail at its corner's tap, and on the model 14% of a population drawn evenly over the process range leave 2% over temperature, the worst 10.8%. A tap measured per die (for example code 8 at 27 and 85 C at the candidate taps) would close it on the model.
 - The regulator, tap decoder and clock buffer are not drawn. Their figures rest on schematics with estimated wire loads.
 - nap_ctrl draws 20.4 uA at typical after ready (17.6 to 24.7 uA at the three corners, ctrl_idle bench of `make review`), against the plan's 3 uA, because its synchroniser, the control flops of its half-rate count, its enable latch and its clock gates stay clocked.
-- nap_ctrl is timed for clk_ls up to 444 MHz, which covers every tap and code at fast_hot. The fastest bench's start at fast_hot, tap 7 and code 0 peaked 0.06% above its settled 442.3 MHz on the first sizing of the new regulator (commit 3fcb5e9). It was not rerun on the final sizing, whose start at tap 7 overshoots by under 0.1 mV in the regulator's block deck. An ff die at -40 C runs tap 7 at code 0 at 491.5 MHz (fastest bench), beyond the timed clock. The trim table gives ff dies tap 2, where code 0 runs at 318.0 MHz at -40 C.
+- nap_ctrl is timed for clk_ls up to 444 MHz, which covers the clock rate of every tap and code at fast_hot. The fastest bench's start at fast_hot, tap 7 and code 0 peaked 0.06% above its settled 442.3 MHz on the first sizing of the new regulator (commit 3fcb5e9). It was not rerun on the final sizing, whose start at tap 7 overshoots by under 0.1 mV in the regulator's block deck. An ff die at -40 C runs tap 7 at code 0 at 491.5 MHz (fastest bench), beyond the timed clock. The trim table gives ff dies tap 2, where code 0 runs at 318.0 MHz at -40 C.
 - Supply step: a 100 mV step of vdd in 10 ns moves a clk period by 2.32% at slow_cold, over the 2% row (2.25 to 2.38% in earlier runs, where the step fell at another point of the period). The rail moves under 5 mV, and the level shifter and clkbuf on vdd add the rest. The row stands on the pending list.
 - The jitter figure is an estimate, and its stage part is low (see Jitter).
 - A second ring on the shared regulator (two-ring mode) is not built.
