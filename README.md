@@ -117,7 +117,7 @@ The tuning curves above are from the extracted core with the other blocks as sch
 
 Every bench costs about the same per simulated nanosecond, because ngspice spends most of each time point in the models of the circuit's transistors, and the ring's edges set the time points. The bank's one switch per bit and node took the extracted nap_core from 116 to 61 transistors, and with it every run that carries the core. The fine bank's four switches bring it to 65.
 
-The `.ci/run` that made the table above (a clean clone of commit e0258ca on this 8-core machine, timed by GNU time) took 15.6 minutes of wall time and 100.3 CPU-minutes (5932 s user and 85 s system), inside the 30 minutes and 200 CPU-minutes that CI must fit. The spec group took 805 s and the four planted faults 88 s after it. A 2-core machine would need about 50 minutes for the same CPU, inside CI's 120, and the CPU of unchanged runs has moved by up to 31% between runs on this machine. Against the run of 219ff39 (38.8 minutes and 249.8 CPU-minutes) two changes made the difference, both first measured in the clean-clone run of f8708b8 (15.5 minutes, 96.0 CPU-minutes). The bank with 20 switches in place of 75 took the start-up bench's runs from 2648 to 1082 s summed and the mismatch bench's from 1597 to 704 s. The faults on the regulator and the tap decoder are caught by the rails deck and the loop bench's rejection in place of the ramp, trim and model benches, so the faults group fell from 679 to 84 s, the six loop runs of the damping fault. The fine bank's search then added about 4 CPU-minutes to the trim, drift, current and model benches. A second clean-clone run, of commit 23c117f, whose only change since e0258ca to what CI runs is the temperature-independent rail column of trim/taps.csv, rewritten with the model's fine term, gave the same table in 14.2 minutes and 90.8 CPU-minutes (5370 s user and 79 s system). The dearest benches, by the wall time of their runs summed:
+The `.ci/run` that made the table above (a clean clone of commit e0258ca on this 8-core machine, timed by GNU time) took 15.6 minutes of wall time and 100.3 CPU-minutes (5932 s user and 85 s system), inside the 30 minutes and 200 CPU-minutes that CI must fit. The spec group took 805 s and the four planted faults 88 s after it. A 2-core machine would need about 50 minutes for the same CPU, inside CI's 120, and the CPU of runs whose circuits and benches did not change has moved by up to 63% between runs on this machine (90.8 to 147.9 CPU-minutes, below). Against the run of 219ff39 (38.8 minutes and 249.8 CPU-minutes) two changes made the difference, both first measured in the clean-clone run of f8708b8 (15.5 minutes, 96.0 CPU-minutes). The bank with 20 switches in place of 75 took the start-up bench's runs from 2648 to 1082 s summed and the mismatch bench's from 1597 to 704 s. The faults on the regulator and the tap decoder are caught by the rails deck and the loop bench's rejection in place of the ramp, trim and model benches, so the faults group fell from 679 to 84 s, the six loop runs of the damping fault. The fine bank's search then added about 4 CPU-minutes to the trim, drift, current and model benches. A second clean-clone run, of commit 23c117f, whose only change since e0258ca to what CI runs is the temperature-independent rail column of trim/taps.csv, rewritten with the model's fine term, gave the same table in 14.2 minutes and 90.8 CPU-minutes (5370 s user and 79 s system). The last clean-clone run, of commit 9c783f2, whose changes to what CI runs since 23c117f are comments in spice/capbank.spice, which the circuit stamp leaves out, and the crossing tests, ended with the same verdicts and supply_step at 2.32% in 22.3 minutes and 147.9 CPU-minutes (8776 s user and 96 s system, timed by the shell's time), the spec group in 1124 s and the faults in 135 s. A 2-core machine would need about 74 minutes for that CPU. The dearest benches, by the wall time of their runs summed:
 
 | Bench | Runs | Summed wall time (s) | Longest run (s) |
 |---|---|---|---|

@@ -90,7 +90,7 @@ Change tap, code and fine only while por_n or en is low. A tap change while the 
 
 With en tied high, nap_ctrl holds the regulator off and clk low until por_n is released. The regulator then starts, and the count runs from the ring's first edge. A system that loads tap, code and fine from its fuses does so before it releases por_n, or keeps en low until they are set.
 
-At the trimmed settings, ready means that clk is within 1% of its final frequency. ready is a fixed count of ring edges, so at faster settings it comes earlier in the rail's settling, and at fast_hot, tap 7 and code 0 the first clk periods after ready lie more than 1% from the settled frequency. At code 8 and taps 0 and 7 of every corner, no clk period after ready lies more than 0.84% from the mean of the 20 clk periods before en falls, 40 periods after ready (fast_hot, tap 7, startup bench). At fast_hot and tap 7 the clock is still settling then, so this figure understates the deviation from the frequency that clk settles to.
+At the trimmed settings, ready means that clk is within 1% of its final frequency. ready is a fixed count of ring edges, so at faster settings it comes earlier in the rail's settling, and at fast_hot, tap 7 and code 0 the first clk periods after ready lie more than 1% from the settled frequency (one run of the whole circuit with the extracted nap_core and the routed nap_ctrl from en rising, which no bench repeats). At code 8 and taps 0 and 7 of every corner, no clk period after ready lies more than 0.84% from the mean of the 20 clk periods before en falls, 40 periods after ready (fast_hot, tap 7, startup bench). At fast_hot and tap 7 the clock is still settling then, so this figure understates the deviation from the frequency that clk settles to.
 
 ### Regulator
 
